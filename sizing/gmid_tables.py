@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sadie.limits.toml"
+MISMATCH = ROOT / "sizing" / "mismatch.toml"
 OUT = ROOT / "build" / "sizing"
 
 DEVICES = {
@@ -141,6 +142,25 @@ class Table:
     def drawn_width(self, device, length, gmid, current, minimum=0.42):
         """width_for on the 10 nm grid, no narrower than the kit's minimum"""
         return round(max(minimum, self.width_for(device, length, gmid, current)), 2)
+
+
+def pelgrom(device):
+    """pair coefficients A_VT in V um and A_beta as a fraction um, from sizing/mismatch.toml"""
+    with open(MISMATCH, "rb") as handle:
+        entry = tomllib.load(handle)[device]
+    return 1e-3 * entry["a_vt_mv_um"], 1e-2 * entry["a_beta_pct_um"]
+
+
+def offset_area(device, sigma_volts):
+    """gate area W L in um2 of each device of a pair whose threshold mismatch is sigma_volts"""
+    a_vt, _ = pelgrom(device)
+    return (a_vt / sigma_volts) ** 2
+
+
+def mirror_area(device, gmid, sigma_ratio):
+    """gate area W L in um2 of each device of a mirror pair whose current ratio error is sigma_ratio"""
+    a_vt, a_beta = pelgrom(device)
+    return ((gmid * a_vt) ** 2 + a_beta ** 2) / sigma_ratio ** 2
 
 
 if __name__ == "__main__":
