@@ -5,7 +5,7 @@
 .subckt loop_afe vdda vssa vdd vss we re re_sense ce vwes vres iref amp_out cint_out hold_in
 
 * input level shifters, trim at mid code
-xlvl vdda vssa vdd vss vss hold_in vss vss vss vss vss vdd bit bitb pd pdb hold holdb clk t0 t1 t2 t3 t4 bit_out sadie_lvl
+xlvl vdda vssa vdd vss vss hold_in vss bit bitb pd pdb hold holdb clk bit_out sadie_lvl
 
 * bias and control amplifier
 xbias vdda vssa pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
@@ -37,7 +37,7 @@ xhn we hold cint_out vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xhp we holdb cint_out vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * reference pair parked in its dumps
-xtrim vdda vssa iref t0 t1 t2 t3 t4 itrim ib_trim pd pdb sadie_trim
+xtrim vdda vssa iref vss vss vss vss vdd itrim ib_trim pd pdb sadie_trim
 xref vdda vssa itrim we bit bitb vdda vssa ib_ref pd pdb sadie_refsw
 
 * comparator as the integrator's load, clock held low

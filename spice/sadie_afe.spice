@@ -2,7 +2,7 @@
 .subckt sadie_afe vdda vssa vdd vss we re ce vwes vres iref pd_in hold_in clk_in t0_in t1_in t2_in t3_in t4_in bit_out
 
 * input level shifters and bit return
-xlvl vdda vssa vdd vss pd_in hold_in clk_in t0_in t1_in t2_in t3_in t4_in bit bitb pd pdb hold holdb clk t0 t1 t2 t3 t4 bit_out sadie_lvl
+xlvl vdda vssa vdd vss pd_in hold_in clk_in bit bitb pd pdb hold holdb clk bit_out sadie_lvl
 
 * bias
 xbias vdda vssa pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
@@ -11,7 +11,7 @@ xbias vdda vssa pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
 xca vdda vssa vres re ce ib_ca pd pdb sadie_ca
 
 * integrator, reference pair and trim
-xcore vdda vssa we vwes integ iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref sadie_core
+xcore vdda vssa we vwes integ iref t0_in t1_in t2_in t3_in t4_in bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref sadie_core
 
 * comparator against the working-electrode set voltage
 xcmp vdda vssa integ vwes clk bit bitb pd pdb sadie_cmp

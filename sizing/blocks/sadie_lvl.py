@@ -4,7 +4,7 @@
 # 0.5 um long, because minimum-length logic leaks nanoamperes each at ff, 70 C.
 PULL_DOWN = (1.0, 0.5)
 LOAD = (0.42, 0.5)
-SHIFTERS = ["pdl", "holdl", "clkl", "t0l", "t1l", "t2l", "t3l", "t4l", "bit"]
+SHIFTERS = ["pdl", "holdl", "clkl", "bit"]
 
 
 def size(tables):
