@@ -20,7 +20,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={vcell} icell={
 
 .control
 set num_threads=1
-save v(we) v(re) v(clk_drv) v(eset)
+save v(we) v(re) v(clk_drv) v(eset) v(xb.xafe.integ) v(xb.vwes)
 option method=gear
 tran 10n 475u 0 100n
 write potential.raw

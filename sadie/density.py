@@ -53,6 +53,15 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
 
 
+def window_peak(time, values, start, stop):
+    """Largest magnitude of a trace over [start, stop], either sign"""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record")
+    inside = (time >= start) & (time <= stop)
+    ends = np.interp([start, stop], time, values)
+    return float(max(np.max(np.abs(values[inside]), initial=0.0), np.max(np.abs(ends))))
+
+
 def worst(values, sense="max"):
     """The worst of several figures: the largest for a ceiling, the smallest for a floor"""
     values = list(values)

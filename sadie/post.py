@@ -45,7 +45,8 @@ def converting(traces, clock, skip, cycles):
 
 
 def potential():
-    traces = raw.read(run_dir() / "potential.raw", ["time", "v(we)", "v(re)", "v(clk_drv)", "v(eset)"])
+    names = ["time", "v(we)", "v(re)", "v(clk_drv)", "v(eset)", "v(xb.xafe.integ)", "v(xb.vwes)"]
+    traces = raw.read(run_dir() / "potential.raw", names)
     time = traces["time"]
     edges = converting(traces, "v(clk_drv)", 15, 30)
     cell = traces["v(we)"] - traces["v(re)"]
@@ -53,6 +54,7 @@ def potential():
     target = traces["v(eset)"][0]
     say("e_mean_mv", 1e3 * mean)
     say("error_mv", 1e3 * abs(mean - target))
+    say("swing_v", density.window_peak(time, traces["v(xb.xafe.integ)"] - traces["v(xb.vwes)"], edges[0], edges[-1]))
 
 
 def count_window(traces, skip, cycles):
@@ -180,6 +182,7 @@ BENCHES = {
     "wake": wake,
     "system": lambda: conversion("system.raw", 1),
     "sequence": lambda: conversion("sequence.raw", 2),
+    "conversion": lambda: conversion("conversion.raw", 1),
     "loop": loop_bench,
 }
 

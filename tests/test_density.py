@@ -65,3 +65,19 @@ def test_worst_in_any_order(values):
 def test_worst_of_nothing_fails():
     with pytest.raises(density.MeasureError):
         density.worst([])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_window_peak_either_sign(sign):
+    time = np.linspace(0, 1, 1001)
+    # a 0.25 V excursion inside the window, a larger one outside it
+    values = sign * 0.25 * np.sin(2 * np.pi * time)
+    values[time > 0.9] = 0.6
+    assert density.window_peak(time, values, 0.0, 0.85) == pytest.approx(0.25, rel=1e-3)
+    assert density.window_peak(time, values, 0.0, 1.0) == pytest.approx(0.6)
+
+
+def test_window_peak_outside_record_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(density.MeasureError):
+        density.window_peak(time, time, 0.5, 1.5)
