@@ -1,9 +1,32 @@
 """Run times of each bench from a sign-off output folder"""
 
 import json
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+
+PERIOD = 10e-6
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def seconds(text):
+    """An ngspice time such as 2175u, 1.5m or 3e-3, in seconds"""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", text.lower())
+    if not match:
+        raise ValueError(f"unreadable time {text!r}")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+def simulated_cycles(deck):
+    """Clock cycles of every transient in a run's deck"""
+    total = 0.0
+    for line in Path(deck).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower() == "tran":
+            total += seconds(fields[2]) / PERIOD
+    return total
 
 
 def bench_times(out):
@@ -22,6 +45,14 @@ def bench_times(out):
     return runs
 
 
+def bench_cycles(out):
+    """Per bench: clock cycles simulated in all its decks"""
+    cycles = defaultdict(float)
+    for deck in (Path(out) / "spec").glob("*/*/run.sp"):
+        cycles[deck.parent.parent.name] += simulated_cycles(deck)
+    return cycles
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m sadie.times OUT_FOLDER", file=sys.stderr)
@@ -32,13 +63,17 @@ def main(argv):
         print(f"{report} is missing: no sign-off run to time", file=sys.stderr)
         return 1
     checks = json.loads(report.read_text())["checks"]
-    print("== bench run times (s)")
-    print(f"{'bench':16s} {'runs':>5s} {'summed':>9s} {'longest':>9s}")
+    print(f"== bench run times (s) in {out}")
+    print(f"{'bench':16s} {'runs':>5s} {'cycles':>8s} {'summed':>9s} {'longest':>9s}")
     total = 0.0
-    for bench, seconds in sorted(bench_times(out).items()):
-        total += sum(seconds)
-        print(f"{bench:16s} {len(seconds):5d} {sum(seconds):9.0f} {max(seconds):9.0f}")
-    print(f"{'all runs':16s} {'':5s} {total:9.0f}")
+    total_cycles = 0.0
+    cycles = bench_cycles(out)
+    for bench, times in sorted(bench_times(out).items()):
+        total += sum(times)
+        total_cycles += cycles[bench]
+        print(f"{bench:16s} {len(times):5d} {cycles[bench]:8.0f} {sum(times):9.0f} {max(times):9.0f}")
+    print(f"{'all runs':16s} {'':5s} {total_cycles:8.0f} {total:9.0f}")
+    print(f"summed run time {total / 60:.1f} min for {total_cycles:.0f} simulated clock cycles")
     for name, check in checks.items():
         print(f"check {name}: {check.get('status')} in {check.get('seconds', 0):.0f} s")
     return 0
