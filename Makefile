@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/sadie.toml
-COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp
+COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables cosim test signoff check conversion trim sizes reset flow
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake
 
 all: build
 
@@ -18,11 +18,16 @@ cosim: $(COSIM)
 
 build/cosim/sadie_seq.vvp: SETTLE := 12
 build/cosim/sadie_seq_settle118.vvp: SETTLE := 118
+build/cosim/sadie_seq_settle681.vvp: SETTLE := 681
 
 $(COSIM): rtl/sadie_seq.sv benches/sadie_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -Psadie_seq_cosim.SETTLE=$(SETTLE) -o $@ -s sadie_seq_cosim \
 	  benches/sadie_seq_cosim.sv rtl/sadie_seq.sv $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
+
+# Pelgrom coefficients from a fixed-seed sample run, committed in sizing/mismatch.toml
+mismatch:
+	$(PYTHON) sizing/mismatch.py
 
 sizes: tables
 	$(PYTHON) sizing/size_blocks.py
@@ -35,9 +40,9 @@ signoff: build
 
 check: test signoff
 
-# one conversion of the whole macro at the typical corner
-conversion: build
-	signoff sim $(CONFIG) system --corner tt
+# one conversion of the whole macro at the typical corner, 10 nF cell
+conversion: cosim
+	$(PYTHON) -m sadie.conversion
 
 # trim code from the reference pair's DC run at the typical corner
 trim: build
@@ -50,3 +55,13 @@ reset:
 # sequencer through the stock flow to a routed block
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# records too long for CI, each written to doc/ with its run
+crossings: build
+	$(PYTHON) -m sadie.crossings
+
+sequence-1u: cosim
+	signoff sim targets/records.toml sequence_1u --corner tt -j 1 --out build/sequence_1u
+
+mismatch-wake: build
+	signoff sim targets/records.toml wake_own_hold --corner ss_cold --samples 5 -j 5 --out build/mismatch_wake
