@@ -101,7 +101,7 @@ and the item stands in ``signoff/pending``.
      - WE floats until the CTIA drives it, so the open-cell charge at wake is 35 pC, not 5 pC.
      - medium
      - WE as well as CE driven within 10 µs of ``pd`` release, with the CTIA output stage brought up without a glitch.
-     - ``wake`` at 1 µF at every corner, whose judge also checks the end-of-hold current; ``system`` at 1 µF still shows about 50 pC taken at wake-up and misses its row (listed).
+     - ``wake`` at 1 µF at every corner, whose judge also checks the end-of-hold current; ``system`` at 1 µF with the SETTLE of 118 that the datasheet gives for its cell and sleep.
    * - S5
      - START read as a level restarts a conversion while a host holds it until READY.
      - medium
