@@ -30,7 +30,7 @@ let tstop = 2300u
 let step = 1
 let mark = tstop / 10
 stop when time > $&mark
-tran 10n 2300u 0 100n
+tran 10n 2300u 0 1u
 repeat 9
   let percent = 10 * step
   let simulated = 1e6 * mark

@@ -22,7 +22,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench
 set num_threads=1
 save v(clk_drv) v(bit_out) i(v.xb.xcell.vfar) i(v.xb.vwe) v(xb.iref) i(v.xb.viref)
 option method=gear
-tran 10n 2175u 0 100n
+tran 10n 2175u 0 1u
 write density.raw
 .endc
 .end

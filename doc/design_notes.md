@@ -12,6 +12,10 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **Trapezoidal integration gave wrong mirror currents.** After a `pd` edge, mirror currents in transient stayed up to 30% away from their DC values. Every transient bench uses `method=gear`. The offset figure agrees within 0.001 nA between reltol 1e-4 and 1e-5.
 
+**A looser relative tolerance moved the count by six.** With `reltol=1e-3` and a 1 µs step cap, a 200-cycle `density` run at tt and +250 nA counted 148 ones against 142 at `reltol=1e-4`, an error of 3.17 % of full scale against 0.17 %, and the mean WE-pin current read 3 nA low. The cause was not traced further, and the whole front end stays at `reltol=1e-4`. The 1 µs step cap alone moved that count by nothing and saved 12 % of the run time.
+
+**Most time steps sit on the clock edges.** A profile of the whole front end at tt with a 1 µs step cap found about 230 time points per cycle, of which about 95 fall in the 40 ns after the falling clock edge and 95 in the 20 ns after the rising one, where the clock buffer, its level shifter, the comparator's clock gate and the StrongARM switch in series. Three quarters of the run time is spent evaluating the device models, so the run time follows the number of MOS instances. The five trim-bit level shifters (50 devices) were removed, because the trim bits only drive NMOS switch gates.
+
 **The whole front end took 2.8 s of CPU per clock cycle.** The step was capped at 10 ns. With a 100 ns cap, ngspice still resolves each decision at the clock's breakpoints, the integrator output agrees to 0.1 mV and the bit stream of a 45-cycle run matches but for one pair of neighbouring bits. A cycle now takes about 0.65 s.
 
 ## Comparator
