@@ -22,13 +22,13 @@ set num_threads=1
 save v(we) v(re) v(xb.vwes) v(xb.vres)
 option method=gear
 
-* Read the offsets from a short transient, because a failed operating point
-* silently becomes a transient one and could leave the loops unsettled.
-tran 0.1u 60u
-meas tran we_avg avg v(we) from=40u to=60u
-meas tran re_avg avg v(re) from=40u to=60u
-meas tran vwes_avg avg v(xb.vwes) from=40u to=60u
-meas tran vres_avg avg v(xb.vres) from=40u to=60u
+* Read the offsets after 150 us of transient, because a failed operating point silently
+* becomes a transient one, and such a sample takes up to 100 us to settle in hold.
+tran 0.2u 200u
+meas tran we_avg avg v(we) from=150u to=200u
+meas tran re_avg avg v(re) from=150u to=200u
+meas tran vwes_avg avg v(xb.vwes) from=150u to=200u
+meas tran vres_avg avg v(xb.vres) from=150u to=200u
 let ctia_vos_mv = 1e3 * (we_avg - vwes_avg)
 let ca_vos_mv = 1e3 * (re_avg - vres_avg)
 let e_offset_mv = ctia_vos_mv - ca_vos_mv
