@@ -23,7 +23,8 @@ bt4 t4 0 v = {vdd} * floor(v(code) / 16 + 0.01)
 * hold we at 1.0 V
 vwe we 0 1.0
 
-xsource vdda vddb iref iref_source
+xsource vdda vddb iref_pin iref_source
+viref iref_pin iref 0
 xbias vdda 0 pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
 xtrim vdda 0 iref t0 t1 t2 t3 t4 itrim ib_trim pd pdb sadie_trim
 xref vdda 0 itrim we bit bitb hold holdb ib_ref pd pdb sadie_refsw
@@ -37,6 +38,8 @@ set num_threads=1
 
 * sweep the source into we with bit high
 dc vcode 0 31 1
+let iref_na = 1e9 * i(viref)[16]
+echo "iref_na = $&iref_na"
 let isrc = 1e9 * i(vwe)
 let index = 0
 repeat 32

@@ -1,12 +1,13 @@
 """Choose the gain trim code from the reference pair's DC run at tt"""
 
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from sadie import trim
-from sadie.density import MeasureError
+from sadie.density import REFERENCE, MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "benches" / "trim_code.spice"
@@ -48,7 +49,32 @@ def write(code, table):
     TARGET.write_text("\n".join(lines) + "\n")
 
 
+def reach():
+    """Residual of a sample's own code, as a post script of the trim_dc bench"""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    log = Path(folder) / "run.log"
+    try:
+        if not log.exists():
+            raise MeasureError(f"{log} is missing")
+        table = parse(log.read_text())
+        code = trim.choose(table)
+    except MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    # report the mean of source and sink at the chosen code against the target
+    mean = sum(table[code]) / 2
+    print(f"reach_code = {code}")
+    print(f"reach_pct = {100 * abs(mean - REFERENCE) / REFERENCE:.4f}")
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["reach"]:
+        return reach()
     try:
         table = parse(run())
         code = trim.choose(table)

@@ -32,3 +32,34 @@ def test_bad_table_fails():
         trim.choose({})
     with pytest.raises(MeasureError):
         trim.choose({16: (600e-9, -600e-9)})
+
+
+def write_log(folder, scale, codes=range(32)):
+    lines = []
+    for code, (source, sink) in table(scale).items():
+        if code in codes:
+            lines.append(f"isrc_{code} = {source * 1e9:.3f}")
+            lines.append(f"isink_{code} = {sink * 1e9:.3f}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_reach_reports_the_residual_of_the_chosen_code(tmp_path, monkeypatch, capsys):
+    print("residual of a 3 % low sample at its own code", flush=True)
+    from sadie import choose_trim
+    write_log(tmp_path, 0.97)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert choose_trim.reach() == 0
+    out = capsys.readouterr().out
+    assert "reach_code = 23" in out
+    # code 23 gives (600 + 598) / 2 * 0.97 * 1.035 nA
+    expected = 100 * abs(599e-9 * 0.97 * 1.035 - 600e-9) / 600e-9
+    assert f"reach_pct = {expected:.4f}" in out
+
+
+def test_reach_fails_on_a_short_or_missing_log(tmp_path, monkeypatch):
+    print("truncated and missing trim logs", flush=True)
+    from sadie import choose_trim
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert choose_trim.reach() == 1
+    write_log(tmp_path, 1.0, codes=range(20))
+    assert choose_trim.reach() == 1

@@ -56,6 +56,14 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **1.4% source and sink imbalance.** The NMOS mirror units sat at VDS near 0.1 V, the edge of saturation. The cascode bias diodes are two units in series, which cuts the imbalance to 0.13 to 0.35%.
 
+**Source and sink differed by 5.5 % on a real part.** Thirty fixed-seed samples of the first reference pair at tt gave (source − sink)/2 a sigma of 17 nA, an offset current eight times the specification's 2 nA. The four mirror devices that set the ratio were 3.4 µm² each, and reaching the 0.11 % budget by area alone would take about 9,000 µm² for each PMOS device. The pair now swaps its two PMOS units between source and copy once after each use of the source, and its two NMOS units between diode and sink once after each use of the sink, so each unit's error enters the charge with both signs. One toggle flip-flop on the falling edge of bit holds the PMOS state, and the NMOS state is that state XOR bit. Ten samples of `offset` at tt give a sigma of 0.42 nA (about 0.14 % of the reference), 1.47 nA at 3 sigma.
+
+**The steering switch as cascode lost 0.1 % of the source at E = +0.5 V.** With 0.42/0.5 µm PMOS swap switches the source lost 29 mV of its 0.45 V at ss, 0 °C and 1.7 V. Raising the unit's bias instead put the unit into its saturation knee (0.36 %). The swap switches are 1.0/0.35 µm, and the LVT cascodes, which double as the steering switches, are 1 µm long, because at 0.5 µm their gain of about 17 left 0.103 %. The source now moves 0.068 % (`ref_compliance`, ss_cold).
+
+**Half-length trim units carry more than half.** A 16 µm device carries 0.557 of an 8 µm unit in the kit's model, so the LSB first came out at 0.58 %. The unit counts are 24 on the reference side and 13 fixed, which puts the LSB at 0.50 %.
+
+**The bench reference spread 4.9 %.** The 2/2 µm mirror of the bench IREF source is itself sampled in a mismatch run, and its spread was three times the macro's own 1.67 %, so 7 of 30 samples could not be trimmed within 0.3 %. The bench source's mirror is 16/16 µm, about 0.6 % sigma, as the tolerance of an external reference would be. Then 1 of 30 samples missed (0.40 %), because the trim steps at the major carry vary by about 1.5 nA, the 46 nA top bit being two half units with about 2.7 % mismatch each.
+
 **The reference pair draws 2.1 µA against its budget of 1.2 µA.** The budget left out the 600 nA that the trim output draws through the pair's PMOS diode and the copy that feeds the sink's NMOS diode. The whole front end still draws 15.0 µA at tt against the limit of 30 µA, so the circuit is kept and the overrun is recorded here.
 
 ## Benches
