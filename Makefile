@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/sadie.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -35,8 +36,9 @@ sizes: tables
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each judged whole
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
