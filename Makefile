@@ -6,11 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake layout layout-plot
 
 all: build
 
-build: tables cosim
+build: tables cosim layout
 
 tables:
 	$(PYTHON) sizing/gmid_tables.py
@@ -67,3 +67,10 @@ sequence-1u: cosim
 
 mismatch-wake: build
 	signoff sim targets/records.toml wake_own_hold --corner ss_cold --samples 5 -j 5 --out build/mismatch_wake
+
+# core layout from the block netlists, written to build/layout
+layout:
+	$(PYTHON) layout/sadie_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py

@@ -35,10 +35,4 @@ xhp we holdb out vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * steered reference pair and its trim mirror
 xtrim vdda vssa iref t0 t1 t2 t3 t4 itrim ib_trim pd pdb sadie_trim
 xref vdda vssa itrim we bit bitb hold holdb ib_ref pd pdb sadie_refsw
-
-* wire load estimates
-cwire_we we vssa 20f
-* The MIM model has no bottom-plate capacitance, so its estimate is added here.
-cwire_out out vssa 0.6p
-cwire_itrim itrim vssa 5f
 .ends sadie_core

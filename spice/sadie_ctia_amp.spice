@@ -100,13 +100,4 @@ xpdvcp vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.12
 * The output gate is released without a kick. A capacitor from pd onto this node pushed the floating
 * cell through the Miller capacitor and left the output device cut off for 40 us after the overshoot.
 xpdfirst first pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimates
-cwire_tail tail vssa 2f
-cwire_foldl foldl vssa 3f
-cwire_foldr foldr vssa 3f
-cwire_mirror mirror vssa 3f
-cwire_first first vssa 5f
-cwire_sinkgate sinkgate vssa 3f
-cwire_out out vssa 5f
 .ends sadie_ctia_amp

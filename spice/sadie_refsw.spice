@@ -89,12 +89,4 @@ xpd_itrim itrim pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xpd_vbp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_nd nd pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_ib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimates
-cw_itrim itrim vssa 10f $ gate line to three PMOS units
-cw_nd nd vssa 5f $ gate line to two NMOS units
-cw_vbp vbp vssa 10f $ cascode and driver bias line
-cw_ib ib vssa 10f $ cascode and driver bias line, input from the bias block
-cw_zs zs vssa 3f $ source node under the steering pair
-cw_ys ys vssa 3f $ sink node under the steering pair
 .ends sadie_refsw

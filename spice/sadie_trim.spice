@@ -81,10 +81,4 @@ xib2 sib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.44 l=8 ad=0.1276 as=0.1276 pd=
 * power-down
 xpd_ng ng pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_ib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimates
-cw_ng ng vssa 20f $ gate line across the common-centroid array
-cw_nr nr vssa 10f $ reference unit drains
-cw_na na vssa 10f $ output unit drains and bit switches
-cw_ib ib vssa 3f $ input from the bias block
 .ends sadie_trim
