@@ -1,4 +1,5 @@
 * CTIA headroom over the VWES range
+.include $ROOT/spice/sadie_ctia_amp.spice
 .param vwes=1.0
 
 * supplies, bias and power-down levels

@@ -1,7 +1,11 @@
 * SADIE front end opened for loop analysis
 * Assembled from the same blocks as sadie_afe and sadie_core, with two loops brought out:
 * re (cell) to re_sense (control amplifier input), and amp_out (CTIA) to cint_out (Cint and hold switch).
-* The reference pair is parked in its dumps.
+* The reference pair is parked in its dumps. The core's blocks come from their schematics,
+* because the drawn core has no place to break the CTIA loop.
+.include $ROOT/spice/sadie_ctia_amp.spice
+.include $ROOT/spice/sadie_trim.spice
+.include $ROOT/spice/sadie_refsw.spice
 .subckt loop_afe vdda vssa vdd vss we re re_sense ce vwes vres iref amp_out cint_out hold_in
 
 * input level shifters, trim at mid code
@@ -43,7 +47,7 @@ xref vdda vssa itrim we bit bitb vdda vssa ib_ref pd pdb sadie_refsw
 * comparator as the integrator's load, clock held low
 xcmp vdda vssa amp_out vwes clk bit bitb pd pdb sadie_cmp
 
-* wire load estimates as in sadie_afe and sadie_core
+* wire load estimates of the schematic blocks
 cwire_we we vssa 20f
 cwire_out amp_out vssa 50f
 cwire_cint cint_out vssa 0.6p

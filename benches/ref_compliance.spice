@@ -2,6 +2,8 @@
 
 .include $ROOT/benches/iref_source.spice
 .include $ROOT/benches/trim_code.spice
+.include $ROOT/spice/sadie_trim.spice
+.include $ROOT/spice/sadie_refsw.spice
 
 vsupply vdda 0 {vdd}
 vbench vddb 0 {vdd}

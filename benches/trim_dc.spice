@@ -1,6 +1,8 @@
 * Reference currents into we at every trim code
 
 .include $ROOT/benches/iref_source.spice
+.include $ROOT/spice/sadie_trim.spice
+.include $ROOT/spice/sadie_refsw.spice
 
 vsupply vdda 0 {vdd}
 vbench vddb 0 {vdd}

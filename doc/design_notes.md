@@ -83,3 +83,12 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 **A 10¹² H inductor across Cint bypassed the hold switch.** The inductor now has a series resistor of 1 mΩ in integrate mode and 10¹⁵ Ω in hold.
 
 **The phase check rejected the integrate mode at 0.1 Hz.** There the loop gain's phase was +87.5°, because the inductor takes over from Cint only below about 25 mHz. The CTIA sweep starts at 0.5 Hz, where the phase is within 78°.
+
+## Layout
+
+**LVS refused the schematic.** The first layout matched in `signoff extract`, but LVS reported that the schematic held ideal elements. They were the wire-load estimate capacitors of the four drawn blocks, which the extracted netlist replaces with the real wiring. They were removed from `sadie_core`, `sadie_ctia_amp`, `sadie_refsw` and `sadie_trim`.
+
+**li1 spacing at the rail end.** The tap rail's li1 stopped 0.08 µm past its last contact, 0.16 µm from the li1 of the guard ring's side strip, against 0.17 µm (li.3). Both decks caught it. The rail li1 now runs the full length of the row, as the ring's top strip does.
+
+**Rails cut off after the rows moved.** Moving the transistor rows to the right of the WE wire left the supply spines beyond the left ends of the met1 rails, so their via1 stacks had no met1 below them (via.4a in KLayout, met1.6 and via.5a in Magic) and LVS lost every rail. The met1 rails now reach left to the supply spines.
+
