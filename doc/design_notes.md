@@ -36,6 +36,18 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **A −8 mV error remained.** With the gates clamped to the rails, the floating pair shared the two gate charges on release and turned both output devices hard on. Until the ramp trips, the gates are tied to the replica diodes, so the output wakes at its quiescent current.
 
+**The control amplifier's offset was 1.25 mV (sigma).** Thirty fixed-seed samples at tt of the gm/ID-sized amplifier moved E of a real part by more than the 0.38 mV budget. The pair, folding sources and loads are now sized by area from the Pelgrom coefficients for 0.30 mV (pair 0.17, folding sources 0.16, loads 0.10 and cascodes 0.05 mV), which measures 0.269 mV over 30 samples (`ca_offset`, tt). Note that the kit scales the NMOS threshold mismatch by (0.035·7/W + 0.965), so the old 0.44 µm loads had an effective A_VT of 7.3 mV·µm against the 4.96 fitted on devices at least 2 µm wide.
+
+**Large folding sources on the shared PMOS reference broke the wake-up.** Twelve 217 µm² units put about 10 pF on the reference node, which then took some 30 µs to fall from VDDA. The NMOS class-AB replica lagged the PMOS one and CE ran up to 1.2 V before the ready ramp tripped. The folding sources have their own reference node, and the class-AB stack and the load-cascode bias keep the small, fast one.
+
+**The fold nodes fell below the tail at wake-up.** The tail, copied from ib, came on before the slow folding sources and pulled both fold nodes down to the tail node, so the 1,900 µm² pair sat in triode and its channel took about 20 µs to recharge. The tail and the ready ramp are copied from the folding sources' reference, so the first stage wakes in proportion and the output gates are released once it is biased, about 21 µs after `pd` falls at tt. Until then the tied gates hold CE at its quiescent current.
+
+**A large input pair took the control loop's phase margin.** At 3,800 µm² a side the margin at tt, 10 nF, −500 nA fell from 120° to −12°, because the pair's transit frequency came down to a few hundred kilohertz while the loop gain with a cell stays near one from 30 kHz to 1 MHz. Larger Miller capacitors restored the margin only by cutting the crossover tenfold, so the pair is 1,890 µm² a side, and the margin is at least 82° at every corner.
+
+**A kick capacitor onto the bias node was not robust.** A MIM from the bias node to `pd` brought the node down within nanoseconds of release, but where it landed depended on supply and corner, and at ss_cold it left the node 45 mV high for 20 µs. The slower proportional wake-up was kept.
+
+**The cascode length sets the systematic offset over corners.** The two PMOS cascodes see different drain voltages. At 4 µm that left −19 µV at ff_hot, and at 1 µm +45 µV at tt, while 2 µm gives +20, +9 and −2 µV at tt, ss_cold and ff_hot. The nominal `wake` bench at 1 µF is sensitive to about 15 µV of the two amplifiers' combined offset, because its cell starts at the exact set potential and the difference recharges through RΩ.
+
 ## CTIA amplifier
 
 **The fold collapsed and the output railed.** This was the width-bin effect above. Every mirror is made of unit devices.
