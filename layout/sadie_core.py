@@ -41,7 +41,7 @@ CINT_COLUMNS = 5
 CAPM_GAP = 1.0
 
 TRIM_UNITS = ["xtrim.xr*", "xtrim.xf*"]
-TRIM_BITS = ["xtrim.xb0_*", "xtrim.xb1_*", "xtrim.xb2_*", "xtrim.xb3_*", "xtrim.xb4_*"]
+TRIM_BITS = ["xtrim.xb0_*", "xtrim.xb1_*", "xtrim.xb2_*", "xtrim.xm1_*", "xtrim.xm2_*", "xtrim.xm3_*"]
 
 # Placement table, rows from the bottom up. A segment is ("row", patterns),
 # devices in netlist order, or ("cc", groups, fingers, rows, index), slice

@@ -76,6 +76,8 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The bench reference spread 4.9 %.** The 2/2 µm mirror of the bench IREF source is itself sampled in a mismatch run, and its spread was three times the macro's own 1.67 %, so 7 of 30 samples could not be trimmed within 0.3 %. The bench source's mirror is 16/16 µm, about 0.6 % sigma, as the tolerance of an external reference would be. Then 1 of 30 samples missed (0.40 %), because the trim steps at the major carry vary by about 1.5 nA, the 46 nA top bit being two half units with about 2.7 % mismatch each.
 
+**Equal major segments for the trim carries.** The sample above missed because the 46 nA top bit, two small half units, was set against the sum of the lower bits, so the step at code 16 varied by about 1 nA (sigma). Every trim device is now one 0.84/16 µm unit at four times the old area, and t3 and t4 pick one, two or three equal 24 nA segments through NMOS switches in parallel and in series, with no decoder. Each major carry then trades one segment against the low bits, at 0.26 to 0.35 nA (sigma), and all 30 samples trim within 0.24 % (`trim_reach`, tt, schematic; LSB 0.505 %, range −8.1 % to +7.6 %, 80 devices). A plain binary trim of the same units also passed 30 of 30, at 0.237 %, but its carry at code 16 still had 0.55 nA sigma and one sample a 4.6 nA step, so it passed partly by luck.
+
 **The reference pair draws 2.1 µA against its budget of 1.2 µA.** The budget left out the 600 nA that the trim output draws through the pair's PMOS diode and the copy that feeds the sink's NMOS diode. The whole front end still draws 15.0 µA at tt against the limit of 30 µA, so the circuit is kept and the overrun is recorded here.
 
 ## Benches
