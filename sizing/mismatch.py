@@ -10,15 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from gmid_tables import DEVICES  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "sizing" / "mismatch.toml"
 
-DEVICES = {
-    "nfet_01v8": "n",
-    "nfet_01v8_lvt": "n",
-    "pfet_01v8": "p",
-    "pfet_01v8_lvt": "p",
-}
 GEOMETRIES = [(2.0, 2.0), (4.0, 4.0), (2.0, 8.0), (8.0, 2.0), (8.0, 8.0), (4.0, 16.0), (16.0, 4.0)]
 OVERDRIVES = [0.0, 0.15, 0.3]
 SAMPLES = 60
@@ -29,11 +27,21 @@ def threshold(device, polarity):
     return 0.45 if "lvt" in device else 0.7 if polarity == "n" else 1.0
 
 
+def biased(name, meter, device, polarity, width, length, gate, drain, digits):
+    """A device at a gate voltage with its drain on a VDD/2 node through a current meter"""
+    if polarity == "n":
+        return [f"{meter} {drain} d_{name} 0", f"vg_{name} g_{name} 0 {gate:.{digits}f}",
+                f"{name} d_{name} g_{name} 0 0 sky130_fd_pr__{device} w={width} l={length}"]
+    return [f"{meter} d_{name} {drain} 0", f"vg_{name} g_{name} 0 {VDD - gate:.{digits}f}",
+            f"{name} d_{name} g_{name} vdd vdd sky130_fd_pr__{device} w={width} l={length}"]
+
+
 def deck(seed):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [
         f"* mismatch pairs, seed {seed}",
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt_mm",
+        f".option seed={seed}",
         ".temp 27",
         f"vdd vdd 0 {VDD}",
         f"vdn dn 0 {VDD / 2}",
@@ -49,19 +57,12 @@ def deck(seed):
                 for side in "ab":
                     name = f"x{tag}_{side}".replace(".", "p")
                     meter = f"v{tag}_{side}".replace(".", "p")
-                    if polarity == "n":
-                        lines.append(f"{meter} dn d_{name} 0")
-                        lines.append(f"vg_{name} g_{name} 0 {gate:.3f}")
-                        lines.append(f"{name} d_{name} g_{name} 0 0 sky130_fd_pr__{device} w={width} l={length}")
-                    else:
-                        lines.append(f"{meter} d_{name} dp 0")
-                        lines.append(f"vg_{name} g_{name} 0 {VDD - gate:.3f}")
-                        lines.append(f"{name} d_{name} g_{name} vdd vdd sky130_fd_pr__{device} w={width} l={length}")
+                    drain = "dn" if polarity == "n" else "dp"
+                    lines += biased(name, meter, device, polarity, width, length, gate, drain, 3)
                     names.append(meter)
     lines += [
         ".control",
         "set num_threads=1",
-        f"set rndseed={seed}",
         "op",
     ]
     lines += [f"print i({name})" for name in names]
@@ -70,9 +71,14 @@ def deck(seed):
 
 
 def simulate(text, names):
+    # The seed is an option of the netlist, because the mismatch draws are made while it is
+    # parsed, and HSPICE compatibility draws them as the sign-off's sample runs do.
     with tempfile.TemporaryDirectory() as work:
         Path(work, "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+        Path(work, ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=work)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
+                                env=environment)
     values = {}
     for line in result.stdout.splitlines():
         fields = line.replace("=", " ").split()
@@ -102,16 +108,9 @@ def nominal_gm_over_id():
             for step, overdrive in enumerate(OVERDRIVES):
                 tag = f"{device}_{width:g}_{length:g}_{step}".replace(".", "p")
                 for side, shift in (("lo", -0.005), ("hi", 0.005)):
-                    gate = vth + overdrive + shift
                     name = f"{tag}_{side}"
-                    if polarity == "n":
-                        lines.append(f"vm{name} d d{name} 0")
-                        lines.append(f"vg{name} g{name} 0 {gate:.4f}")
-                        lines.append(f"x{name} d{name} g{name} 0 0 sky130_fd_pr__{device} w={width} l={length}")
-                    else:
-                        lines.append(f"vm{name} d{name} d 0")
-                        lines.append(f"vg{name} g{name} 0 {VDD - gate:.4f}")
-                        lines.append(f"x{name} d{name} g{name} vdd vdd sky130_fd_pr__{device} w={width} l={length}")
+                    gate = vth + overdrive + shift
+                    lines += biased(f"x{name}", f"vm{name}", device, polarity, width, length, gate, "d", 4)
                     names.append(f"vm{name}")
     lines += [".control", "set num_threads=1", "op"] + [f"print i({n})" for n in names] + [".endc", ".end"]
     currents = simulate("\n".join(lines) + "\n", names)

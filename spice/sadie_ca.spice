@@ -20,8 +20,8 @@ xstacknsrc classn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.310
 * and the ready ramp are copied from this node, so the first stage wakes in proportion and no fold
 * node falls below the tail, where the pair's channel takes tens of microseconds to recharge.
 * The node is not clamped in power-down, because none of its copies has a path to ground there.
-xfoldref foldbias foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtailsrc tailbias foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
+xfoldref foldbias foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtailsrc tailbias foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
 xtaildiode tailbias tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 * tail, six units
 xtail1 tail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
@@ -40,22 +40,22 @@ xcasdrop cascmid cascmid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.87 l=1.00 ad=
 xcasbias cascp cascp cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=2.69 l=2.00 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
 
 * input pair
-* 750 nA each at gm/ID 27, 1890 um2 each for 0.17 mV of offset; LVT for 0.75 V common mode at ss_cold
+* 750 nA each at gm/ID 27, 1890 um2 each for 0.175 mV of offset; LVT for 0.75 V common mode at ss_cold
 * The area is held there, because a larger gate brings the pair's transit frequency down to a few
 * times the loop's crossover, and at 3800 um2 the control loop lost its phase margin.
-xinn foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=236.35 l=8.00 ad=68.54 as=68.54 pd=473.3 ps=473.3
-xinp foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=236.35 l=8.00 ad=68.54 as=68.54 pd=473.3 ps=473.3
+xinn foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=236.56 l=8 ad=68.6024 as=68.6024 pd=473.7 ps=473.7
+xinp foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=236.56 l=8 ad=68.6024 as=68.6024 pd=473.7 ps=473.7
 
 * folding sources, four units each (1 uA)
-* 327 um2 a unit at gm/ID 16 for 0.16 mV at the input; L = 16 is the longest the models accept
-xtopn1 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtopn2 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtopn3 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtopn4 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtopp1 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtopp2 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtopp3 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
-xtopp4 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
+* 319 um2 a unit at gm/ID 16 for 0.185 mV at the input; L = 16 is the longest the models accept
+xtopn1 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtopn2 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtopn3 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtopn4 foldn foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtopp1 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtopp2 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtopp3 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
+xtopp4 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
 
 * folded cascodes, 250 nA at gm/ID 14
 * L = 2 for area, because the pair's gds turns a cascode's threshold into input offset. At L = 4
@@ -63,9 +63,9 @@ xtopp4 foldp foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919
 xcasn mirror cascp foldn foldn sky130_fd_pr__pfet_01v8_lvt w=2.69 l=2.00 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
 xcasp gatep cascp foldp foldp sky130_fd_pr__pfet_01v8_lvt w=2.69 l=2.00 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
 
-* mirror load, 250 nA at gm/ID 20 and L = 16, 155 um2 each for 0.10 mV at the input
-xloadn loadn mirror vssa vssa sky130_fd_pr__nfet_01v8 w=9.69 l=16.00 ad=2.81 as=2.81 pd=19.96 ps=19.96
-xloadp loadp mirror vssa vssa sky130_fd_pr__nfet_01v8 w=9.69 l=16.00 ad=2.81 as=2.81 pd=19.96 ps=19.96
+* mirror load, 250 nA at gm/ID 20 and L = 16, 158 um2 each for 0.10 mV at the input
+xloadn loadn mirror vssa vssa sky130_fd_pr__nfet_01v8 w=9.87 l=16 ad=2.8623 as=2.8623 pd=20.32 ps=20.32
+xloadp loadp mirror vssa vssa sky130_fd_pr__nfet_01v8 w=9.87 l=16 ad=2.8623 as=2.8623 pd=20.32 ps=20.32
 
 * load cascodes, 250 nA at gm/ID 18
 * Both load drains sit at the same voltage, because the mirror and gaten nodes differ by up to 0.3 V
@@ -120,7 +120,7 @@ xoffgn gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * wake delay
 * A folding-source copy charges 1 pF, so the output gates are released about 8 us after the first
 * stage's bias arrives, some 20 us after pd release. Until then the tied gates hold CE at quiescent.
-xreadysrc ready foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=20.41 l=16.00 ad=5.919 as=5.919 pd=41.4 ps=41.4
+xreadysrc ready foldbias vdda vdda sky130_fd_pr__pfet_01v8 w=19.96 l=16 ad=5.7884 as=5.7884 pd=40.5 ps=40.5
 xreadycap ready vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xoffready ready pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long first inverter limits crowbar current on the slow ramp

@@ -22,8 +22,8 @@ xpkc nd vbp zk vdda sky130_fd_pr__pfet_01v8_lvt w=7.11 l=1.0 ad=2.0619 as=2.0619
 xnkc nd ib yk vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, gm/ID 15 at minimum width
 
 * NMOS diode and sink units, swapped once after each use of the sink
-xnc yc nd vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=13.7 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit, gm/ID 8 at 600 nA, 16 um2 for 1% pair sigma
-xnd yd nd vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=13.7 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit, as xnc
+xnc yc nd vssa vssa sky130_fd_pr__nfet_01v8 w=1.16 l=13.8 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ unit, gm/ID 8 at 600 nA, 16 um2 for 1% pair sigma
+xnd yd nd vssa vssa sky130_fd_pr__nfet_01v8 w=1.16 l=13.8 ad=0.3364 as=0.3364 pd=2.9 ps=2.9 $ unit, as xnc
 xsnc_diode yk nb yc vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsnd_sink ys nb yd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsnc_sink ys n yc vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -21,8 +21,8 @@ SWITCHES = ["xoffib", "xoffbp", "xoffcp", "xoffcl", "xoffcn", "xoffgp", "xoffgn"
 # Input-referred offset budget (sigma) and its shares. A smaller share for the pair would need more
 # gate area, which brings the pair's transit frequency down towards the control loop's crossover.
 OFFSET = 0.30e-3
-PAIR_SHARE = 0.17e-3
-TOP_SHARE = 0.16e-3
+PAIR_SHARE = 0.175e-3
+TOP_SHARE = 0.185e-3
 LOAD_SHARE = 0.10e-3
 CASCODE_SHARE = 0.05e-3
 

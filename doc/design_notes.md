@@ -16,6 +16,8 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **Most time steps sit on the clock edges.** A profile of the whole front end at tt with a 1 µs step cap found about 230 time points per cycle, of which about 95 fall in the 40 ns after the falling clock edge and 95 in the 20 ns after the rising one, where the clock buffer, its level shifter, the comparator's clock gate and the StrongARM switch in series. Three quarters of the run time is spent evaluating the device models, so the run time follows the number of MOS instances. The five trim-bit level shifters (50 devices) were removed, because the trim bits only drive NMOS switch gates.
 
+**The first mismatch table could not be reproduced.** Its sample decks set the seed in the control section, after the netlist had been parsed and the mismatch drawn, so every run drew afresh, and without HSPICE compatibility they drew unlike the sign-off's sample runs. Two runs of the same generator gave A_VT of the PMOS device as 6.98 and 8.24 mV·µm. The seed is now a netlist option and the decks run with `ngbehavior=hsa` as the sign-off does, and two runs give the same table. The new coefficients moved the control amplifier's and the reference pair's sizes by up to 2 %, after the offset shares of the amplifier were set anew.
+
 **The whole front end took 2.8 s of CPU per clock cycle.** The step was capped at 10 ns. With a 100 ns cap, ngspice still resolves each decision at the clock's breakpoints, the integrator output agrees to 0.1 mV and the bit stream of a 45-cycle run matches but for one pair of neighbouring bits. A cycle now takes about 0.65 s.
 
 ## Comparator
@@ -36,7 +38,7 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **A −8 mV error remained.** With the gates clamped to the rails, the floating pair shared the two gate charges on release and turned both output devices hard on. Until the ramp trips, the gates are tied to the replica diodes, so the output wakes at its quiescent current.
 
-**The control amplifier's offset was 1.25 mV (sigma).** Thirty fixed-seed samples at tt of the gm/ID-sized amplifier moved E of a real part by more than the 0.38 mV budget. The pair, folding sources and loads are now sized by area from the Pelgrom coefficients for 0.30 mV (pair 0.17, folding sources 0.16, loads 0.10 and cascodes 0.05 mV), which measures 0.269 mV over 30 samples (`ca_offset`, tt). Note that the kit scales the NMOS threshold mismatch by (0.035·7/W + 0.965), so the old 0.44 µm loads had an effective A_VT of 7.3 mV·µm against the 4.96 fitted on devices at least 2 µm wide.
+**The control amplifier's offset was 1.25 mV (sigma).** Thirty fixed-seed samples at tt of the gm/ID-sized amplifier moved E of a real part by more than the 0.38 mV budget. The pair, folding sources and loads are now sized by area from the Pelgrom coefficients for 0.30 mV (pair 0.175, folding sources 0.185, loads 0.10 and cascodes 0.05 mV, 0.28 mV in all), and the design measured 0.269 mV over 30 samples (`ca_offset`, tt, before the coefficients were drawn again as described below). Note that the kit scales the NMOS threshold mismatch by (0.035·7/W + 0.965), so the old 0.44 µm loads had an effective A_VT of 7.3 mV·µm against the 4.96 fitted on devices at least 2 µm wide.
 
 **Large folding sources on the shared PMOS reference broke the wake-up.** Twelve 217 µm² units put about 10 pF on the reference node, which then took some 30 µs to fall from VDDA. The NMOS class-AB replica lagged the PMOS one and CE ran up to 1.2 V before the ready ramp tripped. The folding sources have their own reference node, and the class-AB stack and the load-cascode bias keep the small, fast one.
 
