@@ -1,101 +1,13 @@
 * CTIA loop gain with the cell on the working electrode
+* Hold and integrate modes at -500, 0 and +500 nA through the cell, at E = 0.
+.control
+set sweep = icell
+set cases = ( "-500n" "0" "500n" )
+.endc
 .include $ROOT/benches/randles.spice
-.include $ROOT/benches/iref_source.spice
-.include $ROOT/benches/loop_afe.spice
-.param hold=1 icell=0 vinj=1 iinj=0
-
-* supplies
-vdda vdda 0 {vdd}
-vdd vdd 0 {vdd_dig}
-vddb vddb 0 {vdd}
-
-* set voltages through their source impedance
-vwes_src wes_src 0 1.0
-rwes wes_src vwes 1k
-vres_src res_src 0 1.0
-rres res_src vres 1k
-
-* reference current
-xiref vdda vddb iref iref_source
-
-* hold input as a static level
-vhold hold_in 0 {hold * vdd_dig}
-
-* front end with the control loop closed at re
-xafe vdda 0 vdd 0 we re re ce vwes vres iref amp_out cint_out hold_in loop_afe
+.include $ROOT/benches/ctia_loop_body.spice
+.param icell=0
 
 * cell at E = 0 with the stated current
 xcell ce re we randles cdl={cdl} diffusion={diffusion} icell={icell} e=0
-
-* Tian probe between the amplifier output and Cint
-vprobe cint_out amp_out dc 0 ac {vinj}
-iprobe 0 amp_out dc 0 ac {iinj}
-
-* bottom-plate parasitic of Cint, which the MIM model leaves out
-cbottom cint_out 0 0.6p
-
-* DC path across Cint in integrate mode
-* The 1e12 H inductor closes the CTIA's DC loop without touching it above 1 Hz. In hold, the series
-* resistor opens it, so the hold switch alone carries the cell current as it does on the chip.
-lclose we close_mid 1e12
-rclose close_mid cint_out {hold > 0.5 ? 1e15 : 1m}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(we) v(vwes) v(amp_out) v(cint_out) i(vprobe)
-
-foreach mode 1 0
-  foreach current -500n 0 500n
-    if $mode = 1
-      set mode_name = hold
-    else
-      set mode_name = integrate
-    end
-    alterparam hold = $mode
-    alterparam icell = $current
-    alterparam vinj = 1
-    alterparam iinj = 0
-    reset
-
-    * check the operating point before any margin
-    op
-    let we_error_mv = 1e3 * (v(we) - v(vwes))
-    let amp_out_v = v(amp_out)
-    echo "$mode_name at $current: WE error $&we_error_mv mV, amplifier output $&amp_out_v V"
-    echo "we_error_mv = $&we_error_mv"
-    echo "amp_out_v = $&amp_out_v"
-    if abs(we_error_mv) >= 1 or amp_out_v < 0.45 or amp_out_v > 1.55
-      echo "$mode_name at $current: operating point out of range, no loop gain written"
-      echo "pm_deg = 0"
-    else
-      * inject a voltage in series
-      * Start at 0.5 Hz. In integrate mode the loop gain stays close to +90 degrees down to the millihertz
-      * range, since the inductor only takes over from Cint below about 25 mHz.
-      ac dec 20 0.5 100meg
-      set voltage_plot = $curplot
-      let amp_side = v(amp_out)
-      let cint_side = v(cint_out)
-
-      * inject a current into the amplifier side
-      alterparam vinj = 0
-      alterparam iinj = 1
-      reset
-      ac dec 20 0.5 100meg
-
-      * combine the two runs into the return ratio
-      * Voltage and current loop gains Tv and Ti give T = (Tv Ti - 1)/(Tv + Ti + 2), after Tian, Visvanathan,
-      * Hantgan and Kundert, Striving for small-signal stability. i(vprobe) flows from cint_out to amp_out.
-      let tv = -{$voltage_plot}.amp_side / {$voltage_plot}.cint_side
-      let into_load = -i(vprobe)
-      let ti = (1 - into_load) / into_load
-      let loop_gain = (tv * ti - 1) / (tv + ti + 2)
-      let loop_real = real(loop_gain)
-      let loop_imag = imag(loop_gain)
-      wrdata loop_{$mode_name}_{$current}.txt loop_real loop_imag
-    end
-  end
-end
-.endc
 .end

@@ -50,6 +50,8 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The cascode length sets the systematic offset over corners.** The two PMOS cascodes see different drain voltages. At 4 µm that left −19 µV at ff_hot, and at 1 µm +45 µV at tt, while 2 µm gives +20, +9 and −2 µV at tt, ss_cold and ff_hot. The nominal `wake` bench at 1 µF is sensitive to about 15 µV of the two amplifiers' combined offset, because its cell starts at the exact set potential and the difference recharges through RΩ.
 
+**The 0.27 mV control amplifier cut the CTIA loop's margin with a cell.** The amplifier above (commit 4f1d0b9) met its own rows, but with it the CTIA loop with a 10 nF or 1 µF cell had only 31° of margin at ss_cold in hold at −500 nA (`ctia_loop`, schematic), against 76° with the first amplifier, while the CTIA alone with WE open kept 57°. The CTIA loop with a cell closes through the solution node, which the control amplifier holds, but the interaction was not traced further. The nominal 1 µF wake at ff_hot also read 22.6 nA of recharge at the end of hold against 18 nA. The first amplifier is kept in the release until the two loops are designed together, so its offset stays at 1.25 mV (sigma).
+
 ## CTIA amplifier
 
 **The fold collapsed and the output railed.** This was the width-bin effect above. Every mirror is made of unit devices.
