@@ -107,3 +107,95 @@ and the item stands in ``signoff/pending``.
      - medium
      - A synchronised rising edge of START begins one conversion, only from sleep; START must stay high for two CLK periods; READY clears when it is accepted.
      - ``seq_reset`` holds START for three clocks; ``sequence`` runs two requests; the sequencer bench case comes with the bench (later, listed).
+
+Review of the first circuit
+---------------------------
+
+The first circuit met its rows only as a nominal schematic. A review of its
+netlists and runs, with 30 fixed-seed mismatch samples at tt, gave the findings
+F1 to F10. The plan's second round (M1 to M5) followed from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Source and sink differ by 5.5 % (sigma) on a real part, so (source − sink)/2 has a sigma of 17 nA against the 2 nA offset current.
+     - high
+     - The two PMOS units swap between source and copy once after each use of the source, and the two NMOS units between diode and sink once after each use of the sink.
+     - ``reference_offset_current`` (``offset`` on the core alone, 10 samples, 3 sigma); ``offset_current`` at ff_hot on the extracted core.
+   * - F2
+     - The reference gain spread (5.7 % sigma) exceeds the trim range.
+     - high
+     - Larger mirror units, and a bench IREF source whose own mismatch is small.
+     - ``trim_reach`` on 30 samples, every sample.
+   * - F3
+     - The CTIA's offset is 5.1 mV and the control amplifier's 1.25 mV (sigma), so E of a real part is about 5 mV off.
+     - high
+     - Not fixed yet. A control amplifier sized by area for 0.3 mV measured 0.27 mV (sigma) but cut the CTIA loop's margin with a cell to 31° at ss_cold, so the first one is kept; the CTIA is not resized yet (design notes).
+     - ``potential_offset`` (whole front end in hold, 30 samples, 3 sigma) with both amplifiers' own offsets printed; ``ctia_offset_sigma``; ``control_amp_offset_sigma``. Both own rows are listed in ``signoff/pending``.
+   * - F4
+     - The sizing script sizes by gm/ID alone and sees no matching.
+     - medium
+     - ``sizing/mismatch.py`` fits A_VT and A_beta of each device type from a 60-seed sample run into ``sizing/mismatch.toml``, and the sizing modules set areas from the budgets with it.
+     - ``tests/test_mismatch.py``; ``tests/test_sizes.py`` keeps the netlists equal to the script.
+   * - F5
+     - The CTIA's class-A output cuts off while it pulls a displaced floating cell back.
+     - high
+     - Not fixed yet: the class-AB second stage is still to be designed.
+     - ``wake_time_displaced_cell`` at every corner, listed in ``signoff/pending``.
+   * - F6
+     - No bench measures how far the integrator output moves from the comparator threshold.
+     - medium
+     - The peak of V(integ) − V(VWES) over the counted cycles is printed by ``potential``.
+     - ``integrator_swing`` (own row, at most 0.3 V) at ±500 nA, every corner.
+   * - F7
+     - CI ran 74 minutes and 475 CPU-minutes on a slower machine, and ``sequence`` missed the 30 minutes that ``signoff`` allows a run.
+     - high
+     - In part. A profile of the whole front end found three quarters of the time in device evaluation and most steps on the clock edges; the trim-bit level shifters (50 devices) are removed and the count benches cap the step at 1 µs. The extracted core brings back 40 MOS instances (dummies and fingers) and 1,251 capacitors, so runs still exceed 10 minutes with every core busy, and the long count benches may run an hour (README, CI time).
+     - ``.ci/run`` prints each bench's runs, simulated cycles and run times; README table.
+   * - F8
+     - The review table said ``system`` misses its row while the README and datasheet gave it as met.
+     - low
+     - S4 corrected.
+     - This table.
+   * - F9
+     - ``wake`` starts the double layer at the exact set potential.
+     - low
+     - ``wake_own_hold`` finds each sample's own offsets in hold and starts its cell there.
+     - ``make mismatch-wake`` (1 µF, ss_cold, 5 samples), recorded in the README.
+   * - F10
+     - ``make conversion`` ran a 1 µF conversion that printed nothing for 21 minutes.
+     - low
+     - A 10 nF conversion at tt that reports its progress, then the count, the ones density and its error.
+     - ``make conversion``.
+   * - M1
+     - The PMOS source falls into triode at E = +0.5 V, ss, 0 °C, 1.7 V.
+     - high
+     - The LVT steering switches are the source's cascode with their on-gate at a bias, 1 µm long; the source runs at gm/ID 12.
+     - ``source_compliance`` (own row, at most 0.1 %, ss_cold).
+   * - M2
+     - A sink swap on every clock does nothing at zero input.
+     - high
+     - Swaps once per use, while the device is in its dump.
+     - ``reference_offset_current`` from the transient ``offset`` bench on 10 samples.
+   * - M3
+     - Budgets at the limits leave no room for gain, ripple and leakage, and 30 samples estimate sigma within 13 %.
+     - medium
+     - 0.38 mV per amplifier and 0.11 % for source against sink, design aimed at 75 % of each limit.
+     - ``potential_offset`` and ``reference_offset_current``.
+   * - M4
+     - A 3 sigma trim row fails by construction.
+     - medium
+     - ``trim_reach`` judged on every sample.
+     - ``trim_reach`` on 30 samples.
+   * - M5
+     - With a cell on WE a compensation error hardly shows.
+     - medium
+     - A WE-open case of the CTIA loop, and the compensation fault aimed there; the layout fault is a connectivity slip that LVS catches.
+     - ``ctia_loop_open`` at every corner; faults ``ctia_compensation`` and ``core_layout``.
