@@ -94,6 +94,10 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The whole-macro count missed by three counts at ss_cold and ff_hot.** With the start fixed, `system` read 170 of 200 against an ideal 166.7 at ss_cold and ff_hot (1.67 %) and 169 at tt (1.17 %). The count followed the WE-pin current within 0.42 %. The rest was the 1 µF double layer recharging in the count: 18 pC drained by 400 nA during 45 µs of sleep, the 6 pC of the wake-up and the few microvolts between E in hold and in conversion. The bench ran the default SETTLE of 12, which the datasheet's own rule gives only for cells up to 10 nF. It now runs the SETTLE of 118 cycles that the rule gives for its cell and sleep.
 
+**A cell started at a part's own offsets recharged by half of them.** The mismatch wake bench shifts WE and the solution side of the cell by each sample's own offsets. With the ladder nodes moved with WE, the formal-potential source between the ladder's end and the double layer's far plate made the initial conditions disagree, and the solver met them halfway, so the double layer started about half the offset away from where the hold held it, and drew up to 1.7 µA at the end of hold. The ladder now moves with the solution side, and Rct takes the difference (2 nA for 2 mV in the kinetic cell).
+
+**Some samples settle slowly in hold.** A mismatch sample whose operating point needs gmin or source stepping took about 100 µs to settle in hold, so a 60 µs transient read its CTIA offset as −6.9 mV where it settled at −3.4 mV. The offset benches read the offsets between 150 and 200 µs.
+
 **The whole macro ran at 2 s of CPU a cycle with a 1 µF cell,** against 0.65 s with 10 nF. The comparator's inputs are then only a few millivolts a cycle, so each decision takes more steps. This is accepted, and the 1 µF runs are kept few.
 
 **The first control-loop deck railed the CTIA.** The CTIA output was left apart from Cint, so nothing closed its loop. The deck ties the two together.
