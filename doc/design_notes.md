@@ -64,6 +64,8 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **Fixed amplifier offsets set the end-of-hold current.** With 1 µF the double layer recharges through RΩ with a 1 ms time constant, so any offset in E flows as offset/1 kΩ long after the wake. The control amplifier was −57 to −126 µV and the CTIA up to 31 µV. Three fixes brought both under 25 µV at every corner on the schematic. The control amplifier's mirror loads are cascoded, so both sides sit at the same drain voltage. Its PMOS cascode drop device is shorter, which takes the cascode out of triode at ss, 0 °C. The CTIA's load cascode bias takes a second 16 µm shift device, which gives the loads about 0.3 V of drain voltage. Note that mismatch is not in this bench: with the control amplifier's offset sigma near 1.25 mV, a real part needs the double layer to start where its own hold leaves it.
 
+**The CTIA is still the gm/ID-sized amplifier.** Its offset is about 5 mV (sigma) against the 0.38 mV budget, and its class-A output still cuts off when a release finds the cell displaced. A redesign was simulated on the schematic but is not in the release: a 70/20 µm LVT pair with 48.75/20 µm folding sources at 1.5 µA, a floating class-AB output stage like the control amplifier's with 35/0.5 µm output devices at 1.4 µA, and two Miller capacitors (2.4 and 4.2 pF, in the ratio of the two gates' moves at release, each through 93 kΩ of poly). It gave 0.369 mV (sigma, 30 samples, tt), margins of at least 46° with WE open and 47° with a cell, and met `wake_time_displaced_cell` at every corner. It missed `wake_time` at ss_cold with 1 µF (23 nA of recharge at the end of hold against 18 nA, about 10 nA of it from the control amplifier's own −11 µV), and its poly resistors are not yet drawn by the core's layout script. A wider pair lowered the tail-node pole and took the WE-open margin at ff_hot to 41°.
+
 ## Bias, trim and reference
 
 **3 µA in power-down.** A start-up stack with its gates on `pd` left its inner nodes floating 0.26 V above VDDA. The stack gates are on VSSA and a separate `pd`-gated switch is in series.
