@@ -157,7 +157,7 @@ F1 to F10. The plan's second round (M1 to M5) followed from them.
    * - F7
      - CI ran 74 minutes and 475 CPU-minutes on a slower machine, and ``sequence`` missed the 30 minutes that ``signoff`` allows a run.
      - high
-     - In part. A profile of the whole front end found three quarters of the time in device evaluation and most steps on the clock edges; the trim-bit level shifters (50 devices) are removed and the count benches cap the step at 1 µs. The extracted core brings back 40 MOS instances (dummies and fingers) and 1,251 capacitors, so runs still exceed 10 minutes with every core busy, and the long count benches may run an hour (README, CI time).
+     - In part. A profile of the whole front end found three quarters of the time in device evaluation and most steps on the clock edges; the trim-bit level shifters (50 devices) are removed and the count benches cap the step at 1 µs. The extracted core holds 242 MOS instances (dummies and fingers included) against the schematic's 201, and 1,431 wiring capacitors, so runs still exceed 10 minutes with every core busy, and the long count benches may run an hour (README, CI time).
      - ``.ci/run`` prints each bench's runs, simulated cycles and run times; README table.
    * - F8
      - The review table said ``system`` misses its row while the README and datasheet gave it as met.

@@ -25,84 +25,126 @@ The ones density is D = (1 + I/600 nA)/2, where I is the anodic current flowing 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Each names the bench and corner of the run that made it. The full table of every corner is written by `signoff run` to `build/signoff/sadie/spec/table.md`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
 
-| Row | Limit | Worst figure | Where | Bench |
-|---|---|---|---|---|
-| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.048 mV | ss_cold, −500 nA, E = 0 | `potential` |
-| Ones-density error, 200 cycles, −250, 0, +250 nA | ≤ 1.5 % | 0.50 % | tt, 0 nA | `density` |
-| Input offset current, 100 cycles | ≤ 2 nA | 0.68 nA | ff_hot | `offset` |
-| Wake-up to the first valid bit | ≤ 200 µs | 130 µs | every corner, 10 nF and 1 µF | `wake` |
-| Power-down current of VDDA | ≤ 50 nA | 5.2 nA | ff_hot | `sleep` |
-| Active supply current | ≤ 30 µA | 15.0 µA | tt, −500 nA | `supply` |
-| Control-loop phase margin | ≥ 45° | 113° | ss_cold | `control_loop` |
-| CTIA loop phase margin | ≥ 45° | 76° | ss_cold, 10 nF, hold | `ctia_loop` |
-| Bias start-up | ≤ 100 µs | 0.48 µs | ss_cold | `bias_start` |
-| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 1.17 % | ss_cold | `system` |
-| Two conversions with a sleep between them | ≤ 1.5 % | 0.50 % | tt | `sequence` |
-| Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` |
-| Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` |
-| Control-amplifier offset sigma (stretch) | ≤ 1.5 mV | 1.25 mV | tt, 30 samples | `ca_offset` |
-| CTIA input-pair headroom (own row) | ≥ 100 mV | 750 mV | ss_cold, VWES = 1.25 V | `ctia_headroom` |
-| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | no valid bit at 1 µF, unmet | every corner | `wake_displaced` |
+| Row | Limit | Worst figure | Where | Bench | Core |
+|---|---|---|---|---|---|
+| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.049 mV | ss_cold, −500 nA, E = 0 | `potential` | extracted |
+| Ones-density error, 200 cycles, −250, 0, +250 nA | ≤ 1.5 % | 0.17 % | ss_cold, −250 nA | `density` | extracted |
+| Input offset current, 100 cycles | ≤ 2 nA | 0.44 nA | ff_hot | `offset` | extracted |
+| Wake-up to the first valid bit | ≤ 200 µs | 130 µs | every corner, 10 nF and 1 µF | `wake` | extracted |
+| Power-down current of VDDA | ≤ 50 nA | 5.1 nA | ff_hot | `sleep` | extracted |
+| Active supply current | ≤ 30 µA | 15.6 µA | tt, −500 nA | `supply` | extracted |
+| Control-loop phase margin | ≥ 45° | 112° | ss_cold, 10 nF, diffusion | `control_loop` | schematic |
+| CTIA loop phase margin, cell on WE | ≥ 45° | 76° | ss_cold, 10 nF | `ctia_loop` | schematic |
+| CTIA loop phase margin, WE open (own row) | ≥ 45° | 51° | ff_hot | `ctia_loop_open` | schematic |
+| Bias start-up | ≤ 100 µs | 0.48 µs | ss_cold | `bias_start` | |
+| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 0.67 % | tt | `system` | extracted |
+| Two conversions with a sleep between them | ≤ 1.5 % | 0.50 % | tt | `sequence` | extracted |
+| Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.156 V | ff_hot, +500 nA, E = 0 | `potential` | extracted |
+| Source current at E = +0.5 V against E = 0 (own row) | ≤ 0.1 % | 0.067 % | ss_cold | `ref_compliance` | schematic |
+| CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 750 mV, 110.5 dB | ss_cold | `ctia_headroom` | schematic |
+| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at 10 nF; no valid bit at 1 µF (570 to 600 nA at the end of hold against 500 nA), unmet | every corner | `wake_displaced` | extracted |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
+| Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
+| Offset current of the core alone (core configuration) | ≤ 2 nA | 0.44 nA | ff_hot | `offset` | extracted |
 
-The figures are from `signoff run signoff/sadie.toml` on the schematic, in the last `.ci/run`. The sequencer's figures come from its RTL in Icarus and from the routed block of the stock flow. The real-number model, the sequencer's self-checking bench around it and the drawn core are not built yet, so their rows have no figure.
+The real-number model and the sequencer's self-checking bench around it are not built yet, so their rows have no figure. Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
+## Matching
+
+Each row runs at tt on fixed-seed mismatch samples, from the same `.ci/run`. The device coefficients behind the sizing come from `make mismatch` (A_VT of 5.0, 7.6, 8.5 and 14.2 mV·µm for `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and `pfet_01v8_lvt`).
+
+| Row | Limit | Figure | Samples | Bench | Core |
+|---|---|---|---|---|---|
+| E offset of the whole front end in hold, untrimmed (own row) | ≤ 2 mV at 3σ | 14.06 mV, unmet | 30 | `hold_offset` | extracted |
+| CTIA offset (own row) | ≤ 0.38 mV σ | 5.06 mV, unmet | 30 | `ctia_offset` | schematic |
+| Control-amplifier offset (stretch) | ≤ 1.5 mV σ | 1.25 mV | 30 | `ca_offset` | |
+| Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | −1.70 nA | 10 | `offset` | extracted |
+| Trim residual of every sample at its own code (own row) | ≤ 0.3 % | 0.24 % | 30 | `trim_reach` | schematic |
+
+The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The amplifiers are not resized yet, so E of a real part is off by about 5 mV (σ), almost all of it the CTIA's.
+
+## Layout
+
+`make layout` draws the core with gdstk from the block netlists into `build/layout/sadie_core.gds`. It is clean in Magic's and KLayout's DRC and matches in LVS, and `signoff` reports its area as 77,453 µm² (420.6 × 184.1 µm). The Cint array sits on the left with its WE edge towards the transistor rows; the input pair, hold switch and steering switches are in the rows nearest that edge, and each mirror array is in common centroid with dummies and a guard ring. The plot is made by `make layout-plot`.
+
+![sadie_core layout](doc/layout.png)
+
+## Records outside CI
+
+| Record | Result | Run |
+|---|---|---|
+| Two conversions at 1 µF, 10 ms sleep, SETTLE = 681 | 0.50 % of full scale (151 of 200 at +300 nA, 67 of 200 at −200 nA) | `make sequence-1u`, tt, commit d6a0dc7 with the schematic core |
+| 1 µF wake at ss_cold, 5 samples, each cell started at its own hold | 3 samples valid at 130 µs, 5 to 10 nA of recharge at the end of hold; 2 samples give no valid bit, because their hold leaves E 5.2 and 3.1 mV off the set potential | `make mismatch-wake`, commit f4faa9c with the extracted core |
+| Range crossings | not run yet (listed) | `make crossings` |
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff run` judges every row of `signoff/sadie.limits.toml` at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and `d_cosim` for Icarus, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT`, Magic, netgen and KLayout for the drawn core's checks, Python 3.11 with the packages of `requirements.txt` (gdstk draws the core), and `signoff`, the project's sign-off command. `signoff run` judges every row of `signoff/sadie.limits.toml` at every corner, and `signoff/sadie_core.toml` judges the drawn core with its DRC, LVS and its own locked row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 ## Use
 
-On a fresh machine, install the Python packages and run one conversion of the whole macro at the typical corner. It prints the count and the ones density of a 200-cycle conversion at +400 nA, with the error against the faradaic current:
+On a fresh machine, install the Python packages and run one conversion of the whole macro at the typical corner. It reports its progress, then the count and the ones density of a 200-cycle conversion at +400 nA with a 10 nF cell, with the error against the faradaic current. It takes about five minutes of one core on an idle machine.
 
 ```
 python3 -m pip install -r requirements.txt
 make conversion
 ```
 
-Run the tests (pytest, then `signoff run` on `signoff/sadie.toml`, which takes about half an hour on 8 cores):
+Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
 ```
 make check
 ```
 
-`make test` runs only pytest. `.ci/run` installs what it needs, runs `make check`, prints `signoff/pending` and the time of each bench.
+`make test` runs only pytest. `.ci/run` installs what it needs, runs `make check`, prints `signoff/pending` and the runs, simulated cycles and run times of each bench.
 
 | Target | What it does |
 |---|---|
 | `make tables` | gm/ID tables of the kit's devices at each corner, in `build/sizing/` |
+| `make mismatch` | Pelgrom coefficients of each device type from a 60-seed sample run, written to `sizing/mismatch.toml` |
 | `make sizes` | device sizes of every block from those tables |
 | `make cosim` | the sequencer compiled for ngspice's `d_cosim` |
+| `make layout`, `make layout-plot` | the core drawn from its netlists into `build/layout/sadie_core.gds`, and `doc/layout.png` from that GDS |
 | `make trim` | chooses the trim code from the reference pair's DC run at tt and rewrites `benches/trim_code.spice` |
 | `make reset` | reset test of the sequencer in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd |
+| `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.md` |
+| `make sequence-1u` | two conversions at 1 µF with a 10 ms sleep and SETTLE = 681 |
+| `make mismatch-wake` | the 1 µF wake at ss_cold on 5 mismatch samples, each cell started where its own hold leaves it |
+
+The last three are too long for CI. Their configurations live in `targets/`, because CI runs every configuration in `signoff/`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, with the reason for each size beside the device |
-| `sizing/` | gm/ID tables and the sizing script |
+| `sizing/` | gm/ID tables, the mismatch table and the sizing script |
 | `benches/` | ngspice decks, the cell model and the bench harness |
+| `layout/` | the core's drawing script and its plot |
 | `rtl/`, `tb/`, `flow/` | sequencer, its reset test, the OpenROAD flow script |
 | `sadie/` | measurement code that the benches' post scripts run |
-| `tests/` | pytest of the measurement code and of the netlist sizes |
-| `doc/` | datasheet, design review table, design notes |
+| `targets/` | configurations of the records run outside CI |
+| `tests/` | pytest of the measurement code and of the netlist sizes, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design notes, plots |
 
 ## CI time
 
-The last `.ci/run` on a clean clone took 29 minutes of wall time on 8 cores, with 148 minutes of CPU in the benches. The table keeps the plan's CPU estimate beside the measured time of each bench in that run. A whole-front-end cycle costs 0.65 s of CPU with a 10 nF cell on an idle machine, and 2 to 2.5 s with a 1 µF cell or with all cores busy. `sequence`, one run of 18 minutes, sets the wall time.
+The last `.ci/run` on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores, with 232 minutes summed over the benches' runs for 7,704 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 3.5 to 6 s, against about 1.2 s on a lightly loaded machine, because the extracted core holds 242 MOS instances (dummies and fingers included) against the schematic's 201, and 1,431 wiring capacitors. The plan's 10-minute bound on a single run is not met by `sequence`, `system` and `density`, which may therefore run an hour each.
 
-| Bench | Runs | Cycles a run | Plan | Measured CPU | Longest run |
-|---|---|---|---|---|---|
-| `potential` | 18 | 47 | 14 min | 19 min | 72 s |
-| `density` | 9 | 217 | 32 min | 54 min | 425 s |
-| `system` | 3 | 332 | 12 min | 28 min | 571 s |
-| `sequence` | 1 | 448 | 8 min | 18 min | 1066 s |
-| `wake`, `wake_displaced` | 12 | 56 | 5 min (with `supply`, `offset`) | 14 min | 73 s |
-| `supply`, `offset`, `sleep` | 4 | 15 to 126 | | 2.6 min | 67 s |
-| AC, headroom, start-up, 30 mismatch samples | 60 | | 3 min | 8.6 min | 24 s |
-| Sequencer flow and reset test | 2 | | 5 min | 3.4 min | 205 s |
+| Bench | Runs | Cycles | Summed run time | Longest run |
+|---|---|---|---|---|
+| `potential` | 18 | 855 | 57 min | 231 s |
+| `density` | 9 | 1,957 | 61 min | 490 s |
+| `system` | 3 | 996 | 30 min | 636 s |
+| `sequence` | 1 | 448 | 20 min | 1,176 s |
+| `offset` (10 mismatch samples and nominal) | 11 | 1,386 | 23 min | 133 s |
+| `wake`, `wake_displaced` | 12 | 672 | 16 min | 89 s |
+| `hold_offset` (30 samples) | 30 | 600 | 2.9 min | 7 s |
+| `supply`, `sleep` | 3 | 70 | 1.7 min | 48 s |
+| AC loops, headroom, start-up | 33 | | 11.6 min | 37 s |
+| `trim_reach`, `ca_offset`, `ctia_offset`, `ref_compliance` | 91 | | 6.4 min | 20 s |
+| Sequencer flow and reset test | 2 | | 3.3 min | 196 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 1.8 min | 110 s |

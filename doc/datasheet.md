@@ -6,7 +6,7 @@ D = (1 + I / 600 nA) / 2
 
 where I is the mean anodic current flowing out of the WE pin into the cell. A control amplifier drives the counter electrode (CE) so that the reference electrode (RE) follows VRES. The cell potential is E = V(WE) − V(RE), set by V(VWES) − V(VRES).
 
-All figures in this datasheet come from the schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Each figure names the bench and corner that produced it.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every figure of a bench that holds it comes from its extracted layout (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure names the bench and corner that produced it and whether the core was extracted, and all come from ngspice 45 in the last `.ci/run`.
 
 ## Pins
 
@@ -19,7 +19,7 @@ All figures in this datasheet come from the schematic, simulated in ngspice 45 w
 | CE | output | analog | counter electrode drive, high impedance in power-down |
 | VWES, VRES | input | analog | set voltages, 0.75 to 1.25 V |
 | IREF | input | analog | 1.0 µA bench current, sunk |
-| TRIM[4:0] | input | VDD | gain trim code, 16 at mid scale |
+| TRIM[4:0] | input | VDD | gain trim code, 16 at mid scale, driving NMOS switches only |
 | CLK | input | VDD | 100 kHz |
 | RST_N, START | input | VDD | reset, conversion request |
 | SETTLE[15:0] | input | VDD | settling cycles before counting, at least 12 |
@@ -50,31 +50,46 @@ The cell potential settles within 0.2 mV in the first cycle after release and st
 
 ![Cycle means of E after power-down release at tt](wake_tt.png)
 
-The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT` (schematic).
+The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the last `.ci/run` with the core extracted.
 
 ## Electrical characteristics
 
-Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, trim code 16. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the schematic in the sign-off run of `signoff/sadie.toml`.
+Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the committed trim code 15. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the sign-off run of `signoff/sadie.toml`. The benches marked (x) hold the extracted core, the others the schematic.
 
 | Parameter | Condition | Value | Limit | Bench, corner |
 |---|---|---|---|---|
-| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.048 mV | ≤ 2 mV | `potential`, ss_cold |
-| Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF | 0.50 % of full scale | ≤ 1.5 % | `density`, tt |
-| Input offset current | 100 cycles at zero input, Cint measured in the run (35.6 pF) | 0.68 nA | ≤ 2 nA | `offset`, ff_hot |
-| Wake-up to the first valid bit | E = +0.5 V, +500 nA, Cdl = 10 nF and 1 µF | 130 µs | ≤ 200 µs | `wake`, every corner |
-| Power-down current of VDDA | CLK running, IREF source counted | 5.2 nA | ≤ 50 nA | `sleep`, ff_hot |
-| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 15.0 µA | ≤ 30 µA | `supply`, tt |
-| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 113° | ≥ 45° | `control_loop`, ss_cold |
+| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.049 mV | ≤ 2 mV | `potential` (x), ss_cold |
+| Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF | 0.17 % of full scale | ≤ 1.5 % | `density` (x), ss_cold |
+| Input offset current | 100 cycles at zero input, Cint measured in the run | 0.44 nA | ≤ 2 nA | `offset` (x), ff_hot |
+| Wake-up to the first valid bit | E = +0.5 V, +500 nA, Cdl = 10 nF and 1 µF | 130 µs | ≤ 200 µs | `wake` (x), every corner |
+| Power-down current of VDDA | CLK running, IREF source counted | 5.1 nA | ≤ 50 nA | `sleep` (x), ff_hot |
+| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 15.6 µA | ≤ 30 µA | `supply` (x), tt |
+| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 112° | ≥ 45° | `control_loop`, ss_cold |
 | CTIA loop phase margin | same cases | 76° | ≥ 45° | `ctia_loop`, ss_cold |
+| CTIA loop phase margin with WE open | hold and integrate, VWES 0.75 to 1.25 V | 51° | ≥ 45° (own row) | `ctia_loop_open`, ff_hot |
 | Bias start-up | after `pd` release and after a 1 ms supply ramp | 0.48 µs | ≤ 100 µs | `bias_start`, ss_cold |
-| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 1.17 % of full scale | ≤ 1.5 % | `system`, ss_cold |
-| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 1 µF | no valid bit (59.7 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced`, ss_cold |
-| Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale | ≤ 1.5 % | `sequence`, tt |
+| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 0.67 % of full scale | ≤ 1.5 % | `system` (x), tt |
+| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 1 µF | no valid bit (70 to 100 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
+| Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale | ≤ 1.5 % | `sequence` (x), tt |
 | Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |
 | CTIA input-pair headroom | VWES 0.75 to 1.25 V | 750 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
-| CTIA open-loop DC gain | VWES 0.75 to 1.25 V, output 0.45 and 1.55 V | 110 dB | ≥ 80 dB (own row) | `ctia_headroom`, ss_cold |
+| Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.156 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |
+| Source current at E = +0.5 V against E = 0 | | 0.067 % | ≤ 0.1 % (own row) | `ref_compliance`, ss_cold |
+| CTIA open-loop DC gain | VWES 0.75 to 1.25 V, output 0.45 and 1.55 V | 110.5 dB | ≥ 80 dB (own row) | `ctia_headroom`, ss_cold |
 
-The untrimmed potential offset sigma of the whole front end is not measured yet. The control amplifier's share is the 1.25 mV above; the CTIA has no mismatch run yet. The area is not reported, because no block is drawn yet. Noise is not estimated yet: the labelled `.noise` estimate comes with the real-number model.
+## Matching and area
+
+Each figure comes from fixed-seed mismatch samples at tt in the same run.
+
+| Parameter | Value | Limit | Bench |
+|---|---|---|---|
+| Untrimmed potential offset of the whole front end in hold, 3σ of 30 samples | 14.06 mV (σ about 4.7 mV), unmet | ≤ 2 mV (own row) | `hold_offset` (x) |
+| CTIA offset, σ of 30 samples | 5.06 mV, unmet | ≤ 0.38 mV (own row) | `ctia_offset` |
+| Control-amplifier offset, σ of 30 samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset` |
+| Offset current, (source − sink)/2, 3σ of 10 samples | 1.70 nA | ≤ 2 nA (own row) | `offset` (x) |
+| Trim residual at each sample's own code, worst of 30 | 0.24 % | ≤ 0.3 % (own row) | `trim_reach` |
+
+The core's area is 77,453 µm² (420.6 × 184.1 µm), as `signoff` reports it for the drawn layout. Noise is not estimated yet: the labelled `.noise` estimate comes with the real-number model.
 
 When a release finds the floating cell well away from its set point, the CTIA's class-A output cuts off while it pulls the cell back, and about 50 pC leave a 1 µF double layer. That charge flows back into the count through RΩ·Cdl = 1 ms. A floating cell can drift that far in a long sleep, so with large cells you should allow a longer SETTLE than the table gives until this is mended.
 
@@ -82,4 +97,4 @@ When a release finds the floating cell well away from its set point, the CTIA's 
 
 The gain trim moves the reference currents in steps of about 0.5% over −8% to +7.5% of nominal. The code is chosen once at tt and 27 °C from the reference block's own DC run (`trim_dc`), as the code whose mean of source and sink currents lies nearest 600 nA. Run `make trim` to repeat it. It rewrites `benches/trim_code.spice` with the table of the run that chose the code.
 
-At the typical corner the mid code 16 gives a source of 599.70 nA and a sink of 601.37 nA (`trim_dc`, tt, schematic), so the chosen code is 16 and the trim changes nothing on the schematic. The ones-density error before and after trim is therefore the same figure, listed under the electrical characteristics. A drawn and fabricated part will need its own code.
+At the typical corner the mid code 16 gives a source of 603.89 nA and a sink of 604.15 nA, and code 15 gives 600.93 nA and 601.19 nA (`trim_dc`, tt, schematic), so the committed code is 15. Over 30 mismatch samples each part's own code, chosen the same way, leaves its reference within 0.24 % of 600 nA. The ones-density error after trim is listed under the electrical characteristics; the figure before trim over the samples comes with the real-number model.
