@@ -58,7 +58,7 @@ reset:
 flow:
 	$(PYTHON) flow/run_flow.py
 
-# records too long for CI, each written to doc/ with its run
+# records too long for CI; crossings writes doc/crossings.md, the others their run folders
 crossings: build
 	$(PYTHON) -m sadie.crossings
 
