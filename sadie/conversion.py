@@ -7,14 +7,11 @@ from pathlib import Path
 
 CONFIG = "targets/conversion.toml"
 OUT = Path("build/conversion")
+LOG = Path("build/conversion.log")
 
 
-def main():
-    command = ["signoff", "sim", CONFIG, "conversion", "--corner", "tt", "-j", "1", "--out", str(OUT)]
-    print("simulating one conversion: 10 nF cell, +400 nA at E = +0.5 V, 200 counted cycles, tt", flush=True)
-    job = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-    # follow the deck's progress lines while it runs
+def follow(job):
+    """Print the deck's progress lines while it runs"""
     shown = set()
     while job.poll() is None:
         for log in OUT.glob("spec/conversion/*/run.log"):
@@ -24,8 +21,20 @@ def main():
                     print(line, flush=True)
         time.sleep(2)
 
+
+def main():
+    command = ["signoff", "sim", CONFIG, "conversion", "--corner", "tt", "-j", "1", "--out", str(OUT)]
+    print("simulating one conversion: 10 nF cell, +400 nA at E = +0.5 V, 200 counted cycles, tt", flush=True)
+
+    # send signoff's output to a file, so that nothing blocks while the progress is followed
+    LOG.parent.mkdir(parents=True, exist_ok=True)
+    with open(LOG, "w") as sink:
+        job = subprocess.Popen(command, stdout=sink, stderr=subprocess.STDOUT, text=True)
+        follow(job)
+
+    output = LOG.read_text(errors="replace")
+
     # signoff prints the bench's figures as "bench corner: name=value, name=value"
-    output = job.stdout.read()
     figures = {}
     for line in output.splitlines():
         if not line.startswith("conversion tt"):
