@@ -60,7 +60,7 @@ flow:
 
 # records too long for CI; crossings writes doc/crossings.md, the others their run folders
 crossings: build
-	$(PYTHON) -m sadie.crossings
+	$(PYTHON) -m sadie.crossings $(CROSSING_GROUPS)
 
 sequence-1u: cosim
 	signoff sim targets/records.toml sequence_1u --corner tt -j 1 --out build/sequence_1u

@@ -36,7 +36,7 @@ and the item stands in ``signoff/pending``.
      - VDDA input buffers driven from VDD leak when the rails differ.
      - medium
      - Level shifters with complementary inputs, so no PMOS gate sees the other supply.
-     - ``sleep`` at ff_hot; the split-supply crossing is later.
+     - ``sleep`` at ff_hot and at both split-supply crossings of ``make crossings``.
    * - R5
      - A valid-bit rule of 1 mV on raw E never qualifies at 10 nF, depends on run length and passes a parked CTIA.
      - high

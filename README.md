@@ -77,7 +77,7 @@ The reference pair swaps its source and sink units once per use, which takes the
 |---|---|---|
 | Two conversions at 1 µF, 10 ms sleep, SETTLE = 681 | 0.50 % of full scale (151 of 200 at +300 nA, 67 of 200 at −200 nA) | `make sequence-1u`, tt, commit d6a0dc7 with the schematic core |
 | 1 µF wake at ss_cold, 5 samples, each cell started at its own hold | 3 samples valid at 130 µs, 5 to 10 nA of recharge at the end of hold; 2 samples give no valid bit, because their hold leaves E 5.2 and 3.1 mV off the set potential | `make mismatch-wake`, commit f4faa9c with the extracted core |
-| Range crossings | not run yet (listed) | `make crossings` |
+| Range crossings, ten corners | 118 of 120 judged cases met. `ctia_loop` and `ctia_loop_open` give no operating point at tt and 70 C, because the reference pair's swap toggle leaves a node floating (open, see the design notes). The table is in `doc/crossings.md` | `CROSSING_JOBS=2 make crossings`, 49 minutes on 2 cores, commit 8e83b3d with the extracted core where a bench holds it |
 
 ## Tools
 
@@ -110,7 +110,7 @@ make check
 | `make trim` | chooses the trim code from the reference pair's DC run at tt and rewrites `benches/trim_code.spice` |
 | `make reset` | reset test of the sequencer in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd |
-| `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.md` |
+| `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.md` (`CROSSING_GROUPS=blocks` runs one group, `python3 -m sadie.crossings --table` rewrites the table from the runs in `build/crossings`) |
 | `make sequence-1u` | two conversions at 1 µF with a 10 ms sleep and SETTLE = 681 |
 | `make mismatch-wake` | the 1 µF wake at ss_cold on 5 mismatch samples, each cell started where its own hold leaves it |
 

@@ -86,6 +86,10 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The reference pair draws 2.1 µA against its budget of 1.2 µA.** The budget left out the 600 nA that the trim output draws through the pair's PMOS diode and the copy that feeds the sink's NMOS diode. The whole front end still draws 15.0 µA at tt against the limit of 30 µA, so the circuit is kept and the overrun is recorded here.
 
+**The swap toggle leaves a node floating (open).** The toggle that swaps the reference units is built from clocked inverters, so while bit is low the master node m has no DC path, and while bit is high the slave node s has none. The range crossings found it through the CTIA loop benches, whose comparator clock is held low. There the comparator latch solves to its metastable point (bit and bitb both near 0 V), and with the latch guided to a decision with bit low, m settled by leakage at 0.15 V (tt, 70 C). At tt and 70 C, `ctia_loop` (10 nF, diffusion, integrate mode) and `ctia_loop_open` (integrate mode at VWES = 0.75 V) gave no operating point (`make crossings`, commit 8e83b3d, schematic). Over the ten crossings 109 of the two benches' operating points converged only by source stepping and 3 only by a transient operating point. The node matters on the chip too, because the sequencer stops the comparator clock for the whole SETTLE time (up to 6.8 ms) while bit stays low, so m is left to leakage.
+
+A clocked keeper on each half was simulated. Each keeper is four 0.42/1 µm devices (a clocked inverter from s back to m, enabled while bit is low, and one from p back to s, enabled while bit is high), and the long devices let xrst still clear m in power-down. With the keepers both benches converged at tt and 70 C, every operating point by gmin stepping, with margins of 112° and 53.6° (`signoff sim targets/crossings.toml ctia_loop ctia_loop_open --corner tt_70c`, schematic). The core then drew in the same 420.6 × 184.1 µm, passed `signoff run signoff/sadie_core.toml` (0.109 nA at ff_hot, extracted), and every row of `offset`, `ref_compliance`, `sleep`, `wake`, `control_loop`, `ctia_loop` and `ctia_loop_open` held at tt, ss_cold and ff_hot (`signoff sim signoff/sadie.toml` on those benches with `--corner tt,ss_cold,ff_hot`). `reference_offset_current` read −1.06 to +1.65 nA at 3σ (10 samples, tt, extracted). The fix is not in the release, because the eight new devices move the kit's fixed-seed mismatch draws onto other devices, so `trim_reach` at tt ran on 30 new samples. One of them (sample 8) trims only to 0.42 % against 0.3 %, against 0.24 % worst with the release netlist (`signoff sim signoff/sadie.toml trim_reach --corner tt`, schematic). The trim then holds 30 of 30 only for one draw of the samples, and needs margin before the keepers go in.
+
 ## Benches
 
 **The conversion benches started the cell at rest.** With the front end asleep at the operating point no current can flow, so the double layer settled to the cell's open-circuit potential, 0.4 V from the set potential at +400 nA. The first `system` run counted 200 ones of 200. The conversion benches now start the double layer and the Warburg ladder at their steady state for the stated current, with `.ic`.
@@ -107,6 +111,8 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 **A 10¹² H inductor across Cint bypassed the hold switch.** The inductor now has a series resistor of 1 mΩ in integrate mode and 10¹⁵ Ω in hold.
 
 **The phase check rejected the integrate mode at 0.1 Hz.** There the loop gain's phase was +87.5°, because the inductor takes over from Cint only below about 25 mHz. The CTIA sweep starts at 0.5 Hz, where the phase is within 78°.
+
+**The crossings table counted no failures when two runs had none.** The first `make crossings` read only `signoff sim`'s `values.csv`, which leaves out every value of a row as soon as one of its runs gives none, so `ctia_loop_phase_margin` and `ctia_loop_open` were missing from `doc/crossings.md` and it reported 0 cases missed. The table now reads the figures from each run folder and keeps a run without a value as a failure, with its first error line.
 
 ## Layout
 
