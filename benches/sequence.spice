@@ -1,4 +1,4 @@
-* SADIE two conversions with a sleep between them
+* SADIE second conversion, woken from the sleep after a first one
 .include $ROOT/benches/randles.spice
 .include $ROOT/benches/iref_source.spice
 .include $ROOT/benches/harness.spice
@@ -6,27 +6,35 @@
 .include $ROOT/benches/trim_code.spice
 .include $ROOT/spice/sadie_afe.spice
 
-* supplies, clock, reset and two requests
+* The two conversions of a duty cycle run as two benches, because together they take 448 cycles,
+* twice what one run may take. The 200-cycle window and the sequencer's SETTLE floor of 12 leave
+* nothing to shorten. This bench resumes the sleep that sequence_first ends 85 us into, with
+* t = 0 at 2260 us of that run, and its START at 30 us gives the same 140 us of sleep as one run.
+* The front end starts from its power-down operating point and the sequencer from reset, as at
+* the end of a sleep, where START clears COUNT and READY.
+
+* supplies, clock, reset and request
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd_dig}
 vclk clk 0 pulse(0 {vdd_dig} 5u 5n 5n 5u 10u)
 vrst rst 0 pwl(0 0 2u 0 2.005u {vdd_dig})
-vstart start 0 pwl(0 0 20u 0 20.005u {vdd_dig} 60u {vdd_dig} 60.005u 0
-+ 2290u 0 2290.005u {vdd_dig} 2330u {vdd_dig} 2330.005u 0)
+vstart start 0 pwl(0 0 30u 0 30.005u {vdd_dig} 70u {vdd_dig} 70.005u 0)
 
-* +300 nA in the first conversion, -200 nA from the sleep between them on, kinetic cell
-.param e=0 i=300n rct=1meg rw=10k drift=0
-.include $ROOT/benches/cell_ic.spice
+* -200 nA, kinetic cell where the first conversion and its sleep leave it
+* The .ic line is the end state that the post script of sequence_first prints (tt).
+.param e=0 i=-200n
+.ic v(we)=1.3816535 v(re)=1.3826719 v(xb.xcell.dl)=1.3826718
++ v(xb.xcell.w0)=1.5877996 v(xb.xcell.w1)=1.5872692 v(xb.xcell.w2)=1.5866717
++ v(xb.xcell.w3)=1.5860718 v(xb.xcell.w4)=1.5854718 v(xb.xcell.wr)=1.5848718
 xseq clk rst start bit_out pd_drv hold_drv clk_drv ready seq_bench
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sadie_seq.vvp"]
-xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} icell2=-200n tchange=2230u
-+ cdl=10n code={trim_code}
+xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} cdl=10n code={trim_code}
 
 .control
 set num_threads=1
 save v(clk_drv) v(ready) i(v.xb.xcell.vfar) i(v.xb.vwe)
 option method=gear
-tran 10n 4480u 0 1u
+tran 10n 2220u 0 1u
 write sequence.raw
 eprvcd xseq.dready xseq.d0 xseq.d1 xseq.d2 xseq.d3 xseq.d4 xseq.d5 xseq.d6 xseq.d7 xseq.d8 xseq.d9 xseq.d10 xseq.d11 xseq.d12 > count.vcd
 .endc

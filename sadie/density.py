@@ -53,6 +53,20 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
 
 
+def trace_mean(time, values, start, stop):
+    """Time average of a piecewise-linear trace over [start, stop], through every time point
+
+    A pin current carries charge spikes a few nanoseconds wide at each clock edge, which a
+    fixed grid samples by chance, so the mean follows the simulator's time steps.
+    """
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    trace = np.concatenate((np.interp([start], time, values), values[inside], np.interp([stop], time, values)))
+    return float(np.trapezoid(trace, grid) / (stop - start))
+
+
 def window_peak(time, values, start, stop):
     """Largest magnitude of a trace over [start, stop], either sign"""
     if start < time[0] or stop > time[-1] or stop <= start:

@@ -62,8 +62,8 @@ def count_window(traces, skip, cycles):
     edges = converting(traces, "v(clk_drv)", skip, cycles)
     bits, _, _ = density.decisions(time, traces["v(clk_drv)"], traces["v(bit_out)"],
                                    threshold(traces["v(clk_drv)"]), after=edges[0] - 1e-9, count=cycles)
-    faradaic = density.window_mean(time, traces["i(v.xb.xcell.vfar)"], edges[0], edges[-1])
-    pin = density.window_mean(time, traces["i(v.xb.vwe)"], edges[0], edges[-1])
+    faradaic = density.trace_mean(time, traces["i(v.xb.xcell.vfar)"], edges[0], edges[-1])
+    pin = density.trace_mean(time, traces["i(v.xb.vwe)"], edges[0], edges[-1])
     return int(bits.sum()), faradaic, pin, edges
 
 
@@ -148,8 +148,8 @@ def conversion(filename, expected):
     for index, (window, when) in enumerate(zip(windows, ready)):
         count = vcd.word(signals, bits, when)
         cycles = len(window) - 1
-        faradaic = density.window_mean(time, traces["i(v.xb.xcell.vfar)"], window[0], window[-1])
-        pin = density.window_mean(time, traces["i(v.xb.vwe)"], window[0], window[-1])
+        faradaic = density.trace_mean(time, traces["i(v.xb.xcell.vfar)"], window[0], window[-1])
+        pin = density.trace_mean(time, traces["i(v.xb.vwe)"], window[0], window[-1])
         say(f"count_{index + 1}", count)
         say(f"cycles_{index + 1}", cycles)
         say(f"ones_density_{index + 1}", count / cycles)
@@ -157,6 +157,21 @@ def conversion(filename, expected):
         say(f"we_pin_error_pct_{index + 1}", density.error_pct(count, cycles, pin))
         errors.append(density.error_pct(count, cycles, faradaic))
     say("density_error_pct", density.worst(errors, "max"))
+
+
+CELL_NODES = ["v(we)", "v(re)"] + [f"v(xb.xcell.{node})" for node in ("dl", "w0", "w1", "w2", "w3", "w4", "wr")]
+
+
+def end_state(filename):
+    """Cell node voltages at the end of a run, as the .ic line of the bench that resumes it"""
+    traces = raw.read(run_dir() / filename, ["time"] + CELL_NODES)
+    print(f"state at {1e6 * traces['time'][-1]:.1f} us:")
+    print(".ic " + " ".join(f"{name}={traces[name][-1]:.7f}" for name in CELL_NODES), flush=True)
+
+
+def first_conversion():
+    conversion("sequence_first.raw", 1)
+    end_state("sequence_first.raw")
 
 
 def loop_bench():
@@ -181,7 +196,8 @@ BENCHES = {
     "sleep": sleep,
     "wake": wake,
     "system": lambda: conversion("system.raw", 1),
-    "sequence": lambda: conversion("sequence.raw", 2),
+    "sequence": lambda: conversion("sequence.raw", 1),
+    "sequence_first": first_conversion,
     "conversion": lambda: conversion("conversion.raw", 1),
     "loop": loop_bench,
 }

@@ -56,6 +56,16 @@ def test_window_mean():
         density.window_mean(time, time, 0.5, 1.5)
 
 
+def test_trace_mean_holds_a_narrow_spike():
+    time = np.array([0.0, 0.3001 - 1e-6, 0.3001, 0.3001 + 1e-6, 1.0])
+    values = np.array([0.0, 0.0, 1.0, 0.0, 0.0])
+    assert density.trace_mean(time, values, 0, 1) == pytest.approx(1e-6, rel=1e-9)
+    assert density.trace_mean(time, 2 + values, 0, 1) == pytest.approx(2 + 1e-6, rel=1e-9)
+    assert density.trace_mean(np.linspace(0, 1, 11), 2 * np.linspace(0, 1, 11), 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(density.MeasureError):
+        density.trace_mean(time, values, 0.5, 1.5)
+
+
 @pytest.mark.parametrize("values", [[0.3, 1.9, 1.2], [1.9, 1.2, 0.3], [1.2, 0.3, 1.9]])
 def test_worst_in_any_order(values):
     assert density.worst(values, "max") == 1.9

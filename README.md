@@ -40,7 +40,8 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 | CTIA loop phase margin, WE open (own row) | ≥ 45° | 51° | ff_hot | `ctia_loop_open` | schematic |
 | Bias start-up | ≤ 100 µs | 0.48 µs | ss_cold | `bias_start` | |
 | Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 0.67 % | tt | `system` | extracted |
-| Two conversions with a sleep between them | ≤ 1.5 % | 0.50 % | tt | `sequence` | extracted |
+| Two conversions with a sleep between them, the second | ≤ 1.5 % | 0.46 % * | tt | `sequence` | extracted |
+| Two conversions with a sleep between them, the first (own row) | ≤ 1.5 % | 0.50 % * | tt | `sequence_first` | extracted |
 | Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.156 V | ff_hot, +500 nA, E = 0 | `potential` | extracted |
 | Source current at E = +0.5 V against E = 0 (own row) | ≤ 0.1 % | 0.067 % | ss_cold | `ref_compliance` | schematic |
 | CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 750 mV, 110.5 dB | ss_cold | `ctia_headroom` | schematic |
@@ -48,6 +49,8 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
 | Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
 | Offset current of the core alone (core configuration) | ≤ 2 nA | 0.44 nA | ff_hot | `offset` | extracted |
+
+The figures marked * are from `signoff sim signoff/sadie.toml sequence --corner tt -j 2` and the same for `sequence_first`, because the record was split into these two benches after that CI run.
 
 The real-number model and the sequencer's self-checking bench around it are not built yet, so their rows have no figure. Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -132,7 +135,14 @@ The last three are too long for CI. Their configurations live in `targets/`, bec
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores, with 232 minutes summed over the benches' runs for 7,704 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 3.5 to 6 s, against about 1.2 s on a lightly loaded machine, because the extracted core holds 242 MOS instances (dummies and fingers included) against the schematic's 201, and 1,431 wiring capacitors. The plan's 10-minute bound on a single run is not met by `sequence`, `system` and `density`, which may therefore run an hour each.
+The last `.ci/run` on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores, with 232 minutes summed over the benches' runs for 7,704 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 3.5 to 6 s, against about 1.2 s on a lightly loaded machine, because the extracted core holds 242 MOS instances (dummies and fingers included) against the schematic's 201, and 1,431 wiring capacitors. The plan's 10-minute bound on a single run is not met by `sequence_first`, `sequence`, `system` and `density`, which therefore carry `minutes = 60`. The two conversions of the duty-cycle record now run as two benches of about 225 cycles each, and no step or tolerance option was found that leaves the counts where they are (see the design notes).
+
+| Bench | Runs | Cycles a run | Longest run |
+|---|---|---|---|
+| `sequence_first` | 1 | 226 | 632 s |
+| `sequence` | 1 | 222 | 542 s |
+
+These two were timed with `signoff sim signoff/sadie.toml BENCH --corner tt -j 2` beside other jobs (load average about 6 and 3). The table that follows is the clean-clone run, in which `sequence` still held both conversions.
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|

@@ -70,7 +70,7 @@ Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the commi
 | Bias start-up | after `pd` release and after a 1 ms supply ramp | 0.48 µs | ≤ 100 µs | `bias_start`, ss_cold |
 | Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 0.67 % of full scale | ≤ 1.5 % | `system` (x), tt |
 | Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 1 µF | no valid bit (70 to 100 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
-| Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale | ≤ 1.5 % | `sequence` (x), tt |
+| Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale (first), 0.46 % (second) | ≤ 1.5 % | `sequence_first` and `sequence` (x), tt |
 | Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |
 | CTIA input-pair headroom | VWES 0.75 to 1.25 V | 750 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
 | Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.156 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |

@@ -102,6 +102,31 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The whole macro ran at 2 s of CPU a cycle with a 1 µF cell,** against 0.65 s with 10 nF. The comparator's inputs are then only a few millivolts a cycle, so each decision takes more steps. This is accepted, and the 1 µF runs are kept few.
 
+**The long benches run over the 10-minute bound.** `sequence` (448 cycles) took 1,176 s in the last clean-clone CI, `system` 636 s and `density` 490 s, with all cores busy. A profile of `density` at tt and +250 nA found 261 accepted and about 90 rejected time points a cycle, about 220 of them within 15 ns of a clock edge at steps of 20 to 50 ps, and the sequencer benches 486 a converting cycle. The step there is set by the truncation error of the small devices' charges, which ngspice judges against reltol × max(|q|, chgtol). Each option below was added to the control section of the deck and judged on every figure that the bench prints, on the extracted core. The runs are `signoff sim signoff/sadie.toml density --corner tt --at iin=250n -j 2` (or the corner and current named) with ngspice's `rusage` appended, and the time is ngspice's analysis time. Other jobs kept the load average near 6 for the runs without chgtol and at 1 to 4 for the others, so the time points are the fairer measure.
+
+| Option, over reltol=1e-4, gear and a 1 µs cap | Ones of 200 | Density error | Mean WE-pin current | Time points, accepted and rejected | Analysis time |
+|---|---|---|---|---|---|
+| none | 142 | 0.167 % | 251.38 nA | 56,593 and 19,981 | 399 s |
+| `trtol=20` | 142 | 0.167 % | 251.28 nA | 38,568 and 12,091 | 302 s |
+| `trtol=50` | 144 | 1.167 % | 251.69 nA | 26,859 and 7,816 | 227 s |
+| `chgtol=1e-12` | 142 | 0.167 % | 253.35 nA | 10,645 and 315 | 83 s |
+| `chgtol=1e-12`, 3 µs cap | 143 | 0.667 % | 251.73 nA | 10,015 and 262 | 68 s |
+
+`chgtol=1e-12` looked free at this point, and on `system` and on the first conversion of the sequence at tt as well (168 of 200 in 176 s against 596 s, and 151 of 200 in 161 s against 632 s). Over all nine points of `density` it was not. The counts below are from `signoff sim signoff/sadie.toml density -j 2` with the option in the deck. Without it every point counts 58, 100 and 142 (the last clean-clone CI, worst 0.17 %, and 100 at tt and 0 nA in 425 s here).
+
+| chgtol | tt, −250, 0, +250 nA | ss_cold | ff_hot | Run time a point |
+|---|---|---|---|---|
+| 1e-12 | 58, 98, 142 | 58, 101, 141 | 58, 100, 141 | 59 to 74 s |
+| 1e-13 | 58, 100, 143 | 58, 100, 142 | 57, 99, 145 | about 200 s |
+
+At 1e-13 the count at ff_hot and +250 nA missed the row (1.67 %), so no step or tolerance option is kept, and the four count benches run as before. Note what this shows about the benches themselves: a count of 200 cycles moves by one to three when only the sequence of time steps changes, which is up to 1.5 % of full scale, as much as the row allows. The cause was not traced further. A step option must therefore be judged over every corner and current of a row, never at one point.
+
+The sequencer's comparator clock comes from the bridge with 1 ns edges against the 5 ns of the `density` clock. Edges of 5 ns moved no figure of the first conversion (151 of 200) but saved no time points either (101,298 accepted and 36,947 rejected against 99,529 accepted, 525 s beside a load average of 3), so the bridge keeps its 1 ns edges.
+
+**The mean WE-pin current followed the time step.** The count benches took the mean pin current from 4,001 samples of the trace, which catch the charge spikes at each clock edge by chance. At tt and +250 nA the same `density` run read 250.12 nA on the samples and 251.38 nA through every time point, and with `chgtol=1e-12` the sampled mean fell to 230.92 nA while the true one moved by 2 nA. The count benches now integrate the pin and faradaic currents through every time point (`trace_mean`). The other benches still use the sampled mean.
+
+**The two conversions of `sequence` were one 448-cycle run.** The window cannot be shortened, because one count is 0.5 % of full scale against the row's 1.5 %, and SETTLE already sits at its floor of 12. The record is now two benches at tt. `sequence_first` holds the first conversion at +300 nA and the first 85 µs of the sleep after it, with the faradaic current switched to −200 nA at 2,230 µs, and its post script prints the cell's node voltages at its end. `sequence` starts the cell from those voltages with `.ic`, the front end from its power-down operating point and the sequencer from reset, and wakes after 55 µs more of sleep for the second conversion at −200 nA. Note that the floating cell has then drifted 0.38 V above its set point (common mode, E = −1.0 mV). If a change of the front end moves that state, the `.ic` line must be taken again from `sequence_first`'s post log. The second conversion counted 67 of 200 at −203.5 nA (0.46 %) in 542 s, and the first 151 of 200 at +300 nA (0.50 %) in 632 s (`signoff sim signoff/sadie.toml sequence --corner tt -j 2` and the same for `sequence_first`, load average 3 and 6 from other jobs). Each half is thus still over the 10-minute bound with all cores busy, and both keep `minutes = 60`.
+
 **The first control-loop deck railed the CTIA.** The CTIA output was left apart from Cint, so nothing closed its loop. The deck ties the two together.
 
 **A 10¹² H inductor across Cint bypassed the hold switch.** The inductor now has a series resistor of 1 mΩ in integrate mode and 10¹⁵ Ω in hold.
