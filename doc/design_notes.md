@@ -52,6 +52,12 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The 0.27 mV control amplifier cut the CTIA loop's margin with a cell.** The amplifier above (commit 4f1d0b9) met its own rows, but with it the CTIA loop with a 10 nF or 1 µF cell had only 31° of margin at ss_cold in hold at −500 nA (`ctia_loop`, schematic), against 76° with the first amplifier, while the CTIA alone with WE open kept 57°. The CTIA loop with a cell closes through the solution node, which the control amplifier holds, but the interaction was not traced further. The nominal 1 µF wake at ff_hot also read 22.6 nA of recharge at the end of hold against 18 nA. The first amplifier is kept in the release until the two loops are designed together, so its offset stays at 1.25 mV (sigma).
 
+**The control loop's speed sets the CTIA loop's margin with a cell.** With the class-AB CTIA, the CTIA loop with a 10 nF cell at ff_hot kept 6° with a control amplifier of twice the first one's gm and 1 pF Miller capacitors a side, 44° with 2 pF, 52° with 2.5 pF and 64° with 4 pF (`ctia_loop`, schematic). At 4 pF the control loop settled so slowly after the wake that E still moved by 0.4 mV in the last 20 µs of hold, and `wake` at 10 nF read 526 nA at the end of hold against 500 nA. The amplifier has 2.5 pF a side.
+
+**Large folding units slowed the wake.** Folding sources of seven 2.14/16 µm units a side, with the reference, stack and delay copies of the same unit, put about 4 pF on the PMOS bias node. The control amplifier then woke late, E was 0.76 mV low in the first cycle and `wake` with 1 µF at tt read 538 nA at the end of hold. A separate folding-source reference was worse (5.3 mV low, 616 nA), because the tail started before the folding sources. In strong inversion a source's share of the offset falls as 1/L whatever its width, so 1.07/16 µm units give the same 0.43 mV (sigma) at half the gate: 517 nA at tt and 521 nA at ss_cold (the first amplifier with the same CTIA read 501 and 523 nA).
+
+**Third attempt at the potential offset.** The pair runs at twice the current (1.5 µA a side at gm/ID 23, 80.33/8 µm LVT, 643 µm² for 0.30 mV), so the folding sources' and loads' errors are divided by twice the gm. The folding sources are seven 1.07/16 µm units a side (0.22 mV), the loads 0.84/16 µm in strong inversion (0.12 mV). Thirty samples at tt give the amplifier 0.434 mV (sigma, `ca_offset`, schematic) and, with the class-AB CTIA, E of the whole front end 0.52 mV (sigma), `potential_offset` 1.58 mV at 3 sigma (`hold_offset`, schematic). The margins with the cell are at least 75° for the control loop and 47.8° for the CTIA loop (ss_cold, 10 nF, hold). The active current rises by 1.5 µA.
+
 ## CTIA amplifier
 
 **The fold collapsed and the output railed.** This was the width-bin effect above. Every mirror is made of unit devices.
