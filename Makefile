@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake layout layout-plot
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state
 
 all: build
 
@@ -74,3 +74,7 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+
+# cell state that the sequence bench starts from, from sequence_first at tt
+sequence-state: cosim
+	$(PYTHON) -m sadie.sequence_state

@@ -21,11 +21,9 @@ vrst rst 0 pwl(0 0 2u 0 2.005u {vdd_dig})
 vstart start 0 pwl(0 0 30u 0 30.005u {vdd_dig} 70u {vdd_dig} 70.005u 0)
 
 * -200 nA, kinetic cell where the first conversion and its sleep leave it
-* The .ic line is the end state that the post script of sequence_first prints (tt).
+* The state is generated from sequence_first at tt (make sequence-state).
 .param e=0 i=-200n
-.ic v(we)=1.3816535 v(re)=1.3826719 v(xb.xcell.dl)=1.3826718
-+ v(xb.xcell.w0)=1.5877996 v(xb.xcell.w1)=1.5872692 v(xb.xcell.w2)=1.5866717
-+ v(xb.xcell.w3)=1.5860718 v(xb.xcell.w4)=1.5854718 v(xb.xcell.wr)=1.5848718
+.include $ROOT/benches/sequence_state.spice
 xseq clk rst start bit_out pd_drv hold_drv clk_drv ready seq_bench
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sadie_seq.vvp"]
 xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} cdl=10n code={trim_code}
