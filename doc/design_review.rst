@@ -137,8 +137,8 @@ F1 to F10. The plan's second round (M1 to M5) followed from them.
    * - F3
      - The CTIA's offset is 5.1 mV and the control amplifier's 1.25 mV (sigma), so E of a real part is about 5 mV off.
      - high
-     - Not fixed yet. A control amplifier sized by area for 0.3 mV measured 0.27 mV (sigma) but cut the CTIA loop's margin with a cell to 31° at ss_cold, so the first one is kept; the CTIA is not resized yet (design notes).
-     - ``potential_offset`` (whole front end in hold, 30 samples, 3 sigma) with both amplifiers' own offsets printed; ``ctia_offset_sigma``; ``control_amp_offset_sigma``. Both own rows are listed in ``signoff/pending``.
+     - Fixed. The CTIA has a 70/20 µm LVT pair with 48.75/20 µm folding sources (0.296 mV sigma). The control amplifier's pair runs at twice the current (80.33/8 µm, 1.5 µA a side), with seven 1.07/16 µm folding units a side and 2.5 pF Miller capacitors, because a faster control loop cut the CTIA loop's margin with a cell (design notes, three attempts).
+     - ``potential_offset`` (whole front end in hold, 30 samples, 3 sigma, 1.44 mV with the extracted core) with both amplifiers' own offsets printed; ``ctia_offset_sigma``; ``control_amp_offset_sigma`` (0.434 mV).
    * - F4
      - The sizing script sizes by gm/ID alone and sees no matching.
      - medium
@@ -147,8 +147,8 @@ F1 to F10. The plan's second round (M1 to M5) followed from them.
    * - F5
      - The CTIA's class-A output cuts off while it pulls a displaced floating cell back.
      - high
-     - Not fixed yet: the class-AB second stage is still to be designed.
-     - ``wake_time_displaced_cell`` at every corner, listed in ``signoff/pending``.
+     - Fixed in part. The CTIA has a floating class-AB output stage (35/0.5 µm output devices at 1.4 µA) with two Miller capacitors, each through an LVT device in triode as nulling resistor, and its class-AB stack on its own small reference. The 1 µF wake still leaves 18 to 23 nA of recharge at the end of hold at ss_cold and ff_hot against the 18 nA that a valid bit allows, from the wake-up charge of both amplifiers (listed, three attempts in the design notes).
+     - ``wake_time_displaced_cell`` and ``wake_time`` at 10 nF and 1 µF, every corner.
    * - F6
      - No bench measures how far the integrator output moves from the comparator threshold.
      - medium
