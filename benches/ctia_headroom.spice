@@ -46,7 +46,7 @@ foreach setting 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25
   if margin_p < margin_n
     let margin = margin_p
   end
-  let tail_margin = v(xamp.tail) - @m.xamp.xmtail1.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail_margin = v(xamp.tail) - @m.xamp.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
   let out_level = v(out)
   let we_error = v(we) - v(vwes)
   if margin < $pair_worst

@@ -1,103 +1,122 @@
 * SADIE CTIA amplifier
+* Folded cascode with an LVT NMOS pair and a Monticelli class-AB output, whose floating pair keeps both
+* output devices conducting, so the output sinks and sources many times its quiescent current without
+* cutting off. Sizes from sizing/blocks/sadie_ctia_amp.py.
 .subckt sadie_ctia_amp vdda vssa inp inn out ib pd pdb
 
-* bias diode, 250 nA at gm/ID 15, long for matching
+* bias diode, 250 nA at gm/ID 15, and its NMOS copies
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-
-* one diode unit each, 250 nA into the PMOS bias and the PMOS cascode bias
+* into the fold bias diode
 xmpgen vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmcpgen vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* into the PMOS cascode bias, half a unit
+xmcpgen vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=8.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* into the PMOS class-AB bias stack
+xmclassgen classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 
-* PMOS bias diode, 250 nA at gm/ID 14
-xmpdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* fold bias diode, one unit of the folding sources, cascoded so that it sees their source-drain voltage
+* Without the cascode the diode ran about 8% above the folding sources' current density, a third of the branch.
+xmpdiode pdmid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=7.50 l=20.00 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpdcas vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
-* one PMOS unit each, 250 nA into the NMOS cascode bias and the sink bias
-xmcngen vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsinkgen sinkgate vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* small legs on the fold bias, about 230 nA each; no ratio rests on them, and a unit-sized leg
+* coupled its drain 0.6 V below VSSA when the start-up pulled the bias down
+xmcngen vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclasssrc classn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascode bias
-* The long device runs in triode and holds the fold nodes about 0.25 V below VDDA.
-xmcpshift cpmid vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica of one cascode unit
-xmcpdiode vcp vcp cpmid vdda sky130_fd_pr__pfet_01v8 w=0.92 l=1.00 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
+* PMOS cascode bias: the long device runs in triode and holds the fold nodes about 0.4 V below VDDA,
+* so that the folding sources stay in saturation at gm/ID 12
+xmcpshift cpmid vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* replica of a cascode
+xmcpdiode vcp vcp cpmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
-* NMOS cascode bias
-* Two long devices in series run in triode and give the load mirror about 0.3 V of drain voltage.
-* With one device (0.19 V) the loads sat at the edge of saturation and the output level reached
-* their currents through the cascodes, for 30 uV of systematic offset at ff_hot.
+* NMOS cascode bias: two long devices in series run in triode and give the load mirror about 0.3 V
 xmcnshift1 cnmid vcn cnlow vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcnshift2 cnlow vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica of one cascode unit
+* replica of a cascode
 xmcndiode vcn vcn cnmid vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
-* tail, four diode units, 1 uA
-xmtail1 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmtail2 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmtail3 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmtail4 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* tail, ten times a fold-bias unit through its own cascoded copy, so that tail and folding sources keep
+* their ratio and start together: a tail copied from ib started before the folding sources, pulled the fold
+* nodes down and left the large pair in triode for 20 us after release
+xmtailsrc tailmid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=7.50 l=20.00 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmtailcas tailg vcp tailmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+* wide and short, so that its gate node charges within a microsecond; a 70/4 um tail took several
+xmtaildiode tailg tailg vssa vssa sky130_fd_pr__nfet_01v8 w=14.00 l=0.50 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmtail tail tailg vssa vssa sky130_fd_pr__nfet_01v8 w=140.00 l=0.50 ad=40.6 as=40.6 pd=280.58 ps=280.58
 
-* LVT input pair, 0.5 uA each at gm/ID 20 or more at every corner
-xminn foldl inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=3.68 l=2.00 ad=1.067 as=1.067 pd=7.94 ps=7.94
-xminp foldr inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=3.68 l=2.00 ad=1.067 as=1.067 pd=7.94 ps=7.94
+* LVT input pair, 1.25 uA each at gm/ID 21, 1400 um2 each from the offset budget
+* A larger pair lowers the tail node's pole, which passes the WE-driven signal through the load mirror,
+* and cut the WE-open margin below 45 deg at ff_hot.
+xminn foldl inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=70.00 l=20.00 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xminp foldr inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=70.00 l=20.00 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* fold sources, four PMOS units a side, 1 uA
-xmsrcl1 foldl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsrcl2 foldl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsrcl3 foldl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsrcl4 foldl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsrcr1 foldr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsrcr2 foldr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsrcr3 foldr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmsrcr4 foldr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=2.00 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* folding sources, 6.5 units each (1.5 uA), 975 um2 at gm/ID 12 for their offset share
+xmsrcl foldl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48.75 l=20.00 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
+xmsrcr foldr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48.75 l=20.00 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
 
-* PMOS cascodes, two units a side, 0.5 uA at gm/ID 15
-xmcasl1 mirror vcp foldl vdda sky130_fd_pr__pfet_01v8 w=0.92 l=1.00 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xmcasl2 mirror vcp foldl vdda sky130_fd_pr__pfet_01v8 w=0.92 l=1.00 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xmcasr1 first vcp foldr vdda sky130_fd_pr__pfet_01v8 w=0.92 l=1.00 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xmcasr2 first vcp foldr vdda sky130_fd_pr__pfet_01v8 w=0.92 l=1.00 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
+* fold clamps: an LVT follower from VDDA catches each fold node before the pair falls into triode while
+* the amplifier slews a displaced cell, since the tail exceeds the folding sources' current
+xmclampl vdda vdda foldl vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclampr vdda vdda foldr vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* NMOS cascodes, two units a side, 0.5 uA at gm/ID 18
-xmcnl1 mirror vcn loadl vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xmcnl2 mirror vcn loadl vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xmcnr1 first vcn loadr vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xmcnr2 first vcn loadr vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* PMOS cascodes, 0.25 uA, four times a minimum device's area for their offset share
+xmcasl mirror vcp foldl vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmcasr gatep vcp foldr vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
-* load mirror, 0.5 uA at gm/ID 15, long for matching
-xmloadl loadl mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1.18 l=4.00 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
-xmloadr loadr mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1.18 l=4.00 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
+* NMOS cascodes, 0.25 uA at gm/ID 18
+xmcnl mirror vcn loadl vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xmcnr gaten vcn loadr vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
-* output sink bias
-* The sink starts with the fold. A delayed sink let the output device push the floating cell up
-* before anything could pull it back.
-xmsinkdiode sinkgate sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* load mirror, strong inversion and long, so that its gm and with it its offset share stay low
+xmloadl loadl mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=16.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xmloadr loadr mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=16.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
-* output sink, eleven diode units, 2.75 uA
-xmsink1 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink2 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink3 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink4 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink5 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink6 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink7 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink8 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink9 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink10 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmsink11 out sinkgate vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* floating class-AB control in the output branch, half the branch each
+* The PMOS sits in its own well, so its gate bias stays above VSSA at ss_cold.
+xmfloatp gaten classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=1.00 l=1.00 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfloatn gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=1.00 l=1.00 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output device, 2.75 uA at gm/ID 14 or more at every corner, short for speed
-xmout out first vdda vdda sky130_fd_pr__pfet_01v8 w=5.96 l=0.50 ad=1.728 as=1.728 pd=12.5 ps=12.5
+* class-AB bias stacks: output replicas in the widest width bin with the output devices, and floating
+* devices twice as wide at twice their current
+xmreplp stackp stackp vdda vdda sky130_fd_pr__pfet_01v8 w=7.00 l=0.50 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmstackp classp classp stackp stackp sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmstackn classn classn stackn vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=7.00 l=0.50 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* Miller capacitor, 1 pF
-xcc first out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* output devices, five replicas wide, 1.4 uA quiescent at tt
+* The NMOS is a standard-threshold device: with an LVT one its gate sat so low at ff_hot that the NMOS
+* cascode below it fell into triode and left 60 uV of systematic offset.
+xmoutp out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* power-down
+* Miller compensation, 2.4 pF from gatep and 4.2 pF from gaten, each through about 93 kohm
+* The gaten side is 1.8 times the gatep side, as the gates' moves at power-down release are: the two
+* charges then cancel on the floating cell, which equal capacitors kicked 0.35 V below its set point.
+* The series resistors move the zero of the output stage into the left half plane.
+xrzp gatep zp vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xrzn gaten zn vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xccp zp out sky130_fd_pr__cap_mim_m3_1 w=34.0 l=34.0
+xccn zn out sky130_fd_pr__cap_mim_m3_1 w=45.0 l=45.0
+
+* start-up of the fold bias
+* The fold bias node carries about 11 pF of gate, which its 250 nA diode alone pulls down from VDDA in
+* tens of microseconds. Until the sense device carries more than the sink, kick stays low and the LVT
+* device pulls the bias node down; it lets go shortly before the diode's own level.
+xmsense kick vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=7.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmkick kickd kick vbp vbp sky130_fd_pr__pfet_01v8_lvt w=3.00 l=0.50 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* opens the pull-down in power-down, where an LVT pull-down a third as wide leaked 38 nA at ff_hot
+xmkicken kickd pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down: both output gates off, so the output floats with the cell, and every bias node off
 xpdib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdvcn vcn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdmirror mirror pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdsink sinkgate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdclassn classn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvbp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvcp vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The output gate is released without a kick. A capacitor from pd onto this node pushed the floating
-* cell through the Miller capacitor and left the output device cut off for 40 us after the overshoot.
-xpdfirst first pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdclassp classp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdkick kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The output gates are released slowly, without a kick.
+xpdgatep gatep pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdgaten gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sadie_ctia_amp
