@@ -35,6 +35,10 @@ SPINE_PITCH = 1.0
 SPINE_WIDTH = 0.4
 RAIL_SPINE_WIDTH = 1.4
 ROW_LENGTH = 160.0
+# Wider devices are cut into fingers of at most this width, so that no diffusion lies 15 um or more
+# from its row's taps (LU.2). Every finger is an instance of the extracted netlist, so the limit is kept
+# near that bound, and every finger stays in the kit's widest width bin.
+FINGER_WIDTH = 28.0
 
 CINT_UNIT = 31.5
 CINT_COLUMNS = 5
@@ -46,29 +50,41 @@ TRIM_BITS = ["xtrim.xb0_*", "xtrim.xb1_*", "xtrim.xb2_*", "xtrim.xm1_*", "xtrim.
 # Placement table, rows from the bottom up. A segment is ("row", patterns),
 # devices in netlist order, or ("cc", groups, fingers, rows, index), slice
 # index of a common-centroid array over that many rows with dummies at its ends.
+# A third entry names the body net of a PMOS row in a well of its own.
 PLACEMENT = [
     ("n", [("cc", ["xref.xnc", "xref.xnd"], 2, 1, 0),
            ("row", ["xref.xsnc_diode", "xref.xsnd_sink", "xref.xsnc_sink", "xref.xsnd_diode"]),
            ("row", ["xref.xnkc"])]),
     ("n", [("row", ["xhn"]),
-           ("cc", ["xamp.xminn", "xamp.xminp"], 2, 1, 0),
+           ("cc", ["xamp.xminn", "xamp.xminp"], 4, 1, 0),
            ("row", ["xref.xnwe", "xref.xndump"])]),
     ("p", [("row", ["xhp"]),
            ("row", ["xref.xpwe", "xref.xpdump"]),
            ("row", ["xref.xspa_src", "xref.xspb_copy", "xref.xspa_copy", "xref.xspb_src"]),
            ("row", ["xref.xpdc", "xref.xpkc"])]),
     ("p", [("cc", ["xref.xpa", "xref.xpd", "xref.xpb"], 2, 1, 0)]),
-    ("n", [("cc", ["xamp.xmtail*", "xamp.xmbias", "xamp.xmpgen", "xamp.xmcpgen",
-                   "xamp.xmsinkdiode", "xamp.xmsink*"], 1, 1, 0)]),
-    ("n", [("cc", ["xamp.xmloadl", "xamp.xmloadr"], 2, 1, 0),
-           ("cc", ["xamp.xmcnl*", "xamp.xmcnr*"], 1, 1, 0),
+    ("n", [("row", ["xamp.xmtaildiode", "xamp.xmtail"]),
+           ("row", ["xamp.xmbias", "xamp.xmpgen", "xamp.xmfgen", "xamp.xmclassgen", "xamp.xmcpgen",
+                    "xamp.xmsensesink"])]),
+    ("n", [("cc", ["xamp.xmloadl", "xamp.xmloadr"], 1, 1, 0),
+           ("cc", ["xamp.xmcnl", "xamp.xmcnr"], 1, 1, 0),
            ("row", ["xamp.xmcndiode", "xamp.xmcnshift*"]),
-           ("row", ["xamp.xpdib", "xamp.xpdvcn", "xamp.xpdmirror", "xamp.xpdsink"])]),
-    ("p", [("cc", ["xamp.xmsrcl*", "xamp.xmsrcr*", "xamp.xmpdiode", "xamp.xmcngen",
-                   "xamp.xmsinkgen"], 1, 1, 0),
-           ("cc", ["xamp.xmcasl*", "xamp.xmcasr*"], 1, 1, 0),
-           ("row", ["xamp.xmcpdiode", "xamp.xmcpshift", "xamp.xmout"]),
-           ("row", ["xamp.xpdvbp", "xamp.xpdvcp", "xamp.xpdfirst"])]),
+           ("row", ["xamp.xpdib", "xamp.xpdmirror", "xamp.xpdclassn", "xamp.xpdgaten", "xamp.xmkicken"])]),
+    ("n", [("row", ["xamp.xmrepln", "xamp.xmoutn"]),
+           ("row", ["xamp.xmstackn", "xamp.xmfloatn", "xamp.xmclamp*"]),
+           ("row", ["xamp.xrzn"])]),
+    ("p", [("cc", ["xamp.xmsrcl", "xamp.xmsrcr"], 2, 1, 0),
+           ("row", ["xamp.xmpdiode", "xamp.xmtailsrc"]),
+           ("row", ["xamp.xmfdiode", "xamp.xmcngen", "xamp.xmclasssrc", "xamp.xmsense"])]),
+    ("p", [("cc", ["xamp.xmcasl", "xamp.xmcasr"], 1, 1, 0),
+           ("row", ["xamp.xmpdcas", "xamp.xmtailcas", "xamp.xmcpdiode", "xamp.xmcpshift"]),
+           ("row", ["xamp.xmreplp", "xamp.xmoutp"]),
+           ("row", ["xamp.xpdvbp", "xamp.xpdvbpf", "xamp.xpdvcp", "xamp.xpdclassp", "xamp.xpdkick", "xamp.xpdgatep"])]),
+    ("p", [("row", ["xamp.xmfloatp"])], "xamp.gatep"),
+    ("p", [("row", ["xamp.xmstackp"])], "xamp.stackp"),
+    ("p", [("row", ["xamp.xmkick"])], "xamp.vbp"),
+    ("n", [("row", ["xamp.xrzpn"])]),
+    ("p", [("row", ["xamp.xrzpp"])]),
     ("p", [("row", ["xref.xgp*", "xref.xmp_p", "xref.xmp_pc", "xref.xsl_p", "xref.xsl_pc",
                     "xref.xout_p", "xref.xq_p", "xref.xtg*_p", "xref.xnb_p", "xref.xpd_*"]),
            ("row", ["xref.xppb"])]),
@@ -174,6 +190,7 @@ def centroid_slots(counts, rows):
 
 
 def finger(device, count):
+    count = max(count, math.ceil(device["w"] / FINGER_WIDTH - 1e-6))
     width = snap(device["w"] / count)
     if count > 1 and (width < 0.42 or abs(width * count - device["w"]) > 0.005 * device["w"]):
         return finger(device, 1)
@@ -306,9 +323,9 @@ class Block:
 # Row layout
 
 class Row:
-    def __init__(self, kind, segments, start):
+    def __init__(self, kind, segments, start, rail=None):
         self.kind = kind
-        self.rail = RAIL[kind]
+        self.rail = rail or RAIL[kind]
         self.segments = [s for s in segments if s]
         self.places = []
         self.sides = []
@@ -374,7 +391,7 @@ class Row:
     def track_y(self, net):
         return self.y + self.ring + TAP + 0.66 + TRACK_PITCH * self.tracks[net][0]
 
-    def draw(self, block, x0, reach):
+    def draw(self, block, x0, reach, spine=None):
         y = self.y
         start, end = x0 + self.start, x0 + self.end
         tap_type = "psdm" if self.kind == "n" else "nsdm"
@@ -400,7 +417,11 @@ class Row:
                 block.square("licon", cx, top_low + 0.205, 0.17)
         block.rect("li1", start + 0.12, rail_low + 0.12, end - 0.12, rail_low + 0.29)
         block.rect("li1", start + 0.12, top_low + 0.12, end - 0.12, top_low + 0.29)
-        block.rect("met1", min(start, x0 + reach), rail_low - 0.3, end, rail_high)
+        # A well of its own is joined at its net's spine, wherever that falls.
+        left, right = min(start, x0 + reach), end
+        if spine is not None:
+            left, right = min(left, x0 + spine - 1.0), max(right, x0 + spine + 1.0)
+        block.rect("met1", left, rail_low - 0.3, right, rail_high)
         for side in self.sides:
             sx = x0 + side + 0.12
             block.rect("li1", sx, rail_low + 0.12, sx + 0.17, top_low + 0.29)
@@ -520,13 +541,14 @@ def draw_capacitors(block, units, others):
     array_top = base + lines * pitch - CAPM_GAP
     plate_right = array_right + 0.14
 
-    # put the Miller capacitor on the same plate, above the array
+    # stack the Miller capacitors on the same plate, above the array, in the order given
     extra = []
     x = plate_right - 0.14
+    y = array_top + CAPM_GAP
     for other in others:
         size_x, size_y = other["w"], other["l"]
-        extra.append((other, (x - size_x, array_top + CAPM_GAP, x, array_top + CAPM_GAP + size_y)))
-        x -= size_x + CAPM_GAP + 2.0
+        extra.append((other, (x - size_x, y, x, y + size_y)))
+        y += size_y + CAPM_GAP + 2.0
     plate_top = max([array_top] + [box[3] for _, box in extra]) + 0.14
     block.rect("met3", 0, 0.5, plate_right, plate_top)
 
@@ -594,8 +616,8 @@ def main():
     free = list(mos)
     arrays = {}
     rows = []
-    for kind, segments in PLACEMENT:
-        rows.append(Row(kind, [place_segment(s, free, kind, arrays) for s in segments], start))
+    for kind, segments, *rail in PLACEMENT:
+        rows.append(Row(kind, [place_segment(s, free, kind, arrays) for s in segments], start, *rail))
     for kind, segments in leftover_rows(free):
         rows.append(Row(kind, segments, start))
     print(f"  {len(rows)} rows, {sum(len(r.places) for r in rows)} fingers with dummies")
@@ -621,15 +643,6 @@ def main():
         row.y = y + 1.1
         y += row.height
 
-    # draw the capacitors, then the rows beside their we edge
-    block = Block()
-    caps = draw_capacitors(block, units, others)
-    x0 = snap(caps["right"] + 6.0)
-    # The met1 rails reach left to the supply spines, under the we spine.
-    reach = min(spines[net] for net in RAIL.values()) - 1.0
-    for row in rows:
-        row.draw(block, x0, reach)
-
     # find the spans of the spines
     bottom = 0.0
     spans = {}
@@ -637,20 +650,43 @@ def main():
         ys = [row.track_y(net) for row in rows if net in row.tracks]
         ys += [row.y - 0.745 for row in rows if row.rail == net]
         spans[net] = [min(ys), max(ys)] if ys else [bottom, bottom]
+
+    # draw the capacitors, then the rows beside their we edge
+    # The Miller capacitors are stacked in the order of their spines, so that no link crosses another.
+    others.sort(key=lambda other: sum(spans[other["top"]]))
+    block = Block()
+    caps = draw_capacitors(block, units, others)
+    x0 = snap(caps["right"] + 6.0)
+    # The met1 rails reach left to the supply spines, under the we spine.
+    reach = min(spines[net] for net in RAIL.values()) - 1.0
+    for row in rows:
+        row.draw(block, x0, reach, None if row.rail in RAIL.values() else spines[row.rail])
+
     # link we, out and the Miller plate to their spines in met4
     links = {}
     links["we"] = (caps["we_bus"][0] + 8.0, caps["right"] + 2.5)
     links["out"] = (sum(caps["out"]) / 2, caps["right"] - 10.5)
-    channel = caps["right"] + 4.0
-    for other, box in caps["extra"]:
+    shapes = []
+    for number, (other, box) in enumerate(caps["extra"]):
         net = other["top"]
+        channel = caps["right"] + 4.0 + 1.5 * number
         ty = (spans[net][0] + spans[net][1]) / 2
         my = (box[1] + box[3]) / 2
         if ty < links["we"][0] + 3.0:
             sys.exit(f"{net}: its spine sits too low for the capacitor channel")
-        block.rect("met4", box[2] - 1.0, my - 1.0, channel + 0.5, my + 1.0)
-        block.rect("met4", channel - 0.5, ty - 0.5, channel + 0.5, my + 1.0)
+        strap = (box[2] - 1.0, my - 1.0, channel + 0.5, my + 1.0)
+        drop = (channel - 0.5, min(ty - 0.5, my - 1.0), channel + 0.5, max(ty + 0.5, my + 1.0))
+        run = (channel, ty - 0.5, x0 + spines[net] + 0.3, ty + 0.5)
+        for shape in (strap, drop):
+            block.rect("met4", *shape)
+        shapes += [(net, shape) for shape in (strap, drop, run)]
         links[net] = (ty, channel)
+
+    # check the Miller links for crossings, met4 spacing 0.3 um
+    for index, (net, (ax0, ay0, ax1, ay1)) in enumerate(shapes):
+        for other_net, (bx0, by0, bx1, by1) in shapes[index + 1:]:
+            if net != other_net and ax0 < bx1 + 0.3 and bx0 < ax1 + 0.3 and ay0 < by1 + 0.3 and by0 < ay1 + 0.3:
+                sys.exit(f"{net} and {other_net}: Miller links cross")
     for net, (ly, origin) in links.items():
         bridge(block, origin, x0 + spines[net], ly)
         spans[net] = [min(spans[net][0], ly - 0.5), max(spans[net][1], ly + 0.5)]

@@ -18,10 +18,15 @@ xmclassgen classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 a
 xmpdiode pdmid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=7.50 l=20.00 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmpdcas vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
-* small legs on the fold bias, about 230 nA each; no ratio rests on them, and a unit-sized leg
+* small PMOS reference of its own for the NMOS cascode bias and the NMOS class-AB stack
+* On the fold bias, which settles within 4 us of release at ss_cold, the class-AB stack lagged the
+* PMOS one, held gatep 150 mV high and the output sank current out of the cell for 10 us.
+xmfgen vbpf ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmfdiode vbpf vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small legs, about 240 nA each; no ratio rests on them, and a unit-sized leg on the fold bias
 * coupled its drain 0.6 V below VSSA when the start-up pulled the bias down
-xmcngen vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmclasssrc classn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcngen vcn vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclasssrc classn vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode bias: the long device runs in triode and holds the fold nodes about 0.4 V below VDDA,
 * so that the folding sources stay in saturation at gm/ID 12
@@ -89,12 +94,20 @@ xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=7.00 l=0.50 ad=2.03 as
 xmoutp out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* Miller compensation, 2.4 pF from gatep and 4.2 pF from gaten, each through about 93 kohm
+* Miller compensation, 2.4 pF from gatep and 4.2 pF from gaten, each through about 85 kohm
 * The gaten side is 1.8 times the gatep side, as the gates' moves at power-down release are: the two
 * charges then cancel on the floating cell, which equal capacitors kicked 0.35 V below its set point.
 * The series resistors move the zero of the output stage into the left half plane.
-xrzp gatep zp vssa sky130_fd_pr__res_high_po w=0.35 l=100
-xrzn gaten zn vssa sky130_fd_pr__res_high_po w=0.35 l=100
+* They are LVT devices in triode, because the core's layout script draws MOS rows and no poly resistor.
+* No DC current flows through them, so each sees no drain-source voltage. About 85 kohm at tt gives the
+* most WE-open margin: 100 kohm left 44 deg at ff_hot and 140 kohm none.
+* gatep side: a transmission gate, since gatep moves from 0.76 V at ss_cold to 1.11 V at ff_hot,
+* where an NMOS alone varied 2.8 times and the PMOS alone was off at ss_cold. It also keeps zp with
+* gatep at VDDA in power-down, which the charge balance of the two capacitors at release relies on.
+xrzpn gatep vdda zp vssa sky130_fd_pr__nfet_01v8_lvt w=0.60 l=4.00 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xrzpp gatep vssa zp vdda sky130_fd_pr__pfet_01v8_lvt w=0.60 l=4.00 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* gaten side: an LVT NMOS, whose overdrive at gaten near 0.5 V keeps it within -10 and +25 % over corners
+xrzn gaten vdda zn vssa sky130_fd_pr__nfet_01v8_lvt w=0.50 l=7.20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xccp zp out sky130_fd_pr__cap_mim_m3_1 w=34.0 l=34.0
 xccn zn out sky130_fd_pr__cap_mim_m3_1 w=45.0 l=45.0
 
@@ -113,6 +126,7 @@ xpdib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 
 xpdmirror mirror pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdclassn classn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvbp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdvbpf vbpf pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvcp vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdclassp classp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdkick kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

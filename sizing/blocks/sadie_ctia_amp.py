@@ -64,10 +64,13 @@ OUTPUT_RATIO = 5
 FLOATING = (1.0, 1.0)
 STACK_RATIO = 2
 
-# Miller capacitors (MIM side in um) and their series resistors (high-resistance poly, length in um at 0.35 um)
+# Miller capacitors (MIM side in um) and their nulling resistors, LVT devices in triode near 85 kohm
+# at tt: a transmission gate on the gatep side, whose level moves 0.35 V over corners, and an NMOS on
+# the gaten side. About 100 kohm took the WE-open margin to 44 deg at ff_hot and 140 kohm below zero.
 MILLER_P = 34.0
 MILLER_N = 45.0
-NULLING = (0.35, 100.0)
+NULLING_P = (0.6, 4.0)
+NULLING_N = (0.5, 7.2)
 
 # start-up accelerator of the fold bias
 KICK = (3.0, 0.5)
@@ -159,8 +162,9 @@ def size(tables):
     sizes["xmtaildiode"] = TAIL_DIODE
     sizes["xmtail"] = (round(TAIL_DIODE[0] * TAIL_UNITS, 2), TAIL_DIODE[1])
 
-    # small legs on the fold bias
-    for name in ("xmcngen", "xmclasssrc", "xmsense"):
+    # small legs, the class-AB and NMOS cascode ones on a small reference of their own
+    sizes["xmfgen"] = unit_n
+    for name in ("xmfdiode", "xmcngen", "xmclasssrc", "xmsense"):
         sizes[name] = PMOS_LEG
 
     # cascodes, their bias replicas and the diode's cascode
@@ -189,15 +193,16 @@ def size(tables):
     # compensation
     sizes["xccp"] = (MILLER_P, MILLER_P)
     sizes["xccn"] = (MILLER_N, MILLER_N)
-    sizes["xrzp"] = NULLING
-    sizes["xrzn"] = NULLING
+    sizes["xrzpn"] = NULLING_P
+    sizes["xrzpp"] = NULLING_P
+    sizes["xrzn"] = NULLING_N
 
     # start-up, clamps and power-down
     sizes["xmkick"] = KICK
     sizes["xmkicken"] = KICK_ENABLE
     sizes["xmclampl"] = CLAMP
     sizes["xmclampr"] = CLAMP
-    for name in ("xpdib", "xpdmirror", "xpdclassn", "xpdvbp", "xpdvcp", "xpdclassp", "xpdkick"):
+    for name in ("xpdib", "xpdmirror", "xpdclassn", "xpdvbp", "xpdvbpf", "xpdvcp", "xpdclassp", "xpdkick"):
         sizes[name] = SWITCH
     sizes["xpdgatep"] = SLOW_SWITCH
     sizes["xpdgaten"] = SLOW_SWITCH

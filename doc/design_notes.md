@@ -64,7 +64,30 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **Fixed amplifier offsets set the end-of-hold current.** With 1 µF the double layer recharges through RΩ with a 1 ms time constant, so any offset in E flows as offset/1 kΩ long after the wake. The control amplifier was −57 to −126 µV and the CTIA up to 31 µV. Three fixes brought both under 25 µV at every corner on the schematic. The control amplifier's mirror loads are cascoded, so both sides sit at the same drain voltage. Its PMOS cascode drop device is shorter, which takes the cascode out of triode at ss, 0 °C. The CTIA's load cascode bias takes a second 16 µm shift device, which gives the loads about 0.3 V of drain voltage. Note that mismatch is not in this bench: with the control amplifier's offset sigma near 1.25 mV, a real part needs the double layer to start where its own hold leaves it.
 
-**The CTIA is still the gm/ID-sized amplifier.** Its offset is about 5 mV (sigma) against the 0.38 mV budget, and its class-A output still cuts off when a release finds the cell displaced. A redesign was simulated on the schematic but is not in the release: a 70/20 µm LVT pair with 48.75/20 µm folding sources at 1.5 µA, a floating class-AB output stage like the control amplifier's with 35/0.5 µm output devices at 1.4 µA, and two Miller capacitors (2.4 and 4.2 pF, in the ratio of the two gates' moves at release, each through 93 kΩ of poly). It gave 0.369 mV (sigma, 30 samples, tt), margins of at least 46° with WE open and 47° with a cell, and met `wake_time_displaced_cell` at every corner. It missed `wake_time` at ss_cold with 1 µF (23 nA of recharge at the end of hold against 18 nA, about 10 nA of it from the control amplifier's own −11 µV), and its poly resistors are not yet drawn by the core's layout script. A wider pair lowered the tail-node pole and took the WE-open margin at ff_hot to 41°.
+**The gm/ID-sized CTIA missed its offset budget and cut off at wake-up.** Its offset was about 5 mV (sigma) against the 0.38 mV budget, and its class-A output cut off when a release found the cell displaced. It is replaced by a 70/20 µm LVT pair with 48.75/20 µm folding sources at 1.5 µA, a floating class-AB output stage like the control amplifier's with 35/0.5 µm output devices at 1.4 µA, and two Miller capacitors (2.4 and 4.2 pF, in the ratio of the two gates' moves at release). On the schematic with 93 kΩ poly nulling resistors it gave 0.369 mV (sigma, 30 samples, tt), margins of at least 46° with WE open and 47° with a cell, and met `wake_time_displaced_cell` at every corner. A wider pair lowered the tail-node pole and took the WE-open margin at ff_hot to 41°.
+
+**The poly nulling resistors could not be drawn.** The core's layout script draws MOS rows only and stopped at `res_high_po`. Each resistor is now an LVT device in triode: a transmission gate (NMOS with its gate at VDDA, PMOS with its gate at VSSA) on the gatep side, because gatep lies between 0.76 V at ss_cold and 1.11 V at ff_hot, and an NMOS alone on the gaten side near 0.5 V. A DC sweep of the candidates at each corner's operating point gave 102, 108 and 99 kΩ for the gate at tt, ss_cold and ff_hot (W/L = 0.5/4), where a lone NMOS varied 2.8 times and a lone PMOS was off at ss_cold. The margin depends strongly on the resistance. With about 100 kΩ at tt `ctia_loop_open` read 44.2° at ff_hot in hold at VWES = 1.25 V, with 140 kΩ it fell to −9°, and with 70 kΩ the worst case moved to VWES = 0.75 V at 46°. The sizes taken (0.6/4 µm gate, 0.5/7.2 µm NMOS, about 85 kΩ at tt) give 48.5° (schematic, all three corners).
+
+**The class-AB stack followed the slow fold bias.** The NMOS class-AB stack and the NMOS cascode bias were fed by legs on the fold bias node, which carries about 13 pF of gate and settles within 4 µs of release at ss_cold. The stack lagged the PMOS one, held gatep about 150 mV high, and the output sank current out of the cell for about 10 µs. Those two legs now hang on a small PMOS reference of their own, fed by one more copy of ib. With an ideal control amplifier (a controlled source in the wake deck, 70 µs at ss_cold, 1 µF) the CTIA's own wake-up took 12.6 pC from the double layer instead of 15.3 pC, and the WE-open margin rose to 50.3° (`ctia_loop_open`, schematic). A faster start-up kick of the fold bias, a wider kick device, an output stage twice as wide, a tail fed from ib and a kick on the tail diode were tried in the same deck and each took more charge or gave less than 0.5 pC.
+
+**`wake_time` still misses at ss_cold with 1 µF.** The end-of-hold recharge is the double layer's deficit plus the offset of E, divided by RΩ. On the schematic about 5 pC of the deficit is the 10 µs of power-down at 500 nA, which no amplifier can return, and the rest comes from the wake-up of both amplifiers (about 10 pC), whose transients partly cancel. The control amplifier alone (with an ideal CTIA) takes 4.6 pC, and its own −9 to −11 µV offset adds about 10 nA. The extracted core reads 28.6 nA against 18 nA, against 23 nA on the schematic. Removing the extracted capacitances of the CTIA's nets from that netlist brings the wake charge from 16.6 pC back to 10.6 pC, of which the bias nodes account for about 2.5 pC and the output gates for 1.6 pC. The layout's couplings of the fold nodes to the reference pair's switched nets (up to 13 fF) and of `pd` and `pdb` to the mirror and class-AB bias nodes (about 10 fF each) are the first candidates. This is open.
+
+### Figures of the drawn class-AB CTIA
+
+These figures come from the netlist and layout of this CTIA (MOS nulling resistors, its own reference for the class-AB stack). Benches that hold `sadie_core` simulate its extracted layout, and the CTIA's own benches (`ctia_offset`, `ctia_loop_open`, `ctia_loop`, `ctia_headroom`) simulate its schematic.
+
+| Row | Figure | Limit | Command |
+|---|---|---|---|
+| `ctia_offset_sigma` | 0.296 mV (sigma, 30 samples, tt) | 0.38 mV | `signoff sim signoff/sadie.toml ctia_offset --corner tt -j 2` |
+| `ctia_loop_open` | 50.3° worst, ss_cold in hold at VWES = 0.75 V | 45° | `signoff sim signoff/sadie.toml ctia_loop_open --corner tt,ss_cold,ff_hot -j 2` |
+| `ctia_loop_phase_margin` | 47.2° worst, ss_cold, 10 nF, kinetic cell | 45° | `signoff sim signoff/sadie.toml ctia_loop --corner tt,ss_cold,ff_hot -j 2` |
+| `ctia_pair_headroom` | 742 mV worst, ss_cold | 100 mV | `signoff sim signoff/sadie.toml ctia_headroom --corner tt,ss_cold,ff_hot -j 2` |
+| `ctia_dc_gain` | 113 dB worst, ff_hot | 80 dB | same run |
+| `powerdown_current` | 8.5 nA, ff_hot | 50 nA | `signoff sim signoff/sadie.toml sleep --corner ff_hot -j 2` |
+| `active_current` | 16.3 µA at +500 nA, tt | 30 µA | `signoff sim signoff/sadie.toml supply --corner tt -j 2` |
+| `wake_time` | missed, 28.6 nA against 18 nA of end-of-hold recharge, ss_cold, 1 µF | 200 µs | `signoff sim signoff/sadie.toml wake --corner ss_cold --at cdl=1u -j 1` |
+
+The CTIA's systematic offset in `ctia_offset` without mismatch is −3.1, −5.4 and −1.5 µV at tt, ss_cold and ff_hot (`--samples 0`). The compensation fault (`tests/faults/ctia_compensation.patch`, the gaten-side capacitor's sides halved) takes `ctia_loop_open` at tt to 2.2°. `signoff run signoff/sadie_core.toml` ends SIGNOFF PASS. The `control_loop`, `wake` at 10 nF and at tt and ff_hot with 1 µF, `wake_displaced`, `potential` and `hold_offset` rows were not rerun with this CTIA.
 
 ## Bias, trim and reference
 
@@ -113,6 +136,12 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 **LVS refused the schematic.** The first layout matched in `signoff extract`, but LVS reported that the schematic held ideal elements. They were the wire-load estimate capacitors of the four drawn blocks, which the extracted netlist replaces with the real wiring. They were removed from `sadie_core`, `sadie_ctia_amp`, `sadie_refsw` and `sadie_trim`.
 
 **li1 spacing at the rail end.** The tap rail's li1 stopped 0.08 µm past its last contact, 0.16 µm from the li1 of the guard ring's side strip, against 0.17 µm (li.3). Both decks caught it. The rail li1 now runs the full length of the row, as the ring's top strip does.
+
+**Tall fingers broke the latch-up rule.** The first layout of the class-AB CTIA drew 35 µm fingers, and Magic reported 10 errors of LU.2 (N diffusion 15 µm or more from a P tap) in the pair's row. Fingers are now at most 28 µm wide, which keeps the middle of every diffusion within 15 µm of its row's taps and every finger in the kit's widest width bin (7 µm and up). The pair is drawn as four fingers a side in an ABABBABA row with two dummies.
+
+**Devices in wells of their own.** The floating class-AB PMOS, its stack diode and the fold-bias kick device have their bodies on their sources. The placement table gives each of them a PMOS row whose tap rail and guard ring are its body net, joined at that net's spine.
+
+**Two Miller capacitors on one plate.** The script stacks them above the Cint array in the order of their spines' heights and gives each its own met4 channel, and it stops if two links cross.
 
 **Rails cut off after the rows moved.** Moving the transistor rows to the right of the WE wire left the supply spines beyond the left ends of the met1 rails, so their via1 stacks had no met1 below them (via.4a in KLayout, met1.6 and via.5a in Magic) and LVS lost every rail. The met1 rails now reach left to the supply spines.
 
