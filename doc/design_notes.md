@@ -70,7 +70,7 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The class-AB stack followed the slow fold bias.** The NMOS class-AB stack and the NMOS cascode bias were fed by legs on the fold bias node, which carries about 13 pF of gate and settles within 4 µs of release at ss_cold. The stack lagged the PMOS one, held gatep about 150 mV high, and the output sank current out of the cell for about 10 µs. Those two legs now hang on a small PMOS reference of their own, fed by one more copy of ib. With an ideal control amplifier (a controlled source in the wake deck, 70 µs at ss_cold, 1 µF) the CTIA's own wake-up took 12.6 pC from the double layer instead of 15.3 pC, and the WE-open margin rose to 50.3° (`ctia_loop_open`, schematic). A faster start-up kick of the fold bias, a wider kick device, an output stage twice as wide, a tail fed from ib and a kick on the tail diode were tried in the same deck and each took more charge or gave less than 0.5 pC.
 
-**`wake_time` still misses at ss_cold with 1 µF.** The end-of-hold recharge is the double layer's deficit plus the offset of E, divided by RΩ. On the schematic about 5 pC of the deficit is the 10 µs of power-down at 500 nA, which no amplifier can return, and the rest comes from the wake-up of both amplifiers (about 10 pC), whose transients partly cancel. The control amplifier alone (with an ideal CTIA) takes 4.6 pC, and its own −9 to −11 µV offset adds about 10 nA. The extracted core reads 28.6 nA against 18 nA, against 23 nA on the schematic. Removing the extracted capacitances of the CTIA's nets from that netlist brings the wake charge from 16.6 pC back to 10.6 pC, of which the bias nodes account for about 2.5 pC and the output gates for 1.6 pC. The layout's couplings of the fold nodes to the reference pair's switched nets (up to 13 fF) and of `pd` and `pdb` to the mirror and class-AB bias nodes (about 10 fF each) are the first candidates. This is open.
+**`wake_time` still misses at ss_cold with 1 µF.** The end-of-hold recharge is the double layer's deficit plus the offset of E, divided by RΩ. On the schematic about 5 pC of the deficit is the 10 µs of power-down at 500 nA, which no amplifier can return, and the rest comes from the wake-up of both amplifiers (about 10 pC), whose transients partly cancel. The control amplifier alone (with an ideal CTIA) takes 4.6 pC, and its own −9 to −11 µV offset adds about 10 nA. The extracted core reads 28.6 nA against 18 nA, against 23 nA on the schematic. Removing the extracted capacitances of the CTIA's nets from that netlist brings the wake charge from 16.6 pC back to 10.6 pC, of which the bias nodes account for about 2.5 pC and the output gates for 1.6 pC. The layout's couplings of the fold nodes to the reference pair's switched nets (up to 13 fF) and of `pd` and `pdb` to the mirror and class-AB bias nodes (about 10 fF each) are the first candidates. The drawn core also misses `wake_time_displaced_cell` at tt with 1 µF (21.3 nA), which the schematic with poly resistors met. This is open.
 
 ### Figures of the drawn class-AB CTIA
 
@@ -86,8 +86,11 @@ These figures come from the netlist and layout of this CTIA (MOS nulling resisto
 | `powerdown_current` | 8.5 nA, ff_hot | 50 nA | `signoff sim signoff/sadie.toml sleep --corner ff_hot -j 2` |
 | `active_current` | 16.3 µA at +500 nA, tt | 30 µA | `signoff sim signoff/sadie.toml supply --corner tt -j 2` |
 | `wake_time` | missed, 28.6 nA against 18 nA of end-of-hold recharge, ss_cold, 1 µF | 200 µs | `signoff sim signoff/sadie.toml wake --corner ss_cold --at cdl=1u -j 1` |
+| `wake_time` | 130 µs, ss_cold, 10 nF (511.1 nA against 500.0 nA at the end of hold) | 200 µs | `signoff sim signoff/sadie.toml wake --corner ss_cold --at cdl=10n -j 1` |
+| `wake_time_displaced_cell` | 130 µs, ss_cold, 1 µF (504.4 nA against 500.0 nA at the end of hold) | 200 µs | `signoff sim signoff/sadie.toml wake_displaced --corner ss_cold --at cdl=1u -j 1` |
+| `wake_time_displaced_cell` | missed at tt, 1 µF (521.3 nA against 500.0 nA at the end of hold); 130 µs at ff_hot, 1 µF (505.7 nA) | 200 µs | `signoff sim signoff/sadie.toml wake_displaced --corner tt,ff_hot --at cdl=1u -j 2` |
 
-The CTIA's systematic offset in `ctia_offset` without mismatch is −3.1, −5.4 and −1.5 µV at tt, ss_cold and ff_hot (`--samples 0`). The compensation fault (`tests/faults/ctia_compensation.patch`, the gaten-side capacitor's sides halved) takes `ctia_loop_open` at tt to 2.2°. `signoff run signoff/sadie_core.toml` ends SIGNOFF PASS. The `control_loop`, `wake` at 10 nF and at tt and ff_hot with 1 µF, `wake_displaced`, `potential` and `hold_offset` rows were not rerun with this CTIA.
+The CTIA's systematic offset in `ctia_offset` without mismatch is −3.1, −5.4 and −1.5 µV at tt, ss_cold and ff_hot (`--samples 0`). The compensation fault (`tests/faults/ctia_compensation.patch`, the gaten-side capacitor's sides halved) takes `ctia_loop_open` at tt to 2.2°. `signoff run signoff/sadie_core.toml` ends SIGNOFF PASS. The `control_loop`, `potential` and `hold_offset` rows, `wake` at tt and ff_hot, and `wake_displaced` at 10 nF were not rerun with this CTIA.
 
 ## Bias, trim and reference
 
