@@ -135,7 +135,7 @@ The last three are too long for CI. Their configurations live in `targets/`, bec
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores, with 232 minutes summed over the benches' runs for 7,704 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 3.5 to 6 s, against about 1.2 s on a lightly loaded machine, because the extracted core holds 242 MOS instances (dummies and fingers included) against the schematic's 201, and 1,431 wiring capacitors. The plan's 10-minute bound on a single run is not met by `sequence_first`, `sequence`, `system` and `density`, which therefore carry `minutes = 60`. The two conversions of the duty-cycle record now run as two benches of about 225 cycles each, and no step or tolerance option was found that leaves the counts where they are (see the design notes).
+The last `.ci/run` on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores, with 232 minutes summed over the benches' runs for 7,704 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 3.5 to 6 s, against about 1.2 s on a lightly loaded machine, because the extracted core holds 242 MOS instances (dummies and fingers included) against the schematic's 201, and 1,431 wiring capacitors. The plan's 10-minute bound on a single run is not met by `sequence_first`, `sequence` and `system`, which therefore carry `minutes = 60`. The two conversions of the duty-cycle record now run as two benches of about 225 cycles each. `density` runs with ngspice's `trtol=20`, which left every count of its nine points where it was and takes about a third fewer time points, so its runs stay under the bound. The other count benches have not been judged with that option yet (see the design notes).
 
 | Bench | Runs | Cycles a run | Longest run |
 |---|---|---|---|

@@ -119,7 +119,17 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 | 1e-12 | 58, 98, 142 | 58, 101, 141 | 58, 100, 141 | 59 to 74 s |
 | 1e-13 | 58, 100, 143 | 58, 100, 142 | 57, 99, 145 | about 200 s |
 
-At 1e-13 the count at ff_hot and +250 nA missed the row (1.67 %), so no step or tolerance option is kept, and the four count benches run as before. Note what this shows about the benches themselves: a count of 200 cycles moves by one to three when only the sequence of time steps changes, which is up to 1.5 % of full scale, as much as the row allows. The cause was not traced further. A step option must therefore be judged over every corner and current of a row, never at one point.
+At 1e-13 the count at ff_hot and +250 nA missed the row (1.67 %), so no charge tolerance is kept. Note what this shows about the benches themselves: a count of 200 cycles moves by one to three when only the sequence of time steps changes, which is up to 1.5 % of full scale, as much as the row allows. The cause was not traced further. A step option must therefore be judged over every corner and current of a row, never at one point.
+
+`trtol=20` was then judged over all nine points of `density` with the option and `rusage all` in the deck (`signoff sim signoff/sadie.toml density -j 2 --out build/tr/main`, extracted core, load average 2 to 7 from this run and other jobs). The counts without it are those above, and the time points without it were taken at tt and +250 nA alone.
+
+| Corner | Ones at −250, 0, +250 nA, without | With `trtol=20` | Worst error with | Accepted time points with | Analysis time with |
+|---|---|---|---|---|---|
+| tt | 58, 100, 142 | 58, 100, 142 | 0.167 % | 38,164, 40,779, 38,568 | 238, 285, 262 s |
+| ss_cold | 58, 100, 142 | 58, 100, 142 | 0.168 % | 39,488, 42,747, 41,101 | 274, 325, 281 s |
+| ff_hot | 58, 100, 142 | 58, 100, 142 | 0.167 % | 36,950, 39,541, 37,001 | 240, 296, 248 s |
+
+No count moved, and the worst error stays 0.17 % against the row's 1.5 %, so `density` keeps `trtol=20`. Its runs take about a third fewer time points, and the longest took 325 s here and 302 s at tt and +250 nA beside a load average of 6, so `density` no longer carries `minutes = 60`. `system`, `sequence_first`, `sequence`, `potential` and `offset` were not run with the option before this record was written, so they keep ngspice's default and `minutes = 60` where they had it.
 
 The sequencer's comparator clock comes from the bridge with 1 ns edges against the 5 ns of the `density` clock. Edges of 5 ns moved no figure of the first conversion (151 of 200) but saved no time points either (101,298 accepted and 36,947 rejected against 99,529 accepted, 525 s beside a load average of 3), so the bridge keeps its 1 ns edges.
 
