@@ -2,7 +2,7 @@
 .subckt sadie_ca vdda vssa inp inn out ib pd pdb
 
 * bias diode and NMOS copies of ib
-* unit 250 nA at gm/ID 17, L = 4 for matching; the tail is twelve units
+* unit 250 nA at gm/ID 17, L = 4 for matching; the tail is six units
 xbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xtail1 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xtail2 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
@@ -10,22 +10,14 @@ xtail3 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.26
 xtail4 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xtail5 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xtail6 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xtail7 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xtail8 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xtail9 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xtail10 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xtail11 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xtail12 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xprefsink biasp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xcassink cascp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xstackpsink classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=4.00 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 
 * PMOS reference
-* unit 250 nA at gm/ID 5.8 and L = 16, 120 um2 a side of seven for the folding sources' 0.22 mV share
-* In strong inversion the share falls as 1/L whatever the width. Units twice as wide put twice the gate
-* on this node, which then settled late enough at wake-up to leave 38 nA of recharge with 1 uF.
-xpref biasp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xstacknsrc classn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+* unit 250 nA at gm/ID 8, L = 8 keeps the folding sources' offset share low
+xpref biasp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xstacknsrc classn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 
 * cascode gate bias
 * The LVT diode sets the folding sources' drop. It is short and sized at gm/ID 13 to keep that drop
@@ -36,36 +28,27 @@ xcasdrop cascmid cascmid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.87 l=1.00 ad=
 xcasbias cascp cascp cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1.00 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
 
 * input pair
-* 1.5 uA each at gm/ID 23, 643 um2 each for 0.30 mV of offset; LVT for 0.75 V common mode at ss_cold
-* Twice the current of a gm/ID-sized pair halves the folding sources' and loads' shares at the input.
-xinn foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=80.33 l=8.00 ad=23.2957 as=23.2957 pd=161.24 ps=161.24
-xinp foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=80.33 l=8.00 ad=23.2957 as=23.2957 pd=161.24 ps=161.24
+* 750 nA each at gm/ID 24.5, 136 um2 each for offset; LVT for 0.75 V common mode at ss_cold
+xinn foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=34.04 l=4.00 ad=9.872 as=9.872 pd=68.66 ps=68.66
+xinp foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=34.04 l=4.00 ad=9.872 as=9.872 pd=68.66 ps=68.66
 
-* folding sources, seven units each (1.75 uA)
-xtopn1 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopn2 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopn3 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopn4 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopn5 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopn6 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopn7 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopp1 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopp2 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopp3 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopp4 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopp5 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopp6 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xtopp7 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+* folding sources, four units each (1 uA)
+xtopn1 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xtopn2 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xtopn3 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xtopn4 foldn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xtopp1 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xtopp2 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xtopp3 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xtopp4 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 
 * folded cascodes, 250 nA at gm/ID 14
 xcasn mirror cascp foldn foldn sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1.00 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
 xcasp gatep cascp foldp foldp sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1.00 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
 
-* mirror load, 250 nA at gm/ID 10 and L = 16 for a 0.12 mV share
-* In strong inversion the share falls as 1/L whatever the width, so the loads stay narrow and the
-* mirror node stays fast.
-xloadn loadn mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=16.00 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xloadp loadp mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=16.00 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* mirror load, 250 nA at gm/ID 10 and L = 8 for offset
+xloadn loadn mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.44 l=8.00 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
+xloadp loadp mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.44 l=8.00 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 
 * load cascodes, 250 nA at gm/ID 18
 * Both load drains sit at the same voltage, because the mirror and gaten nodes differ by up to 0.3 V
@@ -75,8 +58,8 @@ xcnp gaten casn loadp vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.
 
 * load cascode bias
 * Two long devices in series run in triode and give the loads about 0.3 V of drain voltage.
+xcasnsrc casn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 xcasndiode casn casn casnmid vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xcasnsrc casn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 xcasnshift1 casnmid casn casnlow vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcasnshift2 casnlow casn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -107,12 +90,9 @@ xoutn4 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 a
 xoutn5 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutn6 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Miller compensation, 2.5 pF a side
-* The control loop must cross over well below the CTIA's, because the CTIA loop with a cell closes
-* through the solution node. At 2 pF a side the CTIA loop kept 44 deg at ff_hot, at 1 pF 6 deg, and
-* at 4 pF the control loop settled too slowly for the wake.
-xccp gatep out sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
-xccn gaten out sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+* Miller compensation, 1 pF a side
+xccp gatep out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xccn gaten out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * power-down clamps
 xoffib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -126,7 +106,7 @@ xoffgn gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * wake delay
 * A bias copy charges 1 pF, so the output gates are released about 4 us after the bias arrives.
-xreadysrc ready biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=16.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xreadysrc ready biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 xreadycap ready vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xoffready ready pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long first inverter limits crowbar current on the slow ramp

@@ -1,14 +1,8 @@
 """Control amplifier sizes"""
 
-import math
-
-import numpy as np
-
-from gmid_tables import mirror_area, offset_area
-
 IB = 0.25e-6
-TAIL = 12 * IB
-TOP = 7 * IB
+TAIL = 6 * IB
+TOP = 4 * IB
 FOLD = TOP - TAIL / 2
 OUTPUT_RATIO = 6
 WMIN = 0.42
@@ -17,20 +11,6 @@ SLOW_INVERTER = (0.42, 2.0)
 SHIFT = (0.42, 16.0)
 SWITCHES = ["xoffib", "xoffbp", "xoffcp", "xoffcl", "xoffcn", "xoffgp", "xoffgn", "xoffready", "xoffcasn",
             "xbufn", "xbufp", "xtiepn", "xtiepp", "xtienn", "xtienp"]
-
-# Input-referred offset shares (sigma). The pair runs at twice the current of a pair sized for gm/ID
-# alone, so the folding sources' and loads' errors are divided by twice the gm.
-OFFSET = 0.40e-3
-PAIR_SHARE = 0.30e-3
-TOP_SHARE = 0.22e-3
-LOAD_SHARE = 0.12e-3
-PAIR_LENGTH = 8.0
-
-# The models reject longer devices at ss, and the tables stop at 8 um.
-LONGEST = 16.0
-TABLE_LENGTH = 8.0
-TOP_GMID = 8
-LOAD_WIDTH = 0.84
 
 
 def snap(width):
@@ -43,42 +23,27 @@ def fingers(sizes, name, count, width, length):
         sizes[f"{name}{index}"] = (width, length)
 
 
-def gmid_at(table, device, length, density):
-    """gm/ID of a device running at a given current per um of width"""
-    grid = np.arange(4.0, 30.0, 0.05)
-    densities = np.array([table.current_density(device, length, gmid) for gmid in grid])
-    return float(np.interp(-density, -densities, grid))
-
-
 def size(tables):
     tt = tables["tt"]
     sizes = {}
-    assert math.hypot(PAIR_SHARE, TOP_SHARE, LOAD_SHARE) <= OFFSET
 
-    # input pair, weak inversion, area for its offset share
-    pair = snap(offset_area("nfet_01v8_lvt", PAIR_SHARE) / PAIR_LENGTH)
-    sizes["xinn"] = (pair, PAIR_LENGTH)
-    sizes["xinp"] = (pair, PAIR_LENGTH)
-    pair_gmid = gmid_at(tt, "nfet_01v8_lvt", TABLE_LENGTH, TAIL / 2 / pair * PAIR_LENGTH / TABLE_LENGTH)
-    pair_gm = pair_gmid * TAIL / 2
+    # input pair, deep weak inversion and large area for offset
+    pair = snap(tt.width_for("nfet_01v8_lvt", 4.0, 24.5, TAIL / 2))
+    sizes["xinn"] = (pair, 4.0)
+    sizes["xinp"] = (pair, 4.0)
 
-    # bias diode, its NMOS copies and the tail
+    # bias diode and its NMOS copies
     unit_n = snap(tt.width_for("nfet_01v8", 4.0, 17, IB))
     for name in ["xbias", "xprefsink", "xcassink", "xstackpsink"]:
         sizes[name] = (unit_n, 4.0)
     fingers(sizes, "xtail", round(TAIL / IB), unit_n, 4.0)
 
-    # PMOS reference and folding sources, the gm/ID 8 unit drawn twice as long
-    # In strong inversion a source's share falls as 1/L whatever its width, so the longer unit halves
-    # the share at the same gate area, and the small area keeps the bias node fast at wake-up.
-    unit_p = snap(tt.width_for("pfet_01v8", TABLE_LENGTH, TOP_GMID, IB))
-    top_gmid = gmid_at(tt, "pfet_01v8", TABLE_LENGTH, IB / unit_p * LONGEST / TABLE_LENGTH)
-    top_area = round(TOP / IB) * unit_p * LONGEST
-    assert top_area >= 0.9 * mirror_area("pfet_01v8", top_gmid, TOP_SHARE * pair_gm / TOP)
+    # PMOS reference and folding sources, long and strongly inverted for offset
+    unit_p = snap(tt.width_for("pfet_01v8", 8.0, 8, IB))
     for name in ["xpref", "xstacknsrc", "xreadysrc", "xcasnsrc"]:
-        sizes[name] = (unit_p, LONGEST)
-    fingers(sizes, "xtopn", round(TOP / IB), unit_p, LONGEST)
-    fingers(sizes, "xtopp", round(TOP / IB), unit_p, LONGEST)
+        sizes[name] = (unit_p, 8.0)
+    fingers(sizes, "xtopn", round(TOP / IB), unit_p, 8.0)
+    fingers(sizes, "xtopp", round(TOP / IB), unit_p, 8.0)
 
     # PMOS cascodes and their bias stack
     cascode = snap(tt.width_for("pfet_01v8_lvt", 1.0, 14, FOLD))
@@ -86,13 +51,10 @@ def size(tables):
         sizes[name] = (cascode, 1.0)
     sizes["xcasdrop"] = (snap(tt.width_for("pfet_01v8_lvt", 1.0, 13, IB)), 1.0)
 
-    # NMOS mirror load, strong inversion and long, so its gm and offset share stay low
-    # In strong inversion the share falls as 1/L whatever the width, so the width stays small to keep
-    # the mirror pole far above the loop's crossover.
-    load_gmid = gmid_at(tt, "nfet_01v8", TABLE_LENGTH, FOLD / LOAD_WIDTH * LONGEST / TABLE_LENGTH)
-    assert LOAD_WIDTH * LONGEST >= 0.9 * mirror_area("nfet_01v8", load_gmid, LOAD_SHARE * pair_gm / FOLD)
-    sizes["xloadn"] = (LOAD_WIDTH, LONGEST)
-    sizes["xloadp"] = (LOAD_WIDTH, LONGEST)
+    # NMOS mirror load, low gm/ID for offset
+    load = snap(tt.width_for("nfet_01v8", 8.0, 10, FOLD))
+    sizes["xloadn"] = (load, 8.0)
+    sizes["xloadp"] = (load, 8.0)
 
     # load cascodes and their bias replica
     cascode_n = snap(tt.width_for("nfet_01v8", 2.0, 18, FOLD))
