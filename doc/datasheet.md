@@ -91,7 +91,7 @@ Each figure comes from fixed-seed mismatch samples at tt in the same run.
 
 The core's area is 77,453 µm² (420.6 × 184.1 µm), as `signoff` reports it for the drawn layout. Noise is not estimated yet: the labelled `.noise` estimate comes with the real-number model.
 
-When a release finds the floating cell well away from its set point, the CTIA's class-A output cuts off while it pulls the cell back, and about 50 pC leave a 1 µF double layer. That charge flows back into the count through RΩ·Cdl = 1 ms. A floating cell can drift that far in a long sleep, so with large cells you should allow a longer SETTLE than the table gives until this is mended.
+With a 1 µF cell the front end can leave more recharge current at the end of hold than a valid first bit allows (28.6 nA at ss_cold, and 21.3 nA at tt when the floating cell starts 0.6 V off its set point, against 18 nA). That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF you should allow a longer SETTLE than the table gives.
 
 ## Trim procedure
 
