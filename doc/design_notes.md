@@ -102,6 +102,8 @@ These figures come from the netlist and layout of this CTIA (MOS nulling resisto
 
 The CTIA's systematic offset in `ctia_offset` without mismatch is −3.1, −5.4 and −1.5 µV at tt, ss_cold and ff_hot (`--samples 0`). The compensation fault (`tests/faults/ctia_compensation.patch`, the gaten-side capacitor's sides halved) takes `ctia_loop_open` at tt to 2.2°. `signoff run signoff/sadie_core.toml` ends SIGNOFF PASS. The `control_loop`, `potential` and `hold_offset` rows, `wake` at tt and ff_hot, and `wake_displaced` at 10 nF were not rerun with this CTIA.
 
+**The MOS nulling resistors drift over the range crossings.** With the drawn class-AB CTIA, `make crossings` (commit ebc63bd, schematic CTIA) found `ctia_loop_open` at 10.9° at ss, 1.7 V and 70 °C, 38.8° at ss with low resistors and capacitors, 40.5° at ff, 1.7 V and 0 °C and 42.9° at tt and 0 °C, and the CTIA loop with a 1 µF cell at 43.7° at ss, 1.7 V and 70 °C. The triode devices' resistance follows mobility and threshold, and the margin falls steeply with it (−9° at 140 kΩ against 48.5° at 85 kΩ, tt). This is open and listed; a resistance that tracks the output stage's gm, or poly resistors drawn by the layout script, would be the next step.
+
 ## Bias, trim and reference
 
 **3 µA in power-down.** A start-up stack with its gates on `pd` left its inner nodes floating 0.26 V above VDDA. The stack gates are on VSSA and a separate `pd`-gated switch is in series.
