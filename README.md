@@ -80,7 +80,7 @@ The reference pair swaps its source and sink units once per use, which takes the
 |---|---|---|
 | Two conversions at 1 µF, 10 ms sleep, SETTLE = 681 | 0.50 % of full scale (151 of 200 at +300 nA, 67 of 200 at −200 nA) | `make sequence-1u`, tt, commit d6a0dc7 with the schematic core |
 | 1 µF wake at ss_cold, 5 samples, each cell started at its own hold | 3 samples valid at 130 µs, 5 to 10 nA of recharge at the end of hold; 2 samples give no valid bit, because their hold leaves E 5.2 and 3.1 mV off the set potential | `make mismatch-wake`, commit f4faa9c with the extracted core |
-| Range crossings, ten corners | 118 of 120 judged cases met. `ctia_loop` and `ctia_loop_open` give no operating point at tt and 70 C, because the reference pair's swap toggle leaves a node floating (open, see the design notes). The table is in `doc/crossings.md` | `CROSSING_JOBS=2 make crossings`, 49 minutes on 2 cores, commit 8e83b3d with the extracted core where a bench holds it |
+| Range crossings, ten corners | 114 of 120 judged cases met. `ctia_loop_open` misses at four crossings (worst 10.9° at ss, 1.7 V, 70 °C) and `ctia_loop` at one (43.7°), because the CTIA's MOS nulling resistors drift; `control_loop` at ff, 1.7 V, 70 °C has no operating point in one case. The table is in `doc/crossings.md` | `CROSSING_JOBS=3 make crossings`, 35 minutes on 3 cores, commit ebc63bd with the extracted core where a bench holds it |
 
 ## Tools
 

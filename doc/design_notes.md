@@ -58,7 +58,7 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **Third attempt at the potential offset.** The pair runs at twice the current (1.5 µA a side at gm/ID 23, 80.33/8 µm LVT, 643 µm² for 0.30 mV), so the folding sources' and loads' errors are divided by twice the gm. The folding sources are seven 1.07/16 µm units a side (0.22 mV), the loads 0.84/16 µm in strong inversion (0.12 mV). Thirty samples at tt give the amplifier 0.434 mV (sigma, `ca_offset`, schematic) and, with the class-AB CTIA, E of the whole front end 0.52 mV (sigma), `potential_offset` 1.58 mV at 3 sigma (`hold_offset`, schematic). The margins with the cell are at least 75° for the control loop and 47.8° for the CTIA loop (ss_cold, 10 nF, hold). The active current rises by 1.5 µA.
 
-**The third attempt is not in the release.** With the drawn class-AB CTIA and the extracted core, this amplifier gave `potential_offset` 1.44 mV at 3 sigma (30 samples, tt), but E rang at about 12 kHz for 100 µs after the wake, so `wake` at ss_cold with 10 nF read 521.7 nA at the end of hold against 500 nA, and with 1 µF 520.3 nA at ss_cold and 477.4 nA at ff_hot. `wake_displaced` missed at four of six cases (637.5 nA at tt with 1 µF, 690.8 nA at ss_cold). With 1.5 pF a side the CTIA loop with a cell fell to 40° at ss_cold. The release keeps the first amplifier, which meets every wake case at 10 nF, and `potential_offset` reads 3.09 mV at 3 sigma with it (`hold_offset`, tt, 30 samples). The row is listed with the best figure of the three attempts.
+**The third attempt is not in the release.** The amplifier above is commit 8d4c765. With the drawn class-AB CTIA and the extracted core, this amplifier gave `potential_offset` 1.44 mV at 3 sigma (30 samples, tt), but E rang at about 12 kHz for 100 µs after the wake, so `wake` at ss_cold with 10 nF read 521.7 nA at the end of hold against 500 nA, and with 1 µF 520.3 nA at ss_cold and 477.4 nA at ff_hot. `wake_displaced` missed at four of six cases (637.5 nA at tt with 1 µF, 690.8 nA at ss_cold). With 1.5 pF a side the CTIA loop with a cell fell to 40° at ss_cold. The release keeps the first amplifier, which meets every wake case at 10 nF, and `potential_offset` reads 3.09 mV at 3 sigma with it (`hold_offset`, tt, 30 samples). The row is listed with the best figure of the three attempts.
 
 **The long folding units leave 100 µV at ff_hot.** At ff, 70 °C and 1.9 V the 1.07/16 µm units need 0.32 V of saturation voltage and get 0.34 V from the cascode drop, so the fold nodes differ by 6 mV and the amplifier's systematic offset is +102 µV (`ca_offset`, nominal), against 13 µV at tt and −13 µV at ss_cold. A longer drop device (0.42/1.5 µm) took it to 27 µV, but the 1 µF wake then read 535 nA at ss_cold and 558 nA at ff_hot against 520 and 477 nA (extracted core), so the drop is unchanged and the wake is listed (see the CTIA's wake entry).
 
