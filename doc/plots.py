@@ -33,7 +33,7 @@ def wake(out):
     axis.axvline(120, color="grey", linestyle=":", label="hold falls")
     axis.set_xlabel("time after pd release (µs)")
     axis.set_ylabel("E − 0.5 V, cycle mean (mV)")
-    axis.set_title("Wake-up at tt, +500 nA (schematic, wake bench)", fontsize=10)
+    axis.set_title("Wake-up at tt, +500 nA (extracted core, wake bench)", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

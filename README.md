@@ -25,32 +25,30 @@ The ones density is D = (1 + I/600 nA)/2, where I is the anodic current flowing 
 
 ## Results
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit 67c87db (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Bench | Core |
 |---|---|---|---|---|---|
-| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.049 mV | ss_cold, −500 nA, E = 0 | `potential` | extracted |
-| Ones-density error, 200 cycles, −250, 0, +250 nA | ≤ 1.5 % | 0.17 % | ss_cold, −250 nA | `density` | extracted |
-| Input offset current, 100 cycles | ≤ 2 nA | 0.44 nA | ff_hot | `offset` | extracted |
-| Wake-up to the first valid bit | ≤ 200 µs | 130 µs | every corner, 10 nF and 1 µF | `wake` | extracted |
-| Power-down current of VDDA | ≤ 50 nA | 5.1 nA | ff_hot | `sleep` | extracted |
-| Active supply current | ≤ 30 µA | 15.6 µA | tt, −500 nA | `supply` | extracted |
-| Control-loop phase margin | ≥ 45° | 112° | ss_cold, 10 nF, diffusion | `control_loop` | schematic |
-| CTIA loop phase margin, cell on WE | ≥ 45° | 76° | ss_cold, 10 nF | `ctia_loop` | schematic |
-| CTIA loop phase margin, WE open (own row) | ≥ 45° | 51° | ff_hot | `ctia_loop_open` | schematic |
+| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.119 mV | ff_hot, +500 nA, E = −0.5 V | `potential` | extracted |
+| Ones-density error, 200 cycles, −250, 0, +250 nA | ≤ 1.5 % | 0.50 % | tt, 0 nA | `density` | extracted |
+| Input offset current, 100 cycles | ≤ 2 nA | 0.43 nA | ff_hot | `offset` | extracted |
+| Wake-up to the first valid bit | ≤ 200 µs | 130 µs at every corner with 10 nF and at tt and ff_hot with 1 µF; no valid bit at ss_cold with 1 µF (28.6 nA of recharge at the end of hold against 18 nA), unmet | ss_cold, 1 µF | `wake` | extracted |
+| Power-down current of VDDA | ≤ 50 nA | 8.5 nA | ff_hot | `sleep` | extracted |
+| Active supply current | ≤ 30 µA | 16.3 µA | tt, +500 nA | `supply` | extracted |
+| Control-loop phase margin | ≥ 45° | 86° | ss_cold, 10 nF | `control_loop` | schematic |
+| CTIA loop phase margin, cell on WE | ≥ 45° | 47.2° | ss_cold, 10 nF | `ctia_loop` | schematic |
+| CTIA loop phase margin, WE open (own row) | ≥ 45° | 50.3° | ss_cold | `ctia_loop_open` | schematic |
 | Bias start-up | ≤ 100 µs | 0.48 µs | ss_cold | `bias_start` | |
-| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 0.67 % | tt | `system` | extracted |
-| Two conversions with a sleep between them, the second | ≤ 1.5 % | 0.46 % * | tt | `sequence` | extracted |
-| Two conversions with a sleep between them, the first (own row) | ≤ 1.5 % | 0.50 % * | tt | `sequence_first` | extracted |
-| Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.156 V | ff_hot, +500 nA, E = 0 | `potential` | extracted |
+| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 0.67 % | ff_hot | `system` | extracted |
+| Two conversions with a sleep between them, the second | ≤ 1.5 % | 0.04 % | tt | `sequence` | extracted |
+| Two conversions with a sleep between them, the first (own row) | ≤ 1.5 % | 0.50 % | tt | `sequence_first` | extracted |
+| Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.076 V | ff_hot, +500 nA, E = +0.5 V | `potential` | extracted |
 | Source current at E = +0.5 V against E = 0 (own row) | ≤ 0.1 % | 0.067 % | ss_cold | `ref_compliance` | schematic |
-| CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 750 mV, 110.5 dB | ss_cold | `ctia_headroom` | schematic |
-| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at 10 nF; no valid bit at 1 µF (570 to 600 nA at the end of hold against 500 nA), unmet | every corner | `wake_displaced` | extracted |
+| CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 742 mV (ss_cold), 113 dB (ff_hot) | | `ctia_headroom` | schematic |
+| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at every corner with 10 nF and at ss_cold and ff_hot with 1 µF; no valid bit at tt with 1 µF (21.3 nA of recharge at the end of hold against 18 nA), unmet | tt, 1 µF | `wake_displaced` | extracted |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
 | Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
-| Offset current of the core alone (core configuration) | ≤ 2 nA | 0.44 nA | ff_hot | `offset` | extracted |
-
-The figures marked * are from `signoff sim signoff/sadie.toml sequence --corner tt -j 2` and the same for `sequence_first`, because the record was split into these two benches after that CI run.
+| Offset current of the core alone (core configuration) | ≤ 2 nA | 0.43 nA | ff_hot | `offset` | extracted |
 
 The real-number model and the sequencer's self-checking bench around it are not built yet, so their rows have no figure. Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -60,17 +58,17 @@ Each row runs at tt on fixed-seed mismatch samples, from the same `.ci/run`. The
 
 | Row | Limit | Figure | Samples | Bench | Core |
 |---|---|---|---|---|---|
-| E offset of the whole front end in hold, untrimmed (own row) | ≤ 2 mV at 3σ | 14.06 mV, unmet | 30 | `hold_offset` | extracted |
-| CTIA offset (own row) | ≤ 0.38 mV σ | 5.06 mV, unmet | 30 | `ctia_offset` | schematic |
+| E offset of the whole front end in hold, untrimmed (own row) | ≤ 2 mV at 3σ | 3.09 mV, unmet | 30 | `hold_offset` | extracted |
+| CTIA offset (own row) | ≤ 0.38 mV σ | 0.296 mV | 30 | `ctia_offset` | schematic |
 | Control-amplifier offset (stretch) | ≤ 1.5 mV σ | 1.25 mV | 30 | `ca_offset` | |
-| Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | −1.70 nA | 10 | `offset` | extracted |
+| Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | −1.19 nA | 10 | `offset` | extracted |
 | Trim residual of every sample at its own code (own row) | ≤ 0.3 % | 0.24 % | 30 | `trim_reach` | schematic |
 
-The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The amplifiers are not resized yet, so E of a real part is off by about 5 mV (σ), almost all of it the CTIA's.
+The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The CTIA's pair and folding sources are sized for its share of the potential budget, so E of a real part is now set mostly by the control amplifier (1.25 mV σ). A control amplifier sized for 0.43 mV (σ) met the potential row at 1.44 mV (3σ) but made E ring after the wake, so it is not in this release (design notes).
 
 ## Layout
 
-`make layout` draws the core with gdstk from the block netlists into `build/layout/sadie_core.gds`. It is clean in Magic's and KLayout's DRC and matches in LVS, and `signoff` reports its area as 77,453 µm² (420.6 × 184.1 µm). The Cint array sits on the left with its WE edge towards the transistor rows; the input pair, hold switch and steering switches are in the rows nearest that edge, and each mirror array is in common centroid with dummies and a guard ring. The plot is made by `make layout-plot`.
+`make layout` draws the core with gdstk from the block netlists into `build/layout/sadie_core.gds`. It is clean in Magic's and KLayout's DRC and matches in LVS, and `signoff` reports its area as 142,480 µm² (420.6 × 338.7 µm). The Cint array sits on the left with its WE edge towards the transistor rows; the input pair, hold switch and steering switches are in the rows nearest that edge, and each mirror array is in common centroid with dummies and a guard ring. The plot is made by `make layout-plot`.
 
 ![sadie_core layout](doc/layout.png)
 
@@ -135,26 +133,20 @@ The last three are too long for CI. Their configurations live in `targets/`, bec
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores, with 232 minutes summed over the benches' runs for 7,704 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 3.5 to 6 s, against about 1.2 s on a lightly loaded machine, because the extracted core holds 242 MOS instances (dummies and fingers included) against the schematic's 201, and 1,431 wiring capacitors. The plan's 10-minute bound on a single run is not met by `sequence_first`, `sequence` and `system`, which therefore carry `minutes = 60`. The two conversions of the duty-cycle record now run as two benches of about 225 cycles each. `density` runs with ngspice's `trtol=20`, which left every count of its nine points where it was and takes about a third fewer time points, so its runs stay under the bound. The other count benches have not been judged with that option yet (see the design notes).
-
-| Bench | Runs | Cycles a run | Longest run |
-|---|---|---|---|
-| `sequence_first` | 1 | 226 | 632 s |
-| `sequence` | 1 | 222 | 542 s |
-
-These two were timed with `signoff sim signoff/sadie.toml BENCH --corner tt -j 2` beside other jobs (load average about 6 and 3). The table that follows is the clean-clone run, in which `sequence` still held both conversions.
+The last `.ci/run` on a clean clone with an empty HOME (commit 67c87db) took 37 minutes of wall time on 8 cores, with 193 minutes summed over the benches' runs for 7,830 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 2 to 3 s, against about 1.2 s on a lightly loaded machine. The extracted core holds 251 MOS fingers with dummies and its wiring capacitors, and every instance costs the same to evaluate. `density` runs with ngspice's `trtol=20`, which left every count of its nine points where it was and takes about a third fewer time points. The two conversions of the duty-cycle record run as two benches of about 225 cycles each. The plan's 10-minute bound on a single run is still missed by `sequence` (664 s) and `system` (630 s), which keep `minutes = 60` with `sequence_first`.
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|
-| `potential` | 18 | 855 | 57 min | 231 s |
-| `density` | 9 | 1,957 | 61 min | 490 s |
-| `system` | 3 | 996 | 30 min | 636 s |
-| `sequence` | 1 | 448 | 20 min | 1,176 s |
-| `offset` (10 mismatch samples and nominal) | 11 | 1,386 | 23 min | 133 s |
-| `wake`, `wake_displaced` | 12 | 672 | 16 min | 89 s |
-| `hold_offset` (30 samples) | 30 | 600 | 2.9 min | 7 s |
-| `supply`, `sleep` | 3 | 70 | 1.7 min | 48 s |
-| AC loops, headroom, start-up | 33 | | 11.6 min | 37 s |
-| `trim_reach`, `ca_offset`, `ctia_offset`, `ref_compliance` | 91 | | 6.4 min | 20 s |
-| Sequencer flow and reset test | 2 | | 3.3 min | 196 s |
-| Core configuration (`offset` on the extracted core) | 1 | 126 | 1.8 min | 110 s |
+| `potential` | 18 | 855 | 30 min | 113 s |
+| `density` | 9 | 1,957 | 47 min | 370 s |
+| `system` | 3 | 996 | 30 min | 630 s |
+| `sequence_first` | 1 | 226 | 9.7 min | 584 s |
+| `sequence` | 1 | 222 | 11 min | 664 s |
+| `offset` (10 mismatch samples and nominal) | 11 | 1,386 | 24 min | 142 s |
+| `wake`, `wake_displaced` | 12 | 672 | 17 min | 85 s |
+| `hold_offset` (30 samples) | 30 | 600 | 3.0 min | 8 s |
+| `supply`, `sleep` | 3 | 70 | 1.9 min | 54 s |
+| AC loops, headroom, start-up | 33 | | 10.3 min | 31 s |
+| `trim_reach`, `ca_offset`, `ctia_offset`, `ref_compliance` | 91 | | 5.5 min | 14 s |
+| Sequencer flow and reset test | 2 | | 2.9 min | 176 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.1 min | 127 s |

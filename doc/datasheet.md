@@ -46,7 +46,7 @@ SETTLE values below 12 are raised to 12. A SETTLE of 12 lets the cell settle aft
 | 100 nF | 47 | 70 | 93 | 116 |
 | 1 µF | 451 | 681 | 911 | 1141 |
 
-The cell potential settles within 0.2 mV in the first cycle after release and stays there through the hold. Once the comparator runs, each sink packet shows as a dip of about 0.8 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve).
+The cell potential settles within 0.3 mV in the first cycle after release and stays there through the hold. Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve).
 
 ![Cycle means of E after power-down release at tt](wake_tt.png)
 
@@ -58,24 +58,24 @@ Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the commi
 
 | Parameter | Condition | Value | Limit | Bench, corner |
 |---|---|---|---|---|
-| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.049 mV | ≤ 2 mV | `potential` (x), ss_cold |
-| Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF | 0.17 % of full scale | ≤ 1.5 % | `density` (x), ss_cold |
-| Input offset current | 100 cycles at zero input, Cint measured in the run | 0.44 nA | ≤ 2 nA | `offset` (x), ff_hot |
-| Wake-up to the first valid bit | E = +0.5 V, +500 nA, Cdl = 10 nF and 1 µF | 130 µs | ≤ 200 µs | `wake` (x), every corner |
-| Power-down current of VDDA | CLK running, IREF source counted | 5.1 nA | ≤ 50 nA | `sleep` (x), ff_hot |
-| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 15.6 µA | ≤ 30 µA | `supply` (x), tt |
-| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 112° | ≥ 45° | `control_loop`, ss_cold |
-| CTIA loop phase margin | same cases | 76° | ≥ 45° | `ctia_loop`, ss_cold |
-| CTIA loop phase margin with WE open | hold and integrate, VWES 0.75 to 1.25 V | 51° | ≥ 45° (own row) | `ctia_loop_open`, ff_hot |
+| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.119 mV | ≤ 2 mV | `potential` (x), ff_hot |
+| Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF | 0.50 % of full scale | ≤ 1.5 % | `density` (x), tt |
+| Input offset current | 100 cycles at zero input, Cint measured in the run | 0.43 nA | ≤ 2 nA | `offset` (x), ff_hot |
+| Wake-up to the first valid bit | E = +0.5 V, +500 nA, Cdl = 10 nF and 1 µF | 130 µs, but no valid bit at ss_cold with 1 µF (28.6 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs | `wake` (x), every corner |
+| Power-down current of VDDA | CLK running, IREF source counted | 8.5 nA | ≤ 50 nA | `sleep` (x), ff_hot |
+| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 16.3 µA | ≤ 30 µA | `supply` (x), tt |
+| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 86° | ≥ 45° | `control_loop`, ss_cold |
+| CTIA loop phase margin | same cases | 47.2° | ≥ 45° | `ctia_loop`, ss_cold |
+| CTIA loop phase margin with WE open | hold and integrate, VWES 0.75 to 1.25 V | 50.3° | ≥ 45° (own row) | `ctia_loop_open`, ss_cold |
 | Bias start-up | after `pd` release and after a 1 ms supply ramp | 0.48 µs | ≤ 100 µs | `bias_start`, ss_cold |
-| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 0.67 % of full scale | ≤ 1.5 % | `system` (x), tt |
-| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 1 µF | no valid bit (70 to 100 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
-| Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale (first), 0.46 % (second) | ≤ 1.5 % | `sequence_first` and `sequence` (x), tt |
+| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 0.67 % of full scale | ≤ 1.5 % | `system` (x), ff_hot |
+| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 130 µs, but no valid bit at tt with 1 µF (21.3 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
+| Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale (first), 0.04 % (second) | ≤ 1.5 % | `sequence_first` and `sequence` (x), tt |
 | Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |
-| CTIA input-pair headroom | VWES 0.75 to 1.25 V | 750 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
-| Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.156 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |
+| CTIA input-pair headroom | VWES 0.75 to 1.25 V | 742 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
+| Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.076 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |
 | Source current at E = +0.5 V against E = 0 | | 0.067 % | ≤ 0.1 % (own row) | `ref_compliance`, ss_cold |
-| CTIA open-loop DC gain | VWES 0.75 to 1.25 V, output 0.45 and 1.55 V | 110.5 dB | ≥ 80 dB (own row) | `ctia_headroom`, ss_cold |
+| CTIA open-loop DC gain | VWES 0.75 to 1.25 V, output 0.45 and 1.55 V | 113 dB | ≥ 80 dB (own row) | `ctia_headroom`, ff_hot |
 
 ## Matching and area
 
@@ -83,13 +83,13 @@ Each figure comes from fixed-seed mismatch samples at tt in the same run.
 
 | Parameter | Value | Limit | Bench |
 |---|---|---|---|
-| Untrimmed potential offset of the whole front end in hold, 3σ of 30 samples | 14.06 mV (σ about 4.7 mV), unmet | ≤ 2 mV (own row) | `hold_offset` (x) |
-| CTIA offset, σ of 30 samples | 5.06 mV, unmet | ≤ 0.38 mV (own row) | `ctia_offset` |
+| Untrimmed potential offset of the whole front end in hold, 3σ of 30 samples | 3.09 mV, unmet | ≤ 2 mV (own row) | `hold_offset` (x) |
+| CTIA offset, σ of 30 samples | 0.296 mV | ≤ 0.38 mV (own row) | `ctia_offset` |
 | Control-amplifier offset, σ of 30 samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset` |
-| Offset current, (source − sink)/2, 3σ of 10 samples | 1.70 nA | ≤ 2 nA (own row) | `offset` (x) |
+| Offset current, (source − sink)/2, 3σ of 10 samples | 1.19 nA | ≤ 2 nA (own row) | `offset` (x) |
 | Trim residual at each sample's own code, worst of 30 | 0.24 % | ≤ 0.3 % (own row) | `trim_reach` |
 
-The core's area is 77,453 µm² (420.6 × 184.1 µm), as `signoff` reports it for the drawn layout. Noise is not estimated yet: the labelled `.noise` estimate comes with the real-number model.
+The core's area is 142,480 µm² (420.6 × 338.7 µm), as `signoff` reports it for the drawn layout. Noise is not estimated yet: the labelled `.noise` estimate comes with the real-number model.
 
 With a 1 µF cell the front end can leave more recharge current at the end of hold than a valid first bit allows (28.6 nA at ss_cold, and 21.3 nA at tt when the floating cell starts 0.6 V off its set point, against 18 nA). That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF you should allow a longer SETTLE than the table gives.
 
