@@ -15,7 +15,7 @@ vstart start 0 pwl(0 0 20u 0 20.005u {vdd_dig} 60u {vdd_dig} 60.005u 0)
 
 * +300 nA in the conversion, -200 nA from 2230 us in the sleep, kinetic cell
 * The run stops 85 us into the sleep, at the state that the sequence bench starts from. The post
-* script prints that state as the .ic line of benches/sequence.spice.
+* script prints that state as an .ic line, which make sequence-state writes to sequence_state.spice.
 .param e=0 i=300n rct=1meg rw=10k drift=0
 .include $ROOT/benches/cell_ic.spice
 xseq clk rst start bit_out pd_drv hold_drv clk_drv ready seq_bench
