@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset seq-bench flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state
 
 all: build
 
@@ -53,6 +53,10 @@ trim: build
 # sequencer reset test in Icarus
 reset:
 	$(PYTHON) tb/reset_test.py
+
+# sequencer bench around the real-number model in Icarus
+seq-bench:
+	$(PYTHON) tb/seq_bench.py
 
 # sequencer through the stock flow to a routed block
 flow:
