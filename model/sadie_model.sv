@@ -38,6 +38,7 @@ module sadie_model (
   real    i_n;            // noise current of the cycle now running (A)
   int     noise_state;
   logic   seeded;
+  logic   held;           // hold or power-down over the interval that ends now
 
   initial begin
     v_int       = 0.0;
@@ -46,20 +47,22 @@ module sadie_model (
     bit_out     = 1'b0;
     seeded      = 1'b0;
     noise_state = 0;
+    held        = 1'b1;
   end
 
-  // integrate from t_last to now with the bit and noise of the cycle that ends here
+  // integrate from t_last to now with the bit, noise and hold state of the interval that ends here
   task automatic advance();
     real t_now, dt, i_ref;
     t_now = $realtime * 1e-9;
     dt    = t_now - t_last;
-    if (hold || pd) begin
+    if (held) begin
       v_int = 0.0;
     end else if (dt > 0.0) begin
       i_ref = bit_out ? i_src : -i_snk;
       v_int = v_int + dt * (i_in + i_os + i_n - i_ref - g_leak * v_int) / c_int;
     end
     t_last = t_now;
+    held   = hold || pd;
   endtask
 
   // the hold switch opens or closes, or the macro sleeps or wakes
