@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state linearity
 
 all: build
 
@@ -78,3 +78,8 @@ layout-plot: layout
 # cell state that the sequence bench starts from, from sequence_first at tt
 sequence-state: cosim
 	$(PYTHON) -m sadie.sequence_state
+
+# model density error over -500 to +500 nA at tt, from model_dr's fit and noise, into doc/linearity.md and .png
+linearity: layout
+	signoff sim $(CONFIG) model_dr --corner tt -j 1 --out build/linearity
+	$(PYTHON) model/linearity.py build/linearity/spec/model_dr/tt

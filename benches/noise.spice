@@ -1,0 +1,121 @@
+* SADIE input current noise in hold, .noise estimate at the DC operating point
+* The front end is assembled from its block schematics, because the drawn core ties the hold switch
+* and the reference pair's parking to one hold pin. Here the hold switch is closed while a static bit
+* steers the source (bit = 1) or the sink (bit = 0) into WE, as each does in turn while converting.
+* The current into Cint and the hold switch is read through vbranch and hbranch (1 V/A).
+.include $ROOT/benches/randles.spice
+.include $ROOT/benches/iref_source.spice
+.include $ROOT/benches/trim_code.spice
+.include $ROOT/spice/sadie_ctia_amp.spice
+.include $ROOT/spice/sadie_trim.spice
+.include $ROOT/spice/sadie_refsw.spice
+.param bit=1
+
+* supplies
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd_dig}
+vddb vddb 0 {vdd}
+
+* set voltages through their source impedance, E = 0
+vwes_src wes_src 0 1.0
+rwes wes_src vwes 1k
+cwes vwes 0 1p
+vres_src res_src 0 1.0
+rres res_src vres 1k
+cres vres 0 1p
+
+* reference current and trim code
+xiref vdda vddb iref iref_source
+vt0 t0 0 {vdd_dig * (floor(trim_code) - 2 * floor(trim_code / 2))}
+vt1 t1 0 {vdd_dig * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vt2 t2 0 {vdd_dig * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vt3 t3 0 {vdd_dig * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vt4 t4 0 {vdd_dig * floor(trim_code / 16)}
+
+* awake, hold closed, clock low
+vpd_in pd_in 0 0
+vhold_in hold_in 0 {vdd_dig}
+vclk_in clk_in 0 0
+xlvl vdda 0 vdd 0 pd_in hold_in clk_in cmp_bit cmp_bitb pd pdb hold holdb clk bit_out sadie_lvl
+
+* bias and control amplifier, control loop closed at re
+xbias vdda 0 pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
+xca vdda 0 vres re ce ib_ca pd pdb sadie_ca
+
+* integrator with Cint and the hold switch behind the branch meter
+xamp vdda 0 vwes we out ib_ctia pd pdb sadie_ctia_amp
+vbranch we branch 0
+hbranch ibranch 0 vbranch 1
+xcint01 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint02 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint03 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint04 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint05 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint06 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint07 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint08 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint09 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint10 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint11 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint12 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint13 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint14 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint15 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint16 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint17 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint18 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint19 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcint20 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xhn branch hold out 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xhp branch holdb out vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* reference pair steered by the static bit, its own hold inputs released
+vbit ref_bit 0 {bit * vdd}
+vbitb ref_bitb 0 {(1 - bit) * vdd}
+xtrim vdda 0 iref t0 t1 t2 t3 t4 itrim ib_trim pd pdb sadie_trim
+xref vdda 0 itrim we ref_bit ref_bitb 0 vdda ib_ref pd pdb sadie_refsw
+
+* comparator as the integrator's load
+xcmp vdda 0 out vwes clk cmp_bit cmp_bitb pd pdb sadie_cmp
+
+* wire load estimates of the schematic blocks
+cwire_we we 0 20f
+cwire_out out 0 50f
+cwire_bottom out 0 0.6p
+cwire_ce ce 0 50f
+cwire_re re 0 30f
+
+* cell at E = 0, no faradaic current, input source on the WE pin
+vwe we we_cell 0
+xcell ce re we_cell randles cdl=100n diffusion=0 icell=0 e=0
+iin 0 we dc 0 ac 1
+
+.control
+set num_threads=1
+option sparse
+
+foreach state 1 0
+  alterparam bit = $state
+  reset
+
+  * check the operating point
+  op
+  let we_error_mv = 1e3 * (v(we) - v(vwes))
+  let out_v = v(out)
+  let branch_na = 1e9 * i(vbranch)
+  let swap_p = v(xref.p)
+  let swap_n = v(xref.n)
+  echo "bit $state: WE error $&we_error_mv mV, output $&out_v V, branch $&branch_na nA, swap p $&swap_p V n $&swap_n V"
+  echo "we_error_bit{$state}_mv = $&we_error_mv"
+  echo "branch_bit{$state}_na = $&branch_na"
+
+  * spectra of every device at the branch meter
+  noise v(ibranch) iin dec 20 1 10meg 1
+  setplot noise1
+  write noise_bit{$state}.raw
+  setplot noise2
+  let total_pa = 1e12 * onoise_total
+  echo "bit $state: branch current noise 1 Hz to 10 MHz $&total_pa pA rms"
+end
+.endc
+.end
