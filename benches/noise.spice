@@ -1,15 +1,17 @@
 * SADIE input current noise in hold, .noise estimate at the DC operating point
 * The front end is assembled from its block schematics, because the drawn core ties the hold switch
-* and the reference pair's parking to one hold pin. Here the hold switch is closed while a static bit
-* steers the source (bit = 1) or the sink (bit = 0) into WE, as each does in turn while converting.
+* and the reference pair's parking to one hold pin. Here a static bit steers the source (bit = 1) or
+* the sink (bit = 0) into WE, as each does in turn while converting, with the hold switch closed.
 * The current into Cint and the hold switch is read through vbranch and hbranch (1 V/A).
+* A second pass opens the hold switch as in integrate mode, with the loop benches' bench-only 1e12 H
+* inductor across Cint to hold the DC operating point, as a check on the hold estimate.
 .include $ROOT/benches/randles.spice
 .include $ROOT/benches/iref_source.spice
 .include $ROOT/benches/trim_code.spice
 .include $ROOT/spice/sadie_ctia_amp.spice
 .include $ROOT/spice/sadie_trim.spice
 .include $ROOT/spice/sadie_refsw.spice
-.param bit=1
+.param bit=1 hold=1
 
 * supplies
 vdda vdda 0 {vdd}
@@ -32,9 +34,9 @@ vt2 t2 0 {vdd_dig * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
 vt3 t3 0 {vdd_dig * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
 vt4 t4 0 {vdd_dig * floor(trim_code / 16)}
 
-* awake, hold closed, clock low
+* awake, clock low
 vpd_in pd_in 0 0
-vhold_in hold_in 0 {vdd_dig}
+vhold_in hold_in 0 {hold * vdd_dig}
 vclk_in clk_in 0 0
 xlvl vdda 0 vdd 0 pd_in hold_in clk_in cmp_bit cmp_bitb pd pdb hold holdb clk bit_out sadie_lvl
 
@@ -69,6 +71,11 @@ xcint20 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xhn branch hold out 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xhp branch holdb out vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* DC path across Cint in integrate mode, outside the branch meter, opened in hold
+vclose we close_in 0
+lclose close_in close_mid 1e12
+rclose close_mid out {hold > 0.5 ? 1e15 : 1m}
+
 * reference pair steered by the static bit, its own hold inputs released
 vbit ref_bit 0 {bit * vdd}
 vbitb ref_bitb 0 {(1 - bit) * vdd}
@@ -94,28 +101,38 @@ iin 0 we dc 0 ac 1
 set num_threads=1
 option sparse
 
-foreach state 1 0
-  alterparam bit = $state
-  reset
+foreach mode 1 0
+  if $mode = 1
+    set mode_name = hold
+  else
+    set mode_name = integrate
+  end
+  foreach state 1 0
+    alterparam hold = $mode
+    alterparam bit = $state
+    reset
 
-  * check the operating point
-  op
-  let we_error_mv = 1e3 * (v(we) - v(vwes))
-  let out_v = v(out)
-  let branch_na = 1e9 * i(vbranch)
-  let swap_p = v(xref.p)
-  let swap_n = v(xref.n)
-  echo "bit $state: WE error $&we_error_mv mV, output $&out_v V, branch $&branch_na nA, swap p $&swap_p V n $&swap_n V"
-  echo "we_error_bit{$state}_mv = $&we_error_mv"
-  echo "branch_bit{$state}_na = $&branch_na"
+    * check the operating point
+    op
+    let we_error_mv = 1e3 * (v(we) - v(vwes))
+    let out_v = v(out)
+    let feed_na = 1e9 * (i(vbranch) + i(vclose))
+    let swap_p = v(xref.p)
+    let swap_n = v(xref.n)
+    echo "$mode_name, bit $state: WE error $&we_error_mv mV, output $&out_v V, feedback $&feed_na nA, swap p $&swap_p V n $&swap_n V"
+    echo "we_error_{$mode_name}_bit{$state}_mv = $&we_error_mv"
+    echo "feed_{$mode_name}_bit{$state}_na = $&feed_na"
 
-  * spectra of every device at the branch meter
-  noise v(ibranch) iin dec 20 1 10meg 1
-  setplot noise1
-  write noise_bit{$state}.raw
-  setplot noise2
-  let total_pa = 1e12 * onoise_total
-  echo "bit $state: branch current noise 1 Hz to 10 MHz $&total_pa pA rms"
+    * spectra of every device at the branch meter
+    * The analysis leaves its integrated plot current and the spectra in the plot before it. Every plot
+    * is destroyed after each pass, because setplot by name would find the first pass's plots again.
+    noise v(ibranch) iin dec 20 1 10meg 1
+    let total_pa = 1e12 * onoise_total
+    echo "$mode_name, bit $state: branch current noise 1 Hz to 10 MHz $&total_pa pA rms"
+    setplot previous
+    write noise_{$mode_name}_bit{$state}.raw
+    destroy all
+  end
 end
 .endc
 .end

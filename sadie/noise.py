@@ -14,6 +14,7 @@ from sadie.density import MeasureError
 PERIOD = 10e-6
 COUNT = 4096
 STATES = (1, 0)
+MODES = ("hold", "integrate")
 SPOT_HZ = (10, 100, 1e3, 1e4, 1e5)
 BAND_HZ = (1.0, 10e6)
 
@@ -130,32 +131,32 @@ def window_variance(frequency, psd, window, band=BAND_HZ):
     return np.trapezoid(density * weight, grid)
 
 
-def check_operating_point(folder):
-    """The deck's operating-point lines in run.log: WE held, the steered reference on the branch"""
+def check_operating_point(folder, mode):
+    """The deck's operating-point lines in run.log: WE held, the steered reference on the feedback"""
     log = Path(folder) / "run.log"
     if not log.exists():
         raise MeasureError(f"{log}: missing")
     text = log.read_text(errors="replace")
     for state in STATES:
-        error = re.search(rf"^we_error_bit{state}_mv = (\S+)", text, re.M)
-        branch = re.search(rf"^branch_bit{state}_na = (\S+)", text, re.M)
-        if not error or not branch:
-            raise MeasureError(f"{log}: no operating point for bit {state}")
-        error_mv, branch_na = float(error.group(1)), float(branch.group(1))
+        error = re.search(rf"^we_error_{mode}_bit{state}_mv = (\S+)", text, re.M)
+        feed = re.search(rf"^feed_{mode}_bit{state}_na = (\S+)", text, re.M)
+        if not error or not feed:
+            raise MeasureError(f"{log}: no operating point for {mode}, bit {state}")
+        error_mv, feed_na = float(error.group(1)), float(feed.group(1))
         sign = 1 if state else -1
-        if not abs(error_mv) < 1.0 or not 400 < sign * branch_na < 800:
-            raise MeasureError(f"bit {state}: WE error {error_mv} mV, branch {branch_na} nA")
+        if not abs(error_mv) < 1.0 or not 400 < sign * feed_na < 800:
+            raise MeasureError(f"{mode}, bit {state}: WE error {error_mv} mV, feedback {feed_na} nA")
 
 
-def figures(folder):
-    """Figures of one noise run; the PSD is the mean of the source and sink states"""
+def figures(folder, mode="hold"):
+    """Figures of one noise run in one mode; the PSD is the mean of the source and sink states"""
     folder = Path(folder)
-    check_operating_point(folder)
+    check_operating_point(folder, mode)
     frequency = None
     groups = {}
     for state in STATES:
-        traces = read_spectra(folder / f"noise_bit{state}.raw")
-        print(f"noise_bit{state}.raw: {len(device_totals(traces))} devices, "
+        traces = read_spectra(folder / f"noise_{mode}_bit{state}.raw")
+        print(f"noise_{mode}_bit{state}.raw: {len(device_totals(traces))} devices, "
               f"{len(traces['frequency'])} frequencies", flush=True)
         if frequency is None:
             frequency = traces["frequency"]
@@ -191,7 +192,7 @@ def figures(folder):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder with noise_bit1.raw and noise_bit0.raw (default $SIGNOFF_DIR)")
+                        help="run folder of benches/noise.spice (default $SIGNOFF_DIR)")
     parser.add_argument("--json", help="also write the figures to this file")
     args = parser.parse_args(argv[1:])
     if not args.folder:
@@ -199,11 +200,17 @@ def main(argv):
         return 1
     try:
         result = figures(args.folder)
+        check = figures(args.folder, "integrate")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # hold figures, then the integrate-mode check without its split
     for name, value in result.items():
         print(f"{name} = {value:.6g}", flush=True)
+    for name, value in check.items():
+        if not name.startswith("share_"):
+            print(f"{name.replace('_pa', '_integrate_pa', 1)} = {value:.6g}", flush=True)
     if args.json:
         Path(args.json).write_text(json.dumps(result, indent=1) + "\n")
     return 0
