@@ -93,6 +93,46 @@ The core's area is 142,480 µm² (420.6 × 338.7 µm), as `signoff` reports it f
 
 With a 1 µF cell the front end can leave more recharge current at the end of hold than a valid first bit allows (28.6 nA at ss_cold, and 21.3 nA at tt when the floating cell starts 0.6 V off its set point, against 18 nA). That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF you should allow a longer SETTLE than the table gives.
 
+## Noise and dynamic range
+
+The input current noise is an estimate from ngspice's `.noise` at the DC operating point. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here comes from a clocked simulation. The `noise` bench assembles the front end from its block schematics with the 100 nF kinetic cell at E = 0, closes the hold switch and steers the source or the sink into WE with a static bit. It reads the noise of the current into Cint and the hold switch, and averages the spectra of the two steering states, because a conversion near zero spends half its cycles in each. A second pass opens the hold switch, as in integrate mode, with the loop benches' bench-only 1e12 H inductor across Cint, and is printed as a check.
+
+Two window averages of the one-sided current spectrum S_i(f) are printed, integrated from 1 Hz to 10 MHz:
+
+σ²(W) = ∫ S_i(f) · sinc²(π f W) df
+
+W = T = 10 µs gives the rms over one clock period (`i_noise_pa`), and W = 4096 T the rms over a whole count (`i_noise_count_pa`). Most of the noise is the voltage noise of the control amplifier and the CTIA, which the double layer turns into current. That current has no DC content, so it averages out over a count far faster than white noise of the same period rms would. Over a count the reference pair's flicker noise dominates instead.
+
+| Estimate (schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Density at 10 Hz, hold | 12.2 pA/√Hz | 12.5 pA/√Hz | 11.8 pA/√Hz |
+| Density at 1 kHz, hold | 74.6 pA/√Hz | 77.7 pA/√Hz | 73.9 pA/√Hz |
+| Density at 10 kHz, hold | 79.2 pA/√Hz | 51.4 pA/√Hz | 88.3 pA/√Hz |
+| Density at 100 kHz, hold | 13.6 pA/√Hz | 7.9 pA/√Hz | 26.1 pA/√Hz |
+| rms over one period, hold | 12.2 nA | 9.0 nA | 15.0 nA |
+| rms over a 4096-cycle count, hold | 57.0 pA | 58.2 pA | 55.4 pA |
+| rms over one period, integrate-mode check | 2.5 nA | 2.3 nA | 2.9 nA |
+| rms over a 4096-cycle count, integrate-mode check | 52.5 pA | 53.5 pA | 50.7 pA |
+| Share of the period variance: control amplifier, CTIA | 64 %, 36 % | 67 %, 32 % | 62 %, 38 % |
+| Share of the count variance: reference pair, control amplifier, CTIA, bench sources | 64, 26, 5, 4 % | 64, 26, 5, 4 % | 63, 27, 6, 4 % |
+
+The cell's resistors add 0.2 % of the period variance. Note that the hold switch makes WE a much firmer virtual ground between 1 and 100 kHz than Cint does, so the period rms in hold is about five times the integrate-mode figure. The count rms, which sets the dynamic range, agrees within 10 %. The figures come from `signoff sim signoff/sadie.toml noise --corner CORNER -j 2` at commit e675c24.
+
+The dynamic range is that of the real-number model over a 4096-cycle count:
+
+DR = 20 log10(500 nA / σ_I)
+
+Each count is turned into a current with the model's own parameters, Î = (ones / 4096) · (i_src + i_snk) − i_snk − i_os. σ_I is the rms error of Î about its mean over 32 seeded conversions at each of 16 inputs spread evenly over one count step (293 pA) about zero. The mean error is left out because it is a constant offset of about half a count, since the first period after hold always runs on the sink. The model's noise is white per cycle, so it is set to the count rms of the estimate times √4096 (3.6 nA at tt). The model then has the estimate's spread over the count. With the period rms as white noise per cycle the count spread would be 3.4 times too large at tt, and that pessimistic figure is printed beside it as `dr_period_db`.
+
+| Model | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Dynamic range, `dr_db` | 74.0 dB | 73.9 dB | 74.1 dB |
+| rms error σ_I | 99.7 pA | 100.8 pA | 98.6 pA |
+| Dynamic range without noise (quantization alone) | 75.5 dB | 75.5 dB | 75.5 dB |
+| Dynamic range with the period rms as white noise | 67.6 dB | 69.6 dB | 66.1 dB |
+
+These model figures come from the `model_dr` command (`python3 model/dr.py`) at commit e675c24, with the nominal parameters of `model/nominal.json` (600 nA source and sink, 40 pF, no offset, leakage or comparator offset) given through `--params` in place of the fit, and the noise deck run at the same corner. One run takes about 45 s at tt, most of it in Icarus. You can repeat the model's density error over −500 to +500 nA with `make linearity`, which writes `doc/linearity.md` and `doc/linearity.png`.
+
 ## Trim procedure
 
 The gain trim moves the reference currents in steps of about 0.5% over −8% to +7.5% of nominal. The code is chosen once at tt and 27 °C from the reference block's own DC run (`trim_dc`), as the code whose mean of source and sink currents lies nearest 600 nA. Run `make trim` to repeat it. It rewrites `benches/trim_code.spice` with the table of the run that chose the code.
