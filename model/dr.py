@@ -194,6 +194,7 @@ def main(argv):
         "dr_period_db": dynamic_range(rms_period),
         "error_rms_quiet_pa": 1e12 * rms_quiet,
         "dr_quiet_db": dynamic_range(rms_quiet),
+        "reference_drift_pct": 100.0 * (0.5 * (params["i_src"] + params["i_snk"]) - 600e-9) / 600e-9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -329,7 +329,8 @@ def main():
     print(f"ref_sink_na = {1e9 * sink:.4f}")
     print(f"offset_na = {1e9 * i_os:.4f}")
     print(f"cint_pf = {1e12 * c_int:.4f}")
-    print(f"leak_ps = {1e12 * g_leak:.4g}", flush=True)
+    print(f"leak_ps = {1e12 * g_leak:.4g}")
+    print(f"reference_drift_pct = {100.0 * (0.5 * (source + sink) - 600e-9) / 600e-9:.4f}", flush=True)
     return 0
 
 

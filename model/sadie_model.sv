@@ -1,20 +1,5 @@
 // SADIE front end, real-number model
-//
-// The working-electrode current is integrated on Cint between comparator clock edges, together
-// with the steered reference, the offset current and the leakage across Cint. The state v_int is
-// the integrated charge over Cint, signed so that anodic current raises it; the CTIA output moves
-// by the same amount the other way about VWES. On each rising edge of cmp_clk the comparator
-// decides from v_int, and its bit steers the source (bit = 1) or the sink (bit = 0) into the
-// integrator node until the next edge:
-//
-//   dv_int/dt = (i_in + i_os + i_n - (bit ? i_src : -i_snk) - g_leak * v_int) / c_int
-//   bit       = v_int > v_cmp                      at each rising edge of cmp_clk
-//
-// so that the ones density settles at D = (i_in + i_os + i_snk) / (i_src + i_snk). In hold the
-// switch across Cint holds v_int at 0 and the reference is parked in its dumps; in power-down the
-// bit is held low. i_n is the input-referred noise current averaged over one clock period, drawn
-// from a seeded normal generator with the rms value i_noise. Every parameter is an input, set by
-// the bench from the fit.
+
 `timescale 1ns / 1ps
 
 module sadie_model (
@@ -49,6 +34,17 @@ module sadie_model (
     noise_state = 0;
     held        = 1'b1;
   end
+
+  // The state v_int is the charge on Cint over Cint, and the CTIA output sits at VWES + v_int, so
+  // anodic current raises it. Each rising edge of cmp_clk decides the bit from v_int, and the bit
+  // steers the source (bit = 1) or the sink (bit = 0) into the integrator node until the next edge:
+  //
+  //   dv_int/dt = (i_in + i_os + i_n - (bit ? i_src : -i_snk) - g_leak * v_int) / c_int
+  //   bit       = v_int > v_cmp
+  //
+  // so the ones density settles at D = (i_in + i_os + i_snk) / (i_src + i_snk). Hold shorts Cint
+  // and parks the reference in its dumps, and power-down holds the bit low. i_n is the input noise
+  // averaged over one period, drawn for each cycle from a seeded normal generator of rms i_noise.
 
   // integrate from t_last to now with the bit, noise and hold state of the interval that ends here
   task automatic advance();
