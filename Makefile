@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset seq-bench flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state linearity
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset seq-bench flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state linearity trim-spread
 
 all: build
 
@@ -87,3 +87,8 @@ sequence-state: cosim
 linearity: layout
 	signoff sim $(CONFIG) model_dr --corner tt -j 1 --out build/linearity
 	$(PYTHON) model/linearity.py build/linearity/spec/model_dr/tt
+
+# ones-density error before and after trim over 30 mismatch samples, model fitted to each
+trim-spread: build
+	signoff sim targets/records.toml trim_spread --corner tt --samples 30 -j 6 --out build/trim_spread
+	$(PYTHON) model/trim_plot.py build/trim_spread

@@ -18,6 +18,7 @@ from sadie import raw  # noqa: E402
 from sadie.density import MeasureError  # noqa: E402
 
 TRIM_CODE = ROOT / "benches" / "trim_code.spice"
+CODE_FILE = [TRIM_CODE]
 NGSPICE_SECONDS = 900
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -151,7 +152,7 @@ def preamble(title, header, netlist):
 .include {header}
 .include {netlist}
 .include {ROOT}/benches/iref_source.spice
-.include {TRIM_CODE}
+.include {CODE_FILE[0]}
 """
 
 
@@ -301,12 +302,16 @@ def main():
     parser.add_argument("--params", required=True, help="JSON file to write")
     parser.add_argument("--potential", type=float, default=0.0,
                         help="cell potential E in V; VWES is 1.0 V + E/2 as in the benches")
+    parser.add_argument("--code", type=int, help="trim code in place of the committed one")
     args = parser.parse_args()
     vwes = 1.0 + args.potential / 2
 
     try:
         folder, header, netlist = environment()
-        code = trim_code(TRIM_CODE.read_text())
+        if args.code is not None:
+            CODE_FILE[0] = folder / "trim_code_set.spice"
+            CODE_FILE[0].write_text(f".param trim_code={args.code}\n")
+        code = trim_code(CODE_FILE[0].read_text())
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         say(f"fitting at {corner}, trim code {code}, VWES {vwes:.3f} V")
 
