@@ -76,6 +76,8 @@ The reference pair swaps its source and sink units once per use, which takes the
 
 | Record | Result | Run |
 |---|---|---|
+| Density error before and after trim, 30 samples | worst of −250, 0 and +250 nA over 4,096 cycles: 0.244 % mean and 0.667 % worst at code 16, 0.072 % mean and 0.179 % worst at each part's own code (codes 10 to 18); reference at code 16 spread 1.00 % (σ). Model fitted per sample on the extracted core, `doc/trim_spread.md` | `make trim-spread`, tt, commit f7bac3d |
+| Model linearity, 51 points over ±500 nA, 4,096 cycles | largest density error 0.119 % of full scale against the ideal and 0.031 % against the fitted transfer. Model, fitted at tt on the extracted core, with the `.noise` estimate, `doc/linearity.md` | `make linearity`, commit f7bac3d |
 | Two conversions at 1 µF, 10 ms sleep, SETTLE = 681 | 0.50 % of full scale (151 of 200 at +300 nA, 67 of 200 at −200 nA) | `make sequence-1u`, tt, commit d6a0dc7 with the schematic core |
 | 1 µF wake at ss_cold, 5 samples, each cell started at its own hold | 3 samples valid at 130 µs, 5 to 10 nA of recharge at the end of hold; 2 samples give no valid bit, because their hold leaves E 5.2 and 3.1 mV off the set potential | `make mismatch-wake`, commit f4faa9c with the extracted core |
 | Range crossings, ten corners | 114 of 120 judged cases met. `ctia_loop_open` misses at four crossings (worst 10.9° at ss, 1.7 V, 70 °C) and `ctia_loop` at one (43.7°), because the CTIA's MOS nulling resistors drift; `control_loop` at ff, 1.7 V, 70 °C has no operating point in one case. The table is in `doc/crossings.md` | `CROSSING_JOBS=3 make crossings`, 35 minutes on 3 cores, commit ebc63bd with the extracted core where a bench holds it |
@@ -114,8 +116,12 @@ make check
 | `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.md` (`CROSSING_GROUPS=blocks` runs one group, `python3 -m sadie.crossings --table` rewrites the table from the runs in `build/crossings`) |
 | `make sequence-1u` | two conversions at 1 µF with a 10 ms sleep and SETTLE = 681 |
 | `make mismatch-wake` | the 1 µF wake at ss_cold on 5 mismatch samples, each cell started where its own hold leaves it |
+| `make seq-bench` | the sequencer's self-checking testbench around the real-number model in Icarus |
+| `make linearity` | the model's density error over −500 to +500 nA at tt, fitted and with the noise estimate, into `doc/linearity.md` and `doc/linearity.png` |
+| `make trim-spread` | the model's density error at code 16 and at each part's own code over 30 mismatch samples, each fitted from its own block runs, into `doc/trim_spread.md` and `doc/trim_spread.png` |
+| `make sequence-state` | the cell state that `sequence` starts from, from `sequence_first` at tt; a test fails when the front end has changed since |
 
-The last three are too long for CI. Their configurations live in `targets/`, because CI runs every configuration in `signoff/`.
+`make crossings`, `make sequence-1u`, `make mismatch-wake` and `make trim-spread` are too long for CI. Their configurations live in `targets/`, because CI runs every configuration in `signoff/`.
 
 ## Layout of the project
 
@@ -125,7 +131,8 @@ The last three are too long for CI. Their configurations live in `targets/`, bec
 | `sizing/` | gm/ID tables, the mismatch table and the sizing script |
 | `benches/` | ngspice decks, the cell model and the bench harness |
 | `layout/` | the core's drawing script and its plot |
-| `rtl/`, `tb/`, `flow/` | sequencer, its reset test, the OpenROAD flow script |
+| `rtl/`, `tb/`, `flow/` | sequencer, its reset test and self-checking testbench, the OpenROAD flow script |
+| `model/` | the real-number model of the front end, its fit from block runs, and the model's benches |
 | `sadie/` | measurement code that the benches' post scripts run |
 | `targets/` | configurations of the records run outside CI |
 | `tests/` | pytest of the measurement code and of the netlist sizes, planted faults in `tests/faults/` |
