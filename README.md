@@ -25,7 +25,7 @@ The ones density is D = (1 + I/600 nA)/2, where I is the anodic current flowing 
 
 ## Results
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit 67c87db (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit f7bac3d (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Bench | Core |
 |---|---|---|---|---|---|
@@ -49,8 +49,14 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
 | Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
 | Offset current of the core alone (core configuration) | ≤ 2 nA | 0.43 nA | ff_hot | `offset` | extracted |
+| Real-number model against the transistors, ones density of 200 cycles | ≤ 1 % | 0 % at every corner (167 of 167 at tt, +400 nA; 58 of 58 at ss_cold, −250 nA; 142 of 142 at ff_hot, +250 nA) | every corner | `model` | extracted |
+| Fitted reference at the committed code against 600 nA (own row) | within ±2.9 % | 0.236 % | ss_cold | `model_dr` | extracted |
+| Dynamic range over a 4096-cycle count (stretch) | ≥ 70 dB | 73.7 dB, model with noise from the `.noise` estimate | tt | `model_dr` | extracted |
+| Sequencer self-checking testbench around the model | 0 failures | 0 | Icarus | `seq_bench` | |
 
-The real-number model and the sequencer's self-checking bench around it are not built yet, so their rows have no figure. Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
+The model rows judge the real-number model (`model/sadie_model.sv`) with parameters that `model/fit.py` fits at each corner from the reference pair's and the core's own runs on the extracted core. The noise of `dynamic_range` is a `.noise` estimate of the front end in hold (`benches/noise.spice`, schematic), since ngspice has no periodic noise analysis. The planted faults are caught: `reference_mirror` by `offset_current` and, in the model, by `reference_drift` (fitted sink 300.7 nA, −24.9 %, by hand at tt), `ctia_compensation` by `ctia_loop_open`, `sequencer` by `sequencer_bench` (22 failures) and `core_layout` by LVS. Rows that are not met are listed in `signoff/pending` with their reasons.
+
+`signoff run signoff/sadie.toml --release` has not been run yet, so this release has no release verdict.
 
 ## Matching
 
@@ -64,7 +70,7 @@ Each row runs at tt on fixed-seed mismatch samples, from the same `.ci/run`. The
 | Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | −1.19 nA | 10 | `offset` | extracted |
 | Trim residual of every sample at its own code (own row) | ≤ 0.3 % | 0.24 % | 30 | `trim_reach` | schematic |
 
-The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The CTIA's pair and folding sources are sized for its share of the potential budget, so E of a real part is now set mostly by the control amplifier (1.25 mV σ). A control amplifier sized for 0.43 mV (σ) met the potential row at 1.44 mV (3σ) but made E ring after the wake, so it is not in this release (design notes).
+Over the same samples the untrimmed potential offset has a sigma of 0.97 mV (mean 0.18 mV), with the CTIA's own offset at 0.36 mV and the control amplifier's at 0.97 mV in that bench, and the offset current a sigma of 0.33 nA (mean −0.19 nA, 10 samples), all with the core extracted. The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The CTIA's pair and folding sources are sized for its share of the potential budget, so E of a real part is now set mostly by the control amplifier (1.25 mV σ). A control amplifier sized for 0.43 mV (σ) met the potential row at 1.44 mV (3σ) but made E ring after the wake, so it is not in this release (design notes).
 
 ## Layout
 
@@ -140,20 +146,22 @@ make check
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 67c87db) took 37 minutes of wall time on 8 cores, with 193 minutes summed over the benches' runs for 7,830 simulated clock cycles. With every core busy a cycle of the whole front end with the extracted core costs 2 to 3 s, against about 1.2 s on a lightly loaded machine. The extracted core holds 251 MOS fingers with dummies and its wiring capacitors, and every instance costs the same to evaluate. `density` runs with ngspice's `trtol=20`, which left every count of its nine points where it was and takes about a third fewer time points. The two conversions of the duty-cycle record run as two benches of about 225 cycles each. The plan's 10-minute bound on a single run is still missed by `sequence` (664 s) and `system` (630 s), which keep `minutes = 60` with `sequence_first`.
+The last `.ci/run` on a clean clone with an empty HOME (commit f7bac3d) took 54 minutes of wall time on 8 cores, with 284 minutes summed over the benches' runs for 7,704 simulated clock cycles, on a slower machine than the run before it (37 minutes and 193 minutes at 67c87db, without the model benches). A converting cycle of the whole front end takes about 470 to 520 time points, about 450 of them within 30 ns of a clock edge, where the clock buffer, the level shifter and the StrongARM switch and regenerate. The extracted core holds 251 MOS fingers with dummies and its wiring capacitors, and every instance costs the same to evaluate. `density` runs with ngspice's `trtol=20`, which left every count of its nine points where it was. In the whole-macro benches `trtol` and `itl4` change no time point, and no option that leaves the counts alone was found (design notes). The two conversions of the duty-cycle record run as two benches of about 225 cycles each. The plan's 10-minute bound on a single run is missed by `sequence` (868 s), `system` (806 s) and `sequence_first` (779 s), which keep `minutes = 60`, and the `model` bench (467 s, with `minutes = 20`) is the next longest after `density` (515 s). The cycle counts below leave out the `model` bench's own 200-cycle run, which its command writes.
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|
-| `potential` | 18 | 855 | 30 min | 113 s |
-| `density` | 9 | 1,957 | 47 min | 370 s |
-| `system` | 3 | 996 | 30 min | 630 s |
-| `sequence_first` | 1 | 226 | 9.7 min | 584 s |
-| `sequence` | 1 | 222 | 11 min | 664 s |
-| `offset` (10 mismatch samples and nominal) | 11 | 1,386 | 24 min | 142 s |
-| `wake`, `wake_displaced` | 12 | 672 | 17 min | 85 s |
-| `hold_offset` (30 samples) | 30 | 600 | 3.0 min | 8 s |
-| `supply`, `sleep` | 3 | 70 | 1.9 min | 54 s |
-| AC loops, headroom, start-up | 33 | | 10.3 min | 31 s |
-| `trim_reach`, `ca_offset`, `ctia_offset`, `ref_compliance` | 91 | | 5.5 min | 14 s |
-| Sequencer flow and reset test | 2 | | 2.9 min | 176 s |
-| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.1 min | 127 s |
+| `potential` | 18 | 855 | 42 min | 168 s |
+| `density` | 9 | 1,957 | 64 min | 515 s |
+| `system` | 3 | 996 | 39 min | 806 s |
+| `sequence_first` | 1 | 226 | 13 min | 779 s |
+| `sequence` | 1 | 222 | 14 min | 868 s |
+| `offset` (10 mismatch samples and nominal) | 11 | 1,386 | 31 min | 180 s |
+| `wake`, `wake_displaced` | 12 | 672 | 23 min | 122 s |
+| `model` (fit and 200 cycles of the front end) | 3 | | 21 min | 467 s |
+| `model_dr` (fit, noise estimate, model) | 3 | | 5.2 min | 109 s |
+| `hold_offset` (30 samples) | 30 | 600 | 4.3 min | 14 s |
+| `supply`, `sleep` | 3 | 70 | 2.4 min | 63 s |
+| AC loops, headroom, start-up | 33 | | 13 min | 39 s |
+| `trim_reach`, `ca_offset`, `ctia_offset`, `ref_compliance` | 91 | | 7.5 min | 23 s |
+| Sequencer flow, reset test and self-checking testbench | 3 | | 3.6 min | 214 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.4 min | 146 s |

@@ -6,7 +6,7 @@ D = (1 + I / 600 nA) / 2
 
 where I is the mean anodic current flowing out of the WE pin into the cell. A control amplifier drives the counter electrode (CE) so that the reference electrode (RE) follows VRES. The cell potential is E = V(WE) − V(RE), set by V(VWES) − V(VRES).
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every figure of a bench that holds it comes from its extracted layout (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure names the bench and corner that produced it and whether the core was extracted, and all come from ngspice 45 in the last `.ci/run`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every figure of a bench that holds it comes from its extracted layout (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure names the bench and corner that produced it and whether the core was extracted, and all come from ngspice 45 in the last `.ci/run` (commit f7bac3d) unless the text names another run. Model figures come from the real-number model in Icarus, fitted on the extracted core.
 
 ## Pins
 
@@ -76,6 +76,9 @@ Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the commi
 | Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.076 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |
 | Source current at E = +0.5 V against E = 0 | | 0.067 % | ≤ 0.1 % (own row) | `ref_compliance`, ss_cold |
 | CTIA open-loop DC gain | VWES 0.75 to 1.25 V, output 0.45 and 1.55 V | 113 dB | ≥ 80 dB (own row) | `ctia_headroom`, ff_hot |
+| Model against the transistors | ones density of 200 cycles, one current a corner | 0 % of full scale (model) | ≤ 1 % | `model` (x), every corner |
+| Fitted reference at the committed code | mean of source and sink against 600 nA | 0.24 % (model fit) | within ±2.9 % (own row) | `model_dr` (x), ss_cold |
+| Dynamic range | 4096-cycle count, noise from the `.noise` estimate | 73.7 dB (model) | ≥ 70 dB (stretch) | `model_dr` (x), tt |
 
 ## Matching and area
 
@@ -87,6 +90,8 @@ Each figure comes from fixed-seed mismatch samples at tt in the same run.
 | CTIA offset, σ of 30 samples | 0.296 mV | ≤ 0.38 mV (own row) | `ctia_offset` |
 | Control-amplifier offset, σ of 30 samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset` |
 | Offset current, (source − sink)/2, 3σ of 10 samples | 1.19 nA | ≤ 2 nA (own row) | `offset` (x) |
+| Untrimmed potential offset of the whole front end, σ of 30 samples | 0.97 mV (mean 0.18 mV) | | `hold_offset` (x) |
+| Offset current, σ of 10 samples | 0.33 nA (mean −0.19 nA) | | `offset` (x) |
 | Trim residual at each sample's own code, worst of 30 | 0.24 % | ≤ 0.3 % (own row) | `trim_reach` |
 
 The core's area is 142,480 µm² (420.6 × 338.7 µm), as `signoff` reports it for the drawn layout.
@@ -126,12 +131,28 @@ Each count is turned into a current with the model's own parameters, Î = (ones 
 
 | Model | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Dynamic range, `dr_db` | 74.0 dB | 73.9 dB | 74.1 dB |
-| rms error σ_I | 99.7 pA | 100.8 pA | 98.6 pA |
-| Dynamic range without noise (quantization alone) | 75.5 dB | 75.5 dB | 75.5 dB |
-| Dynamic range with the period rms as white noise | 67.6 dB | 69.6 dB | 66.1 dB |
+| Dynamic range, `dr_db` | 73.7 dB | 73.8 dB | 74.0 dB |
+| rms error σ_I | 103.1 pA | 101.9 pA | 99.3 pA |
+| Dynamic range without noise (quantization alone) | 75.4 dB | 75.4 dB | 75.5 dB |
+| Dynamic range with the period rms as white noise | 67.6 dB | 69.6 dB | 65.9 dB |
 
-These model figures come from the `model_dr` command (`python3 model/dr.py`) at commit e675c24, with the nominal parameters of `model/nominal.json` (600 nA source and sink, 40 pF, no offset, leakage or comparator offset) given through `--params` in place of the fit, and the noise deck run at the same corner. One run takes about 45 s at tt, most of it in Icarus. You can repeat the model's density error over −500 to +500 nA with `make linearity`, which writes `doc/linearity.md` and `doc/linearity.png`.
+These figures come from the `model_dr` command (`python3 model/dr.py`) in the last `.ci/run` (commit f7bac3d). It fits the model at its corner with `model/fit.py` on the extracted core and runs the noise deck at the same corner. One run took up to 109 s with every core busy. You can repeat the model's density error over −500 to +500 nA with `make linearity`, which writes `doc/linearity.md` and `doc/linearity.png`. Its largest error is 0.119 % of full scale against the ideal transfer and 0.031 % against the fitted one (model, fitted at tt).
+
+## Real-number model
+
+`model/sadie_model.sv` integrates the WE current, the steered reference, the offset current and the leakage across Cint between comparator clock edges, and the comparator decides at each rising edge. `model/fit.py` fits its parameters at each corner from two block runs on the extracted core: the reference pair and trim mirror at the committed code, with the bit held at each level, and 31 cycles of the core alone with a known 100 nA step. The comparator offset is not fitted and stays 0, because it moves only the first decisions. The `model` bench then compares the model's ones density with a 200-cycle run of the whole front end at the same corner and current.
+
+| Fitted on the extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Source current | 600.72 nA | 601.54 nA | 599.30 nA |
+| Sink current | 601.30 nA | 601.32 nA | 599.70 nA |
+| Offset current | 0.574 nA | 0.151 nA | 0.615 nA |
+| Cint | 41.85 pF | 46.73 pF | 37.23 pF |
+| Leakage across Cint | 3.1 pS | 2.2 pS | 1.3 pS |
+| Current and E of the comparison | +400 nA, +0.5 V | −250 nA, −0.5 V | +250 nA, +0.5 V |
+| Ones of 200, model and transistors | 167 and 167 | 58 and 58 | 142 and 142 |
+
+The fit resolves the leakage only to about 1 pS. The figures are from the `model` bench in the last `.ci/run` (commit f7bac3d), where a run took up to 467 s with every core busy.
 
 ## Trim procedure
 
