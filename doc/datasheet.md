@@ -28,7 +28,7 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 
 ## Operation
 
-The macro sleeps with the bias, both amplifiers, the reference pair and the comparator powered down, and with the comparator clock stopped on the VDD side. A conversion starts on a rising edge of START that the sequencer samples with two flip-flops, so START must stay high for at least two CLK periods. A START edge is accepted only while the macro sleeps, and READY clears when it is accepted.
+The macro sleeps with the bias, both amplifiers, the reference pair and the comparator powered down, and with the comparator clock stopped on the VDD side. A conversion starts on a rising edge of START that the sequencer samples with two flip-flops, so START must stay high for at least two CLK periods. A START edge is accepted only while the macro sleeps, and READY clears when it is accepted. A shorter START pulse starts at most one conversion, and none if no rising CLK edge samples it high. COUNT clears when a START is accepted, and a WINDOW of 0 is raised to 1. The sequencer's self-checking testbench (`make seq-bench`, around the real-number model) checks each of these cases.
 
 | Step | CLK edges | What happens |
 |---|---|---|
