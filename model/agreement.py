@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sadie import post, raw  # noqa: E402
-from sadie.density import REFERENCE, MeasureError  # noqa: E402
+from sadie import post, raw, spiceinit  # noqa: E402
+from sadie.density import MeasureError  # noqa: E402
 
 DENSITY_DECK = ROOT / "benches" / "density.spice"
 MODEL = ROOT / "model" / "sadie_model.sv"
@@ -54,11 +54,6 @@ def case_current(corner, process):
 
 def potential(current):
     return 0.5 if current > 0 else (-0.5 if current < 0 else 0.0)
-
-
-def drift_pct(source, sink):
-    """Mean of the fitted source and sink against the nominal reference, signed"""
-    return 100.0 * (0.5 * (source + sink) - REFERENCE) / REFERENCE
 
 
 def density_deck(template, header, netlist, current):
@@ -151,6 +146,7 @@ def transistor_density(folder, header, netlist, current):
     deck = folder / "model_density.spice"
     deck.write_text(density_deck(DENSITY_DECK.read_text(), header, netlist, current))
     say(f"running the front end for {CYCLES} cycles at {1e9 * current:+.0f} nA")
+    spiceinit.write(folder)
     text = run(["ngspice", "-b", deck.name], folder, NGSPICE_SECONDS, folder / "model_density.log")
     if re.search(r"^\s*error", text, flags=re.M | re.I):
         raise BenchError(f"ngspice reported an error, see {folder / 'model_density.log'}")
@@ -175,9 +171,8 @@ def main():
         say(f"model bench at {corner}: {1e9 * current:+.0f} nA at E = {potential(current):+.1f} V")
         figure("input_na", 1e9 * current)
 
-        # fit, and the trimmed reference against its drift budget
+        # fit, which prints the trimmed reference against its drift budget
         params = fit(folder, current)
-        figure("reference_drift_pct", drift_pct(params["i_src"], params["i_snk"]))
 
         # count both over the same 200 decisions
         ones_model = model_density(folder, params, current)

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sadie import noise  # noqa: E402
+from sadie import noise, spiceinit, trim  # noqa: E402
 from sadie.density import MeasureError  # noqa: E402
 
 CYCLES = noise.COUNT
@@ -22,11 +22,6 @@ INPUTS = 16
 REPEATS = 32
 SEED = 1
 KEYS = ("i_src", "i_snk", "i_os", "c_int", "g_leak", "v_cmp")
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 
 def run(command, folder, log, timeout, env=None):
@@ -82,7 +77,7 @@ def noise_estimate(folder):
     body = "\n".join(deck[1:]).replace("$ROOT", str(ROOT))
     text = f"{deck[0]}\n.include {header}\n.include {netlist}\n{body}\n"
     (noise_folder / "run.sp").write_text(text)
-    (noise_folder / ".spiceinit").write_text(SPICEINIT)
+    spiceinit.write(noise_folder)
     run(["ngspice", "-b", "run.sp"], noise_folder, noise_folder / "run.log", 900)
 
     figures = noise.figures(noise_folder)
@@ -194,7 +189,7 @@ def main(argv):
         "dr_period_db": dynamic_range(rms_period),
         "error_rms_quiet_pa": 1e12 * rms_quiet,
         "dr_quiet_db": dynamic_range(rms_quiet),
-        "reference_drift_pct": 100.0 * (0.5 * (params["i_src"] + params["i_snk"]) - 600e-9) / 600e-9,
+        "reference_drift_pct": trim.drift_pct(params["i_src"], params["i_snk"]),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sadie import raw  # noqa: E402
+from sadie import raw, spiceinit, trim  # noqa: E402
 from sadie.density import MeasureError  # noqa: E402
 
 TRIM_CODE = ROOT / "benches" / "trim_code.spice"
@@ -262,6 +262,7 @@ def ngspice(folder, name, deck):
     path.write_text(deck)
     log = folder / f"{name}.log"
     say(f"running ngspice on {path.name}")
+    spiceinit.write(folder)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 timeout=NGSPICE_SECONDS, env={**os.environ, "OMP_NUM_THREADS": "1"})
@@ -335,7 +336,7 @@ def main():
     print(f"offset_na = {1e9 * i_os:.4f}")
     print(f"cint_pf = {1e12 * c_int:.4f}")
     print(f"leak_ps = {1e12 * g_leak:.4g}")
-    print(f"reference_drift_pct = {100.0 * (0.5 * (source + sink) - 600e-9) / 600e-9:.4f}", flush=True)
+    print(f"reference_drift_pct = {trim.drift_pct(source, sink):.4f}", flush=True)
     return 0
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sadie import trim  # noqa: E402
 from sadie.density import REFERENCE  # noqa: E402
 
 MID_CODE = 16
@@ -59,17 +60,17 @@ def main():
         c_int, i_zero, g_leak = fit.fit_integrator(folder, header, netlist, VWES)
         table = {MID_CODE: reference_at(folder, header, netlist, MID_CODE)}
 
-        # own code: nearest mean to 600 nA, searched from the mid-code estimate
+        # own code as make trim chooses it, searched outwards from the mid-code estimate
         mean = sum(table[MID_CODE]) / 2
         guess = min(31, max(0, MID_CODE + round((REFERENCE / mean - 1) / STEP)))
         for code in range(max(0, guess - 1), min(31, guess + 1) + 1):
             if code not in table:
                 table[code] = reference_at(folder, header, netlist, code)
-        own = min(table, key=lambda code: abs(sum(table[code]) / 2 - REFERENCE))
-        if own in (min(table), max(table)) and 0 < own < 31:
-            table[own - 1 if own == min(table) else own + 1] = reference_at(
-                folder, header, netlist, own - 1 if own == min(table) else own + 1)
-            own = min(table, key=lambda code: abs(sum(table[code]) / 2 - REFERENCE))
+        own = trim.choose(table)
+        while own in (min(table), max(table)) and 0 < own < 31:
+            code = own - 1 if own == min(table) else own + 1
+            table[code] = reference_at(folder, header, netlist, code)
+            own = trim.choose(table)
 
         # model at both codes
         record = {"own_code": own}
@@ -79,7 +80,7 @@ def main():
                       "c_int": c_int, "g_leak": g_leak, "v_cmp": 0.0}
             errors = [density_error(folder, params, current) for current in CURRENTS]
             record[label] = {"code": code, "params": params, "errors_pct": errors,
-                             "gain_pct": 100.0 * ((source + sink) / 2 - REFERENCE) / REFERENCE}
+                             "gain_pct": trim.drift_pct(source, sink)}
     except (fit.FitError, agreement.BenchError, OSError) as error:
         print(f"trim spread failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -3,6 +3,11 @@
 from sadie.density import REFERENCE, MeasureError
 
 
+def drift_pct(source, sink, target=REFERENCE):
+    """Mean of source and sink against the target, signed, in %"""
+    return 100.0 * (0.5 * (source + sink) - target) / target
+
+
 def choose(currents, target=REFERENCE):
     """Code whose mean of source and sink currents lies nearest the target
 

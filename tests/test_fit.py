@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import agreement  # noqa: E402
 import fit  # noqa: E402
+from sadie import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -131,8 +132,8 @@ def test_fit_fails_outside_signoff(monkeypatch, tmp_path, capsys):
 
 def test_reference_drift_is_signed():
     print("reference drift against 600 nA", flush=True)
-    assert agreement.drift_pct(606e-9, 612e-9) == pytest.approx(1.5)
-    assert agreement.drift_pct(600e-9, 300e-9) == pytest.approx(-25.0)
+    assert trim.drift_pct(606e-9, 612e-9) == pytest.approx(1.5)
+    assert trim.drift_pct(600e-9, 300e-9) == pytest.approx(-25.0)
 
 
 def test_each_corner_has_a_current_and_both_signs_are_covered():

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from sadie.sequence_state import recorded_digest, source_digest
+from sadie.sequence_state import SOURCES, recorded_digest, source_digest
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -14,14 +14,10 @@ def test_state_matches_its_sources():
 
 
 def test_comments_leave_the_digest(tmp_path):
-    for name in ("spice", "layout", "rtl", "benches"):
-        (tmp_path / name).mkdir()
-    files = ["spice/a.spice", "layout/sadie_core.py", "rtl/sadie_seq.sv", "benches/sadie_seq_cosim.sv",
-             "benches/sequence_first.spice", "benches/harness.spice", "benches/randles.spice",
-             "benches/cell_ic.spice", "benches/iref_source.spice", "benches/sequencer.spice",
-             "benches/trim_code.spice"]
-    for name in files:
-        (tmp_path / name).write_text("x1 a b c\n")
+    for pattern in SOURCES:
+        path = tmp_path / pattern.replace("*", "a")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("x1 a b c\n")
     before = source_digest(tmp_path)
     (tmp_path / "spice/a.spice").write_text("* a new comment\nx1 a b c\n")
     assert source_digest(tmp_path) == before
