@@ -189,6 +189,14 @@ The sequencer's comparator clock comes from the bridge with 1 ns edges against t
 
 **The crossings table counted no failures when two runs had none.** The first `make crossings` read only `signoff sim`'s `values.csv`, which leaves out every value of a row as soon as one of its runs gives none, so `ctia_loop_phase_margin` and `ctia_loop_open` were missing from `doc/crossings.md` and it reported 0 cases missed. The table now reads the figures from each run folder and keeps a run without a value as a failure, with its first error line.
 
+## Model and its benches
+
+**The model counted the settling wait as charge.** Its first version integrated the interval that ended at each hold or `pd` event with the hold state after the event, so at the release of hold it integrated the whole settling wait as if Cint were free, with the sink steered in. v_int then started the count at 1.8 V for 0 nA, and the sequencer's self-checking testbench found counts up to seven too high (9 failed cases). Each interval is now integrated with the hold state that held during it, and the testbench gives no failures.
+
+**The noise deck read the source state twice.** `setplot` found the first pass's noise plots again, so the sink state repeated the source's spectra. Each pass now writes its plots and destroys them before the next.
+
+**The command benches ran ngspice without the sign-off's settings.** `model/fit.py`, the `model` bench's transistor run and the trim spread started ngspice in their run folders without the `.spiceinit` that the sign-off writes for its own runs (HSPICE compatibility for the kit), while the noise deck in `model_dr` had its own copy. All of them now write it from `sadie/spiceinit.py`. The `model` and `model_dr` figures at tt and the 30-sample trim spread came out the same to every printed digit.
+
 ## Layout
 
 **LVS refused the schematic.** The first layout matched in `signoff extract`, but LVS reported that the schematic held ideal elements. They were the wire-load estimate capacitors of the four drawn blocks, which the extracted netlist replaces with the real wiring. They were removed from `sadie_core`, `sadie_ctia_amp`, `sadie_refsw` and `sadie_trim`.
