@@ -6,16 +6,19 @@
 
 * bias diode, 250 nA at gm/ID 15, and its NMOS copies
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-* into the fold bias diode
-xmpgen vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* into the fold bias diode, two units, so that its unit fits the widest width bin
+xmpgen1 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen2 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * into the PMOS cascode bias, half a unit
 xmcpgen vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=8.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * into the PMOS class-AB bias stack
 xmclassgen classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 
-* fold bias diode, one unit of the folding sources, cascoded so that it sees their source-drain voltage
-* Without the cascode the diode ran about 8% above the folding sources' current density, a third of the branch.
-xmpdiode pdmid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=7.50 l=20.00 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* fold bias diode, one unit of the folding sources (500 nA, two 20 um devices in series), cascoded so that
+* it sees their source-drain voltage
+* Without the cascode the diode ran about 8% above the folding sources' current density.
+xmpdiode1 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiode2 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdcas vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
 * small PMOS reference of its own for the NMOS cascode bias and the NMOS class-AB stack
@@ -40,14 +43,15 @@ xmcnshift2 cnlow vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16.00 ad=0.1218 
 * replica of a cascode
 xmcndiode vcn vcn cnmid vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
-* tail, ten times a fold-bias unit through its own cascoded copy, so that tail and folding sources keep
+* tail, five times a fold-bias unit through its own cascoded copy, so that tail and folding sources keep
 * their ratio and start together: a tail copied from ib started before the folding sources, pulled the fold
 * nodes down and left the large pair in triode for 20 us after release
-xmtailsrc tailmid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=7.50 l=20.00 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmtailsrc1 tailtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtailsrc2 tailmid vbp tailtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtailcas tailg vcp tailmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 * wide and short, so that its gate node charges within a microsecond; a 70/4 um tail took several
 xmtaildiode tailg tailg vssa vssa sky130_fd_pr__nfet_01v8 w=14.00 l=0.50 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmtail tail tailg vssa vssa sky130_fd_pr__nfet_01v8 w=140.00 l=0.50 ad=40.6 as=40.6 pd=280.58 ps=280.58
+xmtail tail tailg vssa vssa sky130_fd_pr__nfet_01v8 w=70.00 l=0.50 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * LVT input pair, 1.25 uA each at gm/ID 21, 1400 um2 each from the offset budget
 * A larger pair lowers the tail node's pole, which passes the WE-driven signal through the load mirror,
@@ -55,34 +59,51 @@ xmtail tail tailg vssa vssa sky130_fd_pr__nfet_01v8 w=140.00 l=0.50 ad=40.6 as=4
 xminn foldl inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=70.00 l=20.00 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xminp foldr inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=70.00 l=20.00 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* folding sources, 6.5 units each (1.5 uA), 975 um2 at gm/ID 12 for their offset share
-xmsrcl foldl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48.75 l=20.00 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
-xmsrcr foldr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48.75 l=20.00 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
+* folding sources, 7.5 units each (3.75 uA), 40 um long at gm/ID 7 for their offset share
+xmsrcl1 srcl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=60.00 l=20.00 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmsrcl2 foldl vbp srcl vdda sky130_fd_pr__pfet_01v8 w=60.00 l=20.00 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmsrcr1 srcr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=60.00 l=20.00 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmsrcr2 foldr vbp srcr vdda sky130_fd_pr__pfet_01v8 w=60.00 l=20.00 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * fold clamps: an LVT follower from VDDA catches each fold node before the pair falls into triode while
 * the amplifier slews a displaced cell, since the tail exceeds the folding sources' current
 xmclampl vdda vdda foldl vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclampr vdda vdda foldr vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* PMOS cascodes, 0.25 uA, four times a minimum device's area for their offset share
-xmcasl mirror vcp foldl vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
-xmcasr gatep vcp foldr vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+* PMOS cascodes, 2.5 uA at gm/ID 16
+* Their sources carry the gatep-side Miller capacitor, and their 1/gm with the NMOS cascodes' is the
+* nulling resistance, so the two together need at least three times the pair's 26 uS.
+xmcasl mirror vcp foldl vdda sky130_fd_pr__pfet_01v8 w=25.00 l=2.00 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcasr gatep vcp foldr vdda sky130_fd_pr__pfet_01v8 w=25.00 l=2.00 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* NMOS cascodes, 0.25 uA at gm/ID 18
-xmcnl mirror vcn loadl vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xmcnr gaten vcn loadr vssa sky130_fd_pr__nfet_01v8 w=0.55 l=2.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* NMOS cascodes, 2.5 uA at gm/ID 20, the gaten-side capacitor on their sources
+xmcnl mirror vcn loadl vssa sky130_fd_pr__nfet_01v8 w=10.00 l=2.00 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcnr gaten vcn loadr vssa sky130_fd_pr__nfet_01v8 w=10.00 l=2.00 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load mirror, strong inversion and long, so that its gm and with it its offset share stay low
-xmloadl loadl mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=16.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xmloadr loadr mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=16.00 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* load mirror, 48 um long in strong inversion, so that its gm and with it its offset share stay low
+xmloadl1 loadl mirror loadl2 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
+xmloadl2 loadl2 mirror loadl3 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
+xmloadl3 loadl3 mirror vssa vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
+xmloadr1 loadr mirror loadr2 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
+xmloadr2 loadr2 mirror loadr3 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
+xmloadr3 loadr3 mirror vssa vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
 
-* floating class-AB control in the output branch, half the branch each
+* floating class-AB control in the output branch, half the branch each, five units of the stack device
+* at the stack's current density
 * The PMOS sits in its own well, so its gate bias stays above VSSA at ss_cold.
-xmfloatp gaten classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=1.00 l=1.00 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfloatn gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=1.00 l=1.00 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfloatp1 gaten classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatp2 gaten classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatp3 gaten classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatp4 gaten classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatp5 gaten classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatn1 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatn2 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatn3 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatn4 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfloatn5 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* class-AB bias stacks: output replicas in the widest width bin with the output devices, and floating
-* devices twice as wide at twice their current
+* class-AB bias stacks: output replicas in the widest width bin with the output devices, and one unit
+* of the floating devices at 250 nA
 xmreplp stackp stackp vdda vdda sky130_fd_pr__pfet_01v8 w=7.00 l=0.50 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmstackp classp classp stackp stackp sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstackn classn classn stackn vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,22 +115,14 @@ xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=7.00 l=0.50 ad=2.03 as
 xmoutp out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* Miller compensation, 2.4 pF from gatep and 4.2 pF from gaten, each through about 85 kohm
-* The gaten side is 1.8 times the gatep side, as the gates' moves at power-down release are: the two
-* charges then cancel on the floating cell, which equal capacitors kicked 0.35 V below its set point.
-* The series resistors move the zero of the output stage into the left half plane.
-* They are LVT devices in triode, because the core's layout script draws MOS rows and no poly resistor.
-* No DC current flows through them, so each sees no drain-source voltage. About 85 kohm at tt gives the
-* most WE-open margin: 100 kohm left 44 deg at ff_hot and 140 kohm none.
-* gatep side: a transmission gate, since gatep moves from 0.76 V at ss_cold to 1.11 V at ff_hot,
-* where an NMOS alone varied 2.8 times and the PMOS alone was off at ss_cold. It also keeps zp with
-* gatep at VDDA in power-down, which the charge balance of the two capacitors at release relies on.
-xrzpn gatep vdda zp vssa sky130_fd_pr__nfet_01v8_lvt w=0.60 l=4.00 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xrzpp gatep vssa zp vdda sky130_fd_pr__pfet_01v8_lvt w=0.60 l=4.00 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* gaten side: an LVT NMOS, whose overdrive at gaten near 0.5 V keeps it within -10 and +25 % over corners
-xrzn gaten vdda zn vssa sky130_fd_pr__nfet_01v8_lvt w=0.50 l=7.20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccp zp out sky130_fd_pr__cap_mim_m3_1 w=34.0 l=34.0
-xccn zn out sky130_fd_pr__cap_mim_m3_1 w=45.0 l=45.0
+* cascoded-Miller compensation, 7.7 pF on foldr and 4.4 pF on loadr
+* The cascodes pass each capacitor's current into gatep and gaten, so there is no feedforward path to the
+* output and no nulling resistor. The ratio balances the release moves of the two nodes (foldr falls
+* about 0.2 V from VDDA, loadr rises about 0.33 V from VSSA), so the charges coupled into the floating
+* cell cancel. The larger capacitor on the PMOS side also gave 54 deg at ff, 1.7 V and 70 C, where the
+* reverse ratio gave 47 deg.
+xccp foldr out sky130_fd_pr__cap_mim_m3_1 w=61.0 l=61.0
+xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=46.0 l=46.0
 
 * start-up of the fold bias
 * The fold bias node carries about 11 pF of gate, which its 250 nA diode alone pulls down from VDDA in
@@ -130,6 +143,11 @@ xpdvbpf vbpf pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.
 xpdvcp vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdclassp classp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdkick kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fold and load nodes at the rails, so that both capacitors start from a fixed level
+xpdfoldl foldl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdfoldr foldr pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdloadl loadl pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdloadr loadr pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The output gates are released slowly, without a kick.
 xpdgatep gatep pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdgaten gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -18,18 +18,21 @@ import numpy as np
 MISMATCH = Path(__file__).resolve().parent.parent / "mismatch.toml"
 
 IB = 250e-9
-TAIL_UNITS = 10
-FOLD_UNITS = 6.5
-PAIR_CURRENT = TAIL_UNITS * IB / 2
-FOLD_CURRENT = FOLD_UNITS * IB
+# The fold bias diode carries two copies of ib, so that a unit in the widest width bin sets a folding
+# source of 3.75 uA within 56 um.
+UNIT_CURRENT = 2 * IB
+TAIL_UNITS = 5
+FOLD_UNITS = 7.5
+PAIR_CURRENT = TAIL_UNITS * UNIT_CURRENT / 2
+FOLD_CURRENT = FOLD_UNITS * UNIT_CURRENT
 BRANCH_CURRENT = FOLD_CURRENT - PAIR_CURRENT
 
 # offset budget: the folding sources and the loads are set by their gm/ID and length below, the
 # cascodes are given a share, and the pair takes what is left of the variance, up to its width limit
 BUDGET = 0.75 * 0.38e-3
 CASCODE_SHARE = 0.04
-FOLD_GMID = 12              # moderate inversion: 0.25 V of source-drain voltage at the fold, gm and share kept low
-LOAD_GMID = 6.4             # likewise for the loads, whose share depends on their length, not their width
+FOLD_GMID = 7               # strong inversion, where the share depends on the length alone
+LOAD_GMID = 8               # likewise, with 0.2 V of saturation voltage against the 0.3 V that the cascode leaves
 
 # lengths of the matched devices
 PAIR_LENGTH = 20.0          # the longest of the kit's last length bin
@@ -37,9 +40,13 @@ PAIR_LENGTH = 20.0          # the longest of the kit's last length bin
 # above which the WE-driven signal passes through the load mirror alone: 80 um cut the WE-open margin
 # to 41 deg at ff_hot (ctia_loop_open, schematic). The pair is held here and the shortfall reported.
 PAIR_WIDTH_LIMIT = 70.0
-FOLD_LENGTH = 20.0          # the longest of the kit's last length bin; two in series doubled the bias node's capacitance and slowed the wake
-FOLD_SERIES = 1
+# The 2.5 uA branches raise the folding sources' and loads' gm, and at 20 and 16 um their offset
+# shares alone exceeded the budget, so both are stacks of long devices in series.
+FOLD_LENGTH = 20.0          # the longest of the kit's last length bin
+FOLD_SERIES = 2
 LOAD_LENGTH = 16.0          # 20 um NMOS gave no operating point at ss_cold
+LOAD_SERIES = 3
+UNIT_WIDTH = 7.5            # widest width bin, as the folding sources
 
 # NMOS unit of the bias diode and its copies
 NMOS_MIRROR = ("nfet_01v8", 4.0, 15)
@@ -49,9 +56,13 @@ SENSE_SINK = (0.59, 7.0)
 # small PMOS legs on the fold bias whose current sets no ratio
 PMOS_LEG = (1.0, 6.5)
 
-# cascodes and their replicas, one size at 250 nA
+# cascodes and their replicas
+# The folding cascodes carry the Miller capacitors' current, and their 1/gm is the nulling resistance,
+# so together they need at least three times the pair's gm: gm/ID 16 and 20 at 2.5 uA give about 90 uS.
 PMOS_CASCODE = (1.84, 2.0)
 NMOS_CASCODE = ("nfet_01v8", 2.0, 18)
+FOLD_CASCODE_P = ("pfet_01v8", 2.0, 16)
+FOLD_CASCODE_N = ("nfet_01v8", 2.0, 20)
 PMOS_SHIFT = (0.42, 16.0)
 NMOS_SHIFT = (0.42, 16.0)
 
@@ -59,18 +70,16 @@ NMOS_SHIFT = (0.42, 16.0)
 TAIL_DIODE = (14.0, 0.5)
 
 # class-AB output: replicas in the widest width bin with the output devices, floating pair in the 1 to 3 um bin
+# Each floating device carries half the 2.5 uA branch, so it is five units of the stack device at 250 nA.
 REPLICA = (7.0, 0.5)
 OUTPUT_RATIO = 5
-FLOATING = (1.0, 1.0)
-STACK_RATIO = 2
+STACK = (2.0, 1.0)
+FLOATING_UNITS = 5
 
-# Miller capacitors (MIM side in um) and their nulling resistors, LVT devices in triode near 85 kohm
-# at tt: a transmission gate on the gatep side, whose level moves 0.35 V over corners, and an NMOS on
-# the gaten side. About 100 kohm took the WE-open margin to 44 deg at ff_hot and 140 kohm below zero.
-MILLER_P = 34.0
-MILLER_N = 45.0
-NULLING_P = (0.6, 4.0)
-NULLING_N = (0.5, 7.2)
+# Miller capacitors (MIM side in um), from the output to the folding cascodes' sources, in the ratio
+# of the release moves of foldr and loadr
+MILLER_P = 61.0
+MILLER_N = 46.0
 
 # start-up accelerator of the fold bias
 KICK = (3.0, 0.5)
@@ -119,20 +128,23 @@ def size(tables):
     typical = tables["tt"]
     sizes = {}
 
-    # folding sources, two long devices in series a side; the bias diode and the tail's source are one unit
+    # folding sources, long devices in series a side; the bias diode and the tail's source are one unit
     fold_length = FOLD_SERIES * FOLD_LENGTH
     fold_width = long_width(typical, "pfet_01v8", fold_length, FOLD_GMID, FOLD_CURRENT)
-    unit_p = (snap(fold_width / FOLD_UNITS, 0.5), FOLD_LENGTH)
+    unit_p = (max(snap(fold_width / FOLD_UNITS, 0.5), UNIT_WIDTH), FOLD_LENGTH)
     fold = (round(unit_p[0] * FOLD_UNITS, 2), FOLD_LENGTH)
-    for name in ("xmsrcl", "xmsrcr"):
-        sizes[name] = fold
-    for name in ("xmpdiode", "xmtailsrc"):
-        sizes[name] = unit_p
+    for stage in range(1, FOLD_SERIES + 1):
+        for name in ("xmsrcl", "xmsrcr"):
+            sizes[f"{name}{stage}"] = fold
+        for name in ("xmpdiode", "xmtailsrc"):
+            sizes[f"{name}{stage}"] = unit_p
 
-    # load mirror
-    load = (snap(long_width(typical, "nfet_01v8", LOAD_LENGTH, LOAD_GMID, BRANCH_CURRENT), 0.05), LOAD_LENGTH)
-    sizes["xmloadl"] = load
-    sizes["xmloadr"] = load
+    # load mirror, long devices in series a side
+    load_length = LOAD_SERIES * LOAD_LENGTH
+    load = (snap(long_width(typical, "nfet_01v8", load_length, LOAD_GMID, BRANCH_CURRENT), 0.05), LOAD_LENGTH)
+    for stage in range(1, LOAD_SERIES + 1):
+        sizes[f"xmloadl{stage}"] = load
+        sizes[f"xmloadr{stage}"] = load
 
     # pair from what the others leave of the budget; its gm sets their ratios, so it is solved by iteration
     a_vt, a_beta = pelgrom("nfet_01v8_lvt")
@@ -141,7 +153,7 @@ def size(tables):
         pair_gmid = gm_over_id(typical, "nfet_01v8_lvt", pair_width, PAIR_LENGTH, PAIR_CURRENT)
         pair_gm = pair_gmid * PAIR_CURRENT
         others = (input_sigma(typical, "pfet_01v8", fold[0], fold_length, FOLD_CURRENT, pair_gm) ** 2
-                  + input_sigma(typical, "nfet_01v8", load[0], LOAD_LENGTH, BRANCH_CURRENT, pair_gm) ** 2)
+                  + input_sigma(typical, "nfet_01v8", load[0], load_length, BRANCH_CURRENT, pair_gm) ** 2)
         left = (1.0 - CASCODE_SHARE) * BUDGET ** 2 - others
         if left <= 0:
             raise ValueError("the folding sources and loads use the whole offset budget")
@@ -153,7 +165,7 @@ def size(tables):
     # NMOS unit of ib and its copies
     device, length, gmid = NMOS_MIRROR
     unit_n = (round(typical.width_for(device, length, gmid, IB), 2), length)
-    for name in ("xmbias", "xmpgen", "xmclassgen"):
+    for name in ("xmbias", "xmpgen1", "xmpgen2", "xmclassgen"):
         sizes[name] = unit_n
     sizes["xmcpgen"] = NMOS_HALF
     sizes["xmsensesink"] = SENSE_SINK
@@ -168,22 +180,25 @@ def size(tables):
         sizes[name] = PMOS_LEG
 
     # cascodes, their bias replicas and the diode's cascode
-    for name in ("xmcasl", "xmcasr", "xmcpdiode", "xmpdcas", "xmtailcas"):
+    for name in ("xmcpdiode", "xmpdcas", "xmtailcas"):
         sizes[name] = PMOS_CASCODE
     device, length, gmid = NMOS_CASCODE
-    cascode_n = (round(typical.width_for(device, length, gmid, IB), 2), length)
-    for name in ("xmcnl", "xmcnr", "xmcndiode"):
-        sizes[name] = cascode_n
+    sizes["xmcndiode"] = (round(typical.width_for(device, length, gmid, IB), 2), length)
+    for (device, length, gmid), names in ((FOLD_CASCODE_P, ("xmcasl", "xmcasr")),
+                                          (FOLD_CASCODE_N, ("xmcnl", "xmcnr"))):
+        cascode = (snap(typical.width_for(device, length, gmid, BRANCH_CURRENT), 0.5), length)
+        for name in names:
+            sizes[name] = cascode
     sizes["xmcpshift"] = PMOS_SHIFT
     sizes["xmcnshift1"] = NMOS_SHIFT
     sizes["xmcnshift2"] = NMOS_SHIFT
 
     # class-AB output stage
-    sizes["xmfloatp"] = FLOATING
-    sizes["xmfloatn"] = FLOATING
-    stack = (FLOATING[0] * STACK_RATIO, FLOATING[1])
-    sizes["xmstackp"] = stack
-    sizes["xmstackn"] = stack
+    for unit in range(1, FLOATING_UNITS + 1):
+        sizes[f"xmfloatp{unit}"] = STACK
+        sizes[f"xmfloatn{unit}"] = STACK
+    sizes["xmstackp"] = STACK
+    sizes["xmstackn"] = STACK
     sizes["xmreplp"] = REPLICA
     sizes["xmrepln"] = REPLICA
     output = (round(REPLICA[0] * OUTPUT_RATIO, 2), REPLICA[1])
@@ -193,16 +208,14 @@ def size(tables):
     # compensation
     sizes["xccp"] = (MILLER_P, MILLER_P)
     sizes["xccn"] = (MILLER_N, MILLER_N)
-    sizes["xrzpn"] = NULLING_P
-    sizes["xrzpp"] = NULLING_P
-    sizes["xrzn"] = NULLING_N
 
     # start-up, clamps and power-down
     sizes["xmkick"] = KICK
     sizes["xmkicken"] = KICK_ENABLE
     sizes["xmclampl"] = CLAMP
     sizes["xmclampr"] = CLAMP
-    for name in ("xpdib", "xpdmirror", "xpdclassn", "xpdvbp", "xpdvbpf", "xpdvcp", "xpdclassp", "xpdkick"):
+    for name in ("xpdib", "xpdmirror", "xpdclassn", "xpdvbp", "xpdvbpf", "xpdvcp", "xpdclassp", "xpdkick",
+                 "xpdfoldl", "xpdfoldr", "xpdloadl", "xpdloadr"):
         sizes[name] = SWITCH
     sizes["xpdgatep"] = SLOW_SWITCH
     sizes["xpdgaten"] = SLOW_SWITCH
@@ -219,10 +232,10 @@ def budget(tables):
     sizes = size(tables)
     pair_w, pair_l = sizes["xminn"]
     pair_gm = gm_over_id(typical, "nfet_01v8_lvt", pair_w, pair_l, PAIR_CURRENT) * PAIR_CURRENT
-    fold_w, fold_l = sizes["xmsrcl"]
-    load_w, load_l = sizes["xmloadl"]
+    fold_w, fold_l = sizes["xmsrcl1"]
+    load_w, load_l = sizes["xmloadl1"]
     return {
         "pair": 1e3 * input_sigma(typical, "nfet_01v8_lvt", pair_w, pair_l, PAIR_CURRENT, pair_gm),
         "fold": 1e3 * input_sigma(typical, "pfet_01v8", fold_w, FOLD_SERIES * fold_l, FOLD_CURRENT, pair_gm),
-        "load": 1e3 * input_sigma(typical, "nfet_01v8", load_w, load_l, BRANCH_CURRENT, pair_gm),
+        "load": 1e3 * input_sigma(typical, "nfet_01v8", load_w, LOAD_SERIES * load_l, BRANCH_CURRENT, pair_gm),
     }
