@@ -31,8 +31,8 @@ xmfdiode vbpf vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.
 xmcngen vcn vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclasssrc classn vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascode bias: the long device runs in triode and holds the fold nodes about 0.4 V below VDDA,
-* so that the folding sources stay in saturation at gm/ID 12
+* PMOS cascode bias: the long device runs in triode and holds the fold nodes about 0.2 V below VDDA at
+* 2.5 uA a cascode, which leaves the upper folding device of each stack at the edge of saturation
 xmcpshift cpmid vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * replica of a cascode
 xmcpdiode vcp vcp cpmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
@@ -119,13 +119,13 @@ xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=35.00 l=0.50 ad=10.15 as=10
 * The cascodes pass each capacitor's current into gatep and gaten, so there is no feedforward path to the
 * output and no nulling resistor. The ratio balances the release moves of the two nodes (foldr falls
 * about 0.2 V from VDDA, loadr rises about 0.33 V from VSSA), so the charges coupled into the floating
-* cell cancel. The larger capacitor on the PMOS side also gave 54 deg at ff, 1.7 V and 70 C, where the
-* reverse ratio gave 47 deg.
+* cell cancel. The larger capacitor on the PMOS side also gives more margin: 54 deg at ff, 1.7 V and
+* 70 C, where 40 um on foldr and 53 um on loadr gave 47 deg (ctia_loop_open, schematic).
 xccp foldr out sky130_fd_pr__cap_mim_m3_1 w=61.0 l=61.0
 xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=46.0 l=46.0
 
 * start-up of the fold bias
-* The fold bias node carries about 11 pF of gate, which its 250 nA diode alone pulls down from VDDA in
+* The fold bias node carries about 26 pF of gate, which its 500 nA diode alone pulls down from VDDA in
 * tens of microseconds. Until the sense device carries more than the sink, kick stays low and the LVT
 * device pulls the bias node down; it lets go shortly before the diode's own level.
 xmsense kick vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
