@@ -81,12 +81,13 @@ xmcnl mirror vcn loadl vssa sky130_fd_pr__nfet_01v8 w=10.00 l=2.00 ad=2.9 as=2.9
 xmcnr gaten vcn loadr vssa sky130_fd_pr__nfet_01v8 w=10.00 l=2.00 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load mirror, 48 um long in strong inversion, so that its gm and with it its offset share stay low
-xmloadl1 loadl mirror loadl2 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
-xmloadl2 loadl2 mirror loadl3 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
-xmloadl3 loadl3 mirror vssa vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
-xmloadr1 loadr mirror loadr2 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
-xmloadr2 loadr2 mirror loadr3 vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
-xmloadr3 loadr3 mirror vssa vssa sky130_fd_pr__nfet_01v8 w=16.85 l=16.00 ad=4.8865 as=4.8865 pd=34.28 ps=34.28
+* Its gate node carries about 9 pF, and its pole with the loads' 16 uS, near 300 kHz, costs both loops margin.
+xmloadl1 loadl mirror loadl2 vssa sky130_fd_pr__nfet_01v8 w=11.15 l=16.00 ad=3.2335 as=3.2335 pd=22.88 ps=22.88
+xmloadl2 loadl2 mirror loadl3 vssa sky130_fd_pr__nfet_01v8 w=11.15 l=16.00 ad=3.2335 as=3.2335 pd=22.88 ps=22.88
+xmloadl3 loadl3 mirror vssa vssa sky130_fd_pr__nfet_01v8 w=11.15 l=16.00 ad=3.2335 as=3.2335 pd=22.88 ps=22.88
+xmloadr1 loadr mirror loadr2 vssa sky130_fd_pr__nfet_01v8 w=11.15 l=16.00 ad=3.2335 as=3.2335 pd=22.88 ps=22.88
+xmloadr2 loadr2 mirror loadr3 vssa sky130_fd_pr__nfet_01v8 w=11.15 l=16.00 ad=3.2335 as=3.2335 pd=22.88 ps=22.88
+xmloadr3 loadr3 mirror vssa vssa sky130_fd_pr__nfet_01v8 w=11.15 l=16.00 ad=3.2335 as=3.2335 pd=22.88 ps=22.88
 
 * floating class-AB control in the output branch, half the branch each, five units of the stack device
 * at the stack's current density
@@ -115,20 +116,21 @@ xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=7.00 l=0.50 ad=2.03 as
 xmoutp out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* cascoded-Miller compensation, 7.7 pF on foldr and 4.4 pF on loadr
+* cascoded-Miller compensation, 5.6 pF on foldr and 3.3 pF on loadr
 * The cascodes pass each capacitor's current into gatep and gaten, so there is no feedforward path to the
 * output and no nulling resistor. The ratio balances the release moves of the two nodes (foldr falls
 * about 0.2 V from VDDA, loadr rises about 0.33 V from VSSA), so the charges coupled into the floating
-* cell cancel. The larger capacitor on the PMOS side also gives more margin: 54 deg at ff, 1.7 V and
-* 70 C, where 40 um on foldr and 53 um on loadr gave 47 deg (ctia_loop_open, schematic).
-xccp foldr out sky130_fd_pr__cap_mim_m3_1 w=61.0 l=61.0
-xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=46.0 l=46.0
+* cell cancel. More capacitance raised the WE-open margin and cut the control loop's: 61 and 46 um gave
+* 54 deg with WE open at ff, 1.7 V, 70 C and 41 deg in the control loop at tt (schematic).
+xccp foldr out sky130_fd_pr__cap_mim_m3_1 w=52.0 l=52.0
+xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 
 * start-up of the fold bias
 * The fold bias node carries about 26 pF of gate, which its 500 nA diode alone pulls down from VDDA in
 * tens of microseconds. Until the sense device carries more than the sink, kick stays low and the LVT
 * device pulls the bias node down; it lets go shortly before the diode's own level.
-xmsense kick vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sense device about a fifth of a fold unit's W/L, so that it trips near the diode's own level at 500 nA
+xmsense kick vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=7.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 xmkick kickd kick vbp vbp sky130_fd_pr__pfet_01v8_lvt w=3.00 l=0.50 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * opens the pull-down in power-down, where an LVT pull-down a third as wide leaked 38 nA at ff_hot

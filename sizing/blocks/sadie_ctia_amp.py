@@ -32,7 +32,7 @@ BRANCH_CURRENT = FOLD_CURRENT - PAIR_CURRENT
 BUDGET = 0.75 * 0.38e-3
 CASCODE_SHARE = 0.04
 FOLD_GMID = 7               # strong inversion, where the share depends on the length alone
-LOAD_GMID = 8               # likewise, with 0.2 V of saturation voltage against the 0.3 V that the cascode leaves
+LOAD_GMID = 6.4             # likewise; 8 put 13 pF on the mirror node and 5 left the stack in triode
 
 # lengths of the matched devices
 PAIR_LENGTH = 20.0          # the longest of the kit's last length bin
@@ -55,6 +55,7 @@ SENSE_SINK = (0.59, 7.0)
 
 # small PMOS legs on the fold bias whose current sets no ratio
 PMOS_LEG = (1.0, 6.5)
+SENSE = (0.42, 10.0)
 
 # cascodes and their replicas
 # The folding cascodes carry the Miller capacitors' current, and their 1/gm is the nulling resistance,
@@ -78,8 +79,8 @@ FLOATING_UNITS = 5
 
 # Miller capacitors (MIM side in um), from the output to the folding cascodes' sources, in the ratio
 # of the release moves of foldr and loadr
-MILLER_P = 61.0
-MILLER_N = 46.0
+MILLER_P = 52.0
+MILLER_N = 40.0
 
 # start-up accelerator of the fold bias
 KICK = (3.0, 0.5)
@@ -176,7 +177,8 @@ def size(tables):
 
     # small legs, the class-AB and NMOS cascode ones on a small reference of their own
     sizes["xmfgen"] = unit_n
-    for name in ("xmfdiode", "xmcngen", "xmclasssrc", "xmsense"):
+    sizes["xmsense"] = SENSE
+    for name in ("xmfdiode", "xmcngen", "xmclasssrc"):
         sizes[name] = PMOS_LEG
 
     # cascodes, their bias replicas and the diode's cascode
