@@ -102,7 +102,55 @@ These figures come from the netlist and layout of this CTIA (MOS nulling resisto
 
 The CTIA's systematic offset in `ctia_offset` without mismatch is −3.1, −5.4 and −1.5 µV at tt, ss_cold and ff_hot (`--samples 0`). The compensation fault (`tests/faults/ctia_compensation.patch`, the gaten-side capacitor's sides halved) takes `ctia_loop_open` at tt to 2.2°. `signoff run signoff/sadie_core.toml` ends SIGNOFF PASS. The `control_loop`, `potential` and `hold_offset` rows, `wake` at tt and ff_hot, and `wake_displaced` at 10 nF were not rerun with this CTIA.
 
-**The MOS nulling resistors drift over the range crossings.** With the drawn class-AB CTIA, `make crossings` (commit ebc63bd, schematic CTIA) found `ctia_loop_open` at 10.9° at ss, 1.7 V and 70 °C, 38.8° at ss with low resistors and capacitors, 40.5° at ff, 1.7 V and 0 °C and 42.9° at tt and 0 °C, and the CTIA loop with a 1 µF cell at 43.7° at ss, 1.7 V and 70 °C. The triode devices' resistance follows mobility and threshold, and the margin falls steeply with it (−9° at 140 kΩ against 48.5° at 85 kΩ, tt). This is open and listed; a resistance that tracks the output stage's gm, or poly resistors drawn by the layout script, would be the next step.
+**The MOS nulling resistors drift over the range crossings.** With the drawn class-AB CTIA, `make crossings` (commit ebc63bd, schematic CTIA) found `ctia_loop_open` at 10.9° at ss, 1.7 V and 70 °C, 38.8° at ss with low resistors and capacitors, 40.5° at ff, 1.7 V and 0 °C and 42.9° at tt and 0 °C, and the CTIA loop with a 1 µF cell at 43.7° at ss, 1.7 V and 70 °C. The triode devices' resistance follows mobility and threshold, and the margin falls steeply with it (−9° at 140 kΩ against 48.5° at 85 kΩ, tt). The nulling devices are replaced by the cascoded-Miller compensation below.
+
+### Cascoded-Miller compensation
+
+Each Miller capacitor now runs from the output to the source of a right-hand folding cascode (Ahuja, IEEE Journal of Solid-State Circuits, 1983): 5.6 pF (52 µm MIM) on `foldr` and 3.3 pF (40 µm) on `loadr`. The cascodes pass the capacitors' current into `gatep` and `gaten`, and their 1/gm takes the place of the nulling resistor. This holds only while the two cascodes together have at least three times the pair's 26 µS, so every cascode carries 2.5 µA: the PMOS cascodes are 25/2 µm (40 µS at tt) and the NMOS cascodes 10/2 µm (50 µS). In power-down `foldl` and `foldr` are pulled to VDDA and `loadl` and `loadr` to VSSA. At release `foldr` falls about 0.2 V and `loadr` rises about 0.33 V, so the capacitors are in the ratio 1.7 to 1 and their charges into the floating cell cancel.
+
+| Device | Size | Current at tt |
+|---|---|---|
+| Folding sources `xmsrcl1`, `xmsrcl2`, `xmsrcr1`, `xmsrcr2` | 60/20 µm, two in series a side | 3.75 µA |
+| Fold bias diode `xmpdiode1`, `xmpdiode2` and tail source `xmtailsrc1`, `xmtailsrc2` | 8/20 µm, two in series | 500 nA |
+| Diode feed `xmpgen1`, `xmpgen2` | 0.59/4 µm, two units of ib | 500 nA |
+| Tail `xmtail` | 70/0.5 µm, five tail-diode units | 2.5 µA |
+| PMOS cascodes `xmcasl`, `xmcasr` | 25/2 µm | 2.5 µA |
+| NMOS cascodes `xmcnl`, `xmcnr` | 10/2 µm | 2.5 µA |
+| Loads `xmloadl1` to `xmloadl3`, `xmloadr1` to `xmloadr3` | 11.15/16 µm, three in series a side | 2.5 µA |
+| Floating pair `xmfloatp1` to `xmfloatp5`, `xmfloatn1` to `xmfloatn5` | 2/1 µm LVT, five units a side | 250 nA each unit |
+| Start-up sense `xmsense` | 0.42/10 µm | |
+| Miller capacitors `xccp`, `xccn` | 52 and 40 µm MIM, on `foldr` and `loadr` | |
+| Power-down switches `xpdfoldl`, `xpdfoldr`, `xpdloadl`, `xpdloadr` | 0.42/0.5 µm | |
+
+The nulling devices `xrzpn`, `xrzpp` and `xrzn` are gone. The layout script still places the former devices, so `make layout` stops and the drawn core and every bench that simulates it hold the previous CTIA until the core is redrawn.
+
+**The class-AB output starved at 2.5 µA a branch.** The floating pair carries the whole right-hand branch. At ten times its former current the 1/1 µm floating devices took a larger gate-source drop out of the translinear loop, the output devices fell from 1.4 µA to 75 nA and `ctia_loop_open` read −27° at tt. Each floating device is now five units of the 2/1 µm stack device at the stack's current density, which brings the output back to 1.26 µA.
+
+**The folding sources and loads took the offset budget.** In strong inversion a current source's share of the input offset depends on its current and length, not on its width. At 2.5 µA a single 16 µm load took 0.39 mV (sigma) and a 20 µm folding source at 3.75 µA 0.35 mV, each more than the whole row. The loads are now three 16 µm devices in series and the folding sources two 20 µm devices. The fold bias diode carries two copies of ib, so that the unit of the folding sources stays in the widest width bin. Two 16 µm loads read 0.387 mV in `ctia_offset` against the 0.38 mV row.
+
+**The stacked loads put a pole pair into both loops.** At gm/ID 8 the 48 µm loads put about 13 pF on the mirror node, and with 2.4 and 4.2 pF the WE-open margin at tt was 45.8° against 55.8° with a single 16 µm load. Larger capacitors (7.7 pF on `foldr`, 4.4 pF on `loadr`) gave 54.2° or more with WE open at every supply and temperature crossing of the three corners, but slowed the CTIA into the control loop's crossover, which then read 41.3° at tt and the CTIA loop with 10 nF 42.8° at ss_cold. The loads now run at gm/ID 6.4 (about 9 pF) with 5.6 and 3.3 pF. gm/ID 5 left the stacks in triode and held E about 90 µV low in hold.
+
+**The fold bias start-up let go too early.** The 1/6.5 µm sense device was sized for a 250 nA diode. At 500 nA it outran its sink far above the bias level, and the fold bias node (now about 26 pF) settled through the diode alone for about 30 µs. WE then sank up to 19 µA and the 1 µF wake at tt ended hold with 691 nA against 500 nA. A 0.42/10 µm sense device brought that to 602 nA, and with the other changes above to 543 nA.
+
+**The wake misses at 1 µF.** WE jumps about 0.3 V within a microsecond of release (0.04 V with the nulling-resistor compensation), and the wake charge that follows leaves more recharge at the end of hold than the nulling-resistor design did (table below). The kick did not change when the capacitor ratio was moved from 52/40 to 58/34 µm, so it does not come from the capacitors' balance. The output devices' start against the slower fold bias and the systematic offset at ff_hot (about −0.1 mV at 70 °C in `ctia_loop_open`) are the next things to check. This is open.
+
+These figures are from the schematic of this CTIA at commit 5ac89ee. The wake rows compare it with the nulling-resistor CTIA at commit 9caa724, both on the schematic core (`--schematic`).
+
+| Row | Cascoded Miller | Nulling resistors | Command |
+|---|---|---|---|
+| `ctia_loop_open` | 48.6° worst, ff_hot, 70 °C, 1.7 V, hold at VWES = 1.0 V; 52.2° at tt, 55.3° at ss_cold | 33.8° worst, ss, 1.7 V, 70 °C | `signoff sim signoff/sadie.toml ctia_loop_open --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9 -j 2` |
+| `ctia_loop_phase_margin`, 1 µF, no diffusion, supply and temperature ends | 70.5° worst, ss_cold, 0 °C, 1.7 V | | `signoff sim signoff/sadie.toml ctia_loop --corner tt,ss_cold,ff_hot --at cdl=1u --at diffusion=0 --at temp=0,70 --at vdd=1.7,1.9 -j 2` |
+| `ctia_loop_phase_margin` | 49.6° worst, ss_cold, 10 nF, no diffusion | 47.2° (README) | `signoff sim signoff/sadie.toml ctia_loop --corner tt,ss_cold,ff_hot --at cdl=10n,1u --at diffusion=0,1 -j 2` |
+| `control_loop_phase_margin` | 53.5° worst, tt, 10 nF, integrating | 86° (README) | `signoff sim signoff/sadie.toml control_loop --corner tt,ss_cold,ff_hot -j 2` |
+| `ctia_offset_sigma` | 0.340 mV (sigma, 30 samples, tt) | 0.296 mV | `signoff sim signoff/sadie.toml ctia_offset --corner tt --samples 30 -j 2` |
+| `ctia_pair_headroom`, `ctia_dc_gain` | 775 mV (ss_cold), 96.8 dB (ff_hot) | 742 mV, 113 dB | `signoff sim signoff/sadie.toml ctia_headroom --corner tt,ss_cold,ff_hot -j 2` |
+| `active_current` | 20.76 µA at −500 nA, tt | 16.49 µA at +500 nA | `signoff sim signoff/sadie.toml supply --schematic --corner tt -j 2` |
+| `wake_time`, ss_cold, 1 µF | no valid bit, 665.1 nA against 499.8 nA at the end of hold | no valid bit, 523.5 nA against 500.0 nA | `signoff sim signoff/sadie.toml wake --schematic --at cdl=1u --corner ss_cold -j 1` |
+| `wake_time`, tt, 1 µF | no valid bit, 542.8 nA against 499.9 nA | 130 µs, 503.3 nA against 500.0 nA | same, `--corner tt` |
+| `wake_time_displaced_cell`, ss_cold, 1 µF | no valid bit, 298.7 nA against 500.2 nA | 130 µs, 509.6 nA against 500.0 nA | `signoff sim signoff/sadie.toml wake_displaced --schematic --at cdl=1u --corner ss_cold -j 1` |
+| `wake_time_displaced_cell`, tt, 1 µF | no valid bit, 528.9 nA against 500.0 nA | 130 µs, 517.5 nA against 500.0 nA | same, `--corner tt` |
+
+The compensation fault (`tests/faults/ctia_compensation.patch`) now halves the sides of the capacitor on `foldr`, which takes `ctia_loop_open` at tt to 38.6°. Halving the sides of the capacitor on `loadr` instead raised it to 56.5°, because the PMOS-side capacitor alone still compensates the loop.
 
 ## Bias, trim and reference
 
