@@ -19,7 +19,7 @@ MISMATCH = Path(__file__).resolve().parent.parent / "mismatch.toml"
 
 IB = 250e-9
 # The fold bias diode carries two copies of ib, so that a unit in the widest width bin sets a folding
-# source of 3.75 uA within 56 um.
+# source of 3.75 uA at 60 um.
 UNIT_CURRENT = 2 * IB
 TAIL_UNITS = 5
 FOLD_UNITS = 7.5
@@ -227,8 +227,8 @@ def size(tables):
 def budget(tables):
     """each matched pair's input-referred sigma in mV at the typical corner, from the sizes above
 
-    With the pair held at its width limit the three give about 0.33 mV against the 0.285 mV design
-    target; the 30-sample ctia_offset row reads 0.37 mV against its 0.38 mV limit.
+    With the pair held at its width limit the three give about 0.30 mV against the 0.285 mV design
+    target; the 30-sample ctia_offset row reads 0.340 mV against its 0.38 mV limit (schematic).
     """
     typical = tables["tt"]
     sizes = size(tables)
