@@ -64,27 +64,27 @@ PLACEMENT = [
            ("row", ["xref.xpdc", "xref.xpkc"])]),
     ("p", [("cc", ["xref.xpa", "xref.xpd", "xref.xpb"], 2, 1, 0)]),
     ("n", [("row", ["xamp.xmtaildiode", "xamp.xmtail"]),
-           ("row", ["xamp.xmbias", "xamp.xmpgen", "xamp.xmfgen", "xamp.xmclassgen", "xamp.xmcpgen",
+           ("row", ["xamp.xmbias", "xamp.xmpgen*", "xamp.xmfgen", "xamp.xmclassgen", "xamp.xmcpgen",
                     "xamp.xmsensesink"])]),
-    ("n", [("cc", ["xamp.xmloadl", "xamp.xmloadr"], 1, 1, 0),
+    ("n", [("cc", ["xamp.xmloadl*", "xamp.xmloadr*"], 1, 1, 0),
            ("cc", ["xamp.xmcnl", "xamp.xmcnr"], 1, 1, 0),
            ("row", ["xamp.xmcndiode", "xamp.xmcnshift*"]),
-           ("row", ["xamp.xpdib", "xamp.xpdmirror", "xamp.xpdclassn", "xamp.xpdgaten", "xamp.xmkicken"])]),
+           ("row", ["xamp.xpdib", "xamp.xpdmirror", "xamp.xpdclassn", "xamp.xpdgaten", "xamp.xpdload*",
+                    "xamp.xmkicken"])]),
     ("n", [("row", ["xamp.xmrepln", "xamp.xmoutn"]),
-           ("row", ["xamp.xmstackn", "xamp.xmfloatn", "xamp.xmclamp*"]),
-           ("row", ["xamp.xrzn"])]),
-    ("p", [("cc", ["xamp.xmsrcl", "xamp.xmsrcr"], 2, 1, 0),
-           ("row", ["xamp.xmpdiode", "xamp.xmtailsrc"]),
+           ("row", ["xamp.xmstackn", "xamp.xmfloatn*", "xamp.xmclamp*"])]),
+    ("p", [("cc", ["xamp.xmsrcl*", "xamp.xmsrcr*"], 3, 2, 0)]),
+    ("p", [("cc", ["xamp.xmsrcl*", "xamp.xmsrcr*"], 3, 2, 1),
+           ("row", ["xamp.xmpdiode*", "xamp.xmtailsrc*"]),
            ("row", ["xamp.xmfdiode", "xamp.xmcngen", "xamp.xmclasssrc", "xamp.xmsense"])]),
     ("p", [("cc", ["xamp.xmcasl", "xamp.xmcasr"], 1, 1, 0),
            ("row", ["xamp.xmpdcas", "xamp.xmtailcas", "xamp.xmcpdiode", "xamp.xmcpshift"]),
            ("row", ["xamp.xmreplp", "xamp.xmoutp"]),
-           ("row", ["xamp.xpdvbp", "xamp.xpdvbpf", "xamp.xpdvcp", "xamp.xpdclassp", "xamp.xpdkick", "xamp.xpdgatep"])]),
-    ("p", [("row", ["xamp.xmfloatp"])], "xamp.gatep"),
+           ("row", ["xamp.xpdvbp", "xamp.xpdvbpf", "xamp.xpdvcp", "xamp.xpdclassp", "xamp.xpdkick", "xamp.xpdgatep",
+                    "xamp.xpdfold*"])]),
+    ("p", [("row", ["xamp.xmfloatp*"])], "xamp.gatep"),
     ("p", [("row", ["xamp.xmstackp"])], "xamp.stackp"),
     ("p", [("row", ["xamp.xmkick"])], "xamp.vbp"),
-    ("n", [("row", ["xamp.xrzpn"])]),
-    ("p", [("row", ["xamp.xrzpp"])]),
     ("p", [("row", ["xref.xgp*", "xref.xmp_p", "xref.xmp_pc", "xref.xsl_p", "xref.xsl_pc",
                     "xref.xout_p", "xref.xq_p", "xref.xtg*_p", "xref.xnb_p", "xref.xpd_*"]),
            ("row", ["xref.xppb"])]),
@@ -594,6 +594,8 @@ def draw_capacitors(block, units, others):
 
 
 def bridge(block, x0, x1, y, width=1.0):
+    # An off-grid centre would round the via to 0.195 um.
+    y = snap(y)
     block.rect("met4", x0, y - width / 2, x1 + 0.3, y + width / 2)
     block.square("via3", x1, y, 0.2)
 
