@@ -156,7 +156,7 @@ The compensation fault (`tests/faults/ctia_compensation.patch`) now halves the s
 
 The other way to a tracking zero keeps the Miller capacitors on `gatep` and `gaten` (2.4 and 4.2 pF) and biases each nulling device from a replica leg: a diode of the output device's type and current density (7/0.5 µm at 250 nA) whose level sits where the output gate sits, with a diode of the nulling device's type on top at the same current. The nulling device, with no DC current and its source at the output gate, then sees the replica's gate-source voltage, so its resistance follows 1/gm of the output stage. The legs were fed from the existing 250 nA copies. Standard-threshold replicas did not fit: a 0.42/2 µm PMOS had a threshold near 0.99 V at tt, and its stack on the output replica ran out of VDDA, so the replica and nulling devices are LVT, the PMOS ones in a well tied to their source. The nulling devices are two in parallel, each as wide as its replica or wider.
 
-At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ on `gaten` and 110 kΩ on `gatep` (LVT replicas 0.5/1 µm and 1/1 µm, nulling devices two of 1/1 µm and two of 3/1 µm) gave 46.9° worst (hold, VWES = 0.75 V), against −34° at 113 and 211 kΩ and 40° at 43 and 110 kΩ. Over the supply and temperature ends of the three corners that netlist read 54.1° or more at ss, 70 °C (the nulling-resistor CTIA's worst point, 33.8°), but 5.8° at ff, 1.9 V, 70 °C, 18.5° at ff, 1.7 V, 70 °C and 29.2° at tt, 1.9 V, 70 °C (`ctia_loop_open --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9`, schematic, on a variant of the netlist at commit 9caa724 that was not kept). The loop gain at tt crosses unity near 650 kHz and loses about 50° of phase between 300 kHz and 1 MHz, at VWES = 0.75 V most. That is the fold nodes' pole: 0.25 µA cascodes (3 to 4.5 µS) against the pair's and folding sources' drain capacitance. A tracking zero cannot cancel it, so the cascode current has to rise whichever way the zero is made, and the cascoded-Miller compensation was taken.
+At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ on `gaten` and 110 kΩ on `gatep` (LVT replicas 0.5/1 µm and 1/1 µm, nulling devices two of 1/1 µm and two of 3/1 µm) gave 46.9° worst (hold, VWES = 0.75 V), against −34° at 113 and 211 kΩ and 40° at 43 and 110 kΩ. Over the supply and temperature ends of the three corners that netlist read 54.1° or more at ss, 70 °C (the nulling-resistor CTIA's worst point, 33.8°), but 5.8° at ff, 1.9 V, 70 °C, 18.5° at ff, 1.7 V, 70 °C and 29.2° at tt, 1.9 V, 70 °C (`ctia_loop_open --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9`, schematic, on a variant of the netlist at commit 9caa724 that was not kept). The loop gain at tt crosses unity near 650 kHz and loses about 50° of phase between 300 kHz and 1 MHz, at VWES = 0.75 V most. This points at the fold nodes' pole, 0.25 µA cascodes (3 to 4.5 µS) against the pair's and folding sources' drain capacitance, although no run isolated it. A tracking zero cannot cancel such a pole, so the cascode current has to rise whichever way the zero is made, and the cascoded-Miller compensation was taken.
 
 ## Bias, trim and reference
 
