@@ -181,6 +181,27 @@ The sequencer's comparator clock comes from the bridge with 1 ns edges against t
 
 **The count benches still run over the 10-minute bound on this machine.** A `sequence` run at tt took 793 s and a `system` run at tt 687 s with a load average of about 2 (`signoff sim signoff/sadie.toml sequence --corner tt -j 1`, extracted core), more than the last clean-clone CI gave with every core busy, so this machine is slower than the one that ran that CI. Both runs take about 470 to 520 time points a converting cycle, about 450 of them within 30 ns of a clock edge at steps of 10 to 40 ps, where the clock buffer, the level shifter and the StrongARM switch and regenerate, and about 40 a cycle in hold. A 300 µs cut of `sequence` (13 converting cycles, `rusage all`) was run with each option in its deck. `trtol=20` and `itl4=50`, in the control section or as `.option`, left the run exactly as it was (7,963 accepted and 2,656 rejected points, 35,213 iterations), so the step there is not limited by the options that `density` relies on and `trtol=20` was not added to `system` or `sequence`. `method=trap` took 24 % fewer points, but trapezoidal integration is what gave wrong mirror currents after a `pd` edge, so it is not used. `reltol=1e-3` halved the points (4,096), and it moved the `density` count by six before. No option was kept, and `sequence`, `sequence_first` and `system` keep `minutes = 60`. A cut in the time points needs fewer switching stages on the clock path, which changes the circuit and its figures, and it was not attempted.
 
+**The sampled offset row ran the locked 1,260 µs deck.** `reference_offset_current` took its ten samples at tt from `offset`, whose 100 counted cycles and 20 ns step cap belong to the locked `offset_current` row at ff_hot. The sampled row now has its own deck, `offset_short`, which shares the core, its sources and the known-current step with `offset` through `benches/offset_body.spice`. The reference pair swaps its source and sink units after each use, so both return to their first units every 40 µs (two bit periods), and each window must span whole swap periods. The short deck reads the offset from 30 to 190 µs (four swap periods, 16 cycles) and Cint from 210 to 290 µs, and stops at 300 µs. In a 1,260 µs run of sample 1 every swap period gave the same drift within 0.0002 nA, so four periods lose nothing. The runs below are `signoff sim signoff/sadie.toml offset --corner tt --samples 10 -j 2` and the same for `offset_short` with the step cap named, extracted core, beside a load average of about 5.
+
+| Sample | `offset`, 1,260 µs, 20 ns cap | `offset_short`, 20 ns cap | 100 ns cap | 250 ns cap |
+|---|---|---|---|---|
+| 1 | −0.2577 nA | −0.3057 nA | −0.3030 nA | −0.3063 nA |
+| 2 | 0.2194 | 0.1686 | 0.1659 | 0.1648 |
+| 3 | 0.1813 | 0.1310 | 0.1254 | 0.1243 |
+| 4 | −0.6150 | −0.6612 | −0.6605 | −0.6618 |
+| 5 | −0.2068 | −0.2551 | −0.2608 | −0.2629 |
+| 6 | −0.2700 | −0.3180 | −0.3195 | −0.3193 |
+| 7 | 0.3227 | 0.2721 | 0.2711 | 0.2713 |
+| 8 | −0.2498 | −0.2978 | −0.2994 | −0.2994 |
+| 9 | −0.5629 | −0.6088 | −0.6131 | −0.6167 |
+| 10 | −0.4885 | −0.5355 | −0.5333 | −0.5338 |
+| 3σ figure | | −1.2318 | −1.2305 | −1.2333 |
+| Run time a sample | 135 to 172 s | 36 to 47 s | 14 to 17 s | 11 to 13 s |
+
+Every short-window value sits 0.045 to 0.056 nA below the long run's. The long deck's offset window ends at 1,030 µs, 4.95 µs after its known 10 nA has started, which adds 10 nA × 4.95 µs / 1,000 µs = 0.0495 nA to its figure and 0.5 % to its Cint (42.04 against 41.84 pF). Without that share the two agree within 0.007 nA on every sample. The locked deck is left as it is, so its `offset_current` figure keeps the 0.05 nA.
+
+The 20 ns cap was then questioned on the short deck. A 100 ns cap moved no sample by more than 0.006 nA from the 20 ns run and the 3σ figure by 0.0013 nA, and a 250 ns cap moved samples by up to 0.008 nA. The deck keeps 100 ns. On sample 1 this takes 4,903 accepted and 605 rejected time points against 16,655 and 559 at 20 ns, and 69,891 and 2,354 for the long deck. The ten samples now simulate 300 cycles instead of 1,260.
+
 **The first control-loop deck railed the CTIA.** The CTIA output was left apart from Cint, so nothing closed its loop. The deck ties the two together.
 
 **A 10¹² H inductor across Cint bypassed the hold switch.** The inductor now has a series resistor of 1 mΩ in integrate mode and 10¹⁵ Ω in hold.
