@@ -24,7 +24,7 @@ option method=gear
 
 * Read the offsets after 150 us of transient, because a failed operating point silently
 * becomes a transient one, and such a sample takes up to 100 us to settle in hold.
-tran 0.2u 200u
+tran 1u 200u
 meas tran we_avg avg v(we) from=150u to=200u
 meas tran re_avg avg v(re) from=150u to=200u
 meas tran vwes_avg avg v(xb.vwes) from=150u to=200u

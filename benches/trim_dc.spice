@@ -35,6 +35,10 @@ xref vdda 0 itrim we bit bitb hold holdb ib_ref pd pdb sadie_refsw
 xload_ca ib_ca ib_ca 0 0 sky130_fd_pr__nfet_01v8 w=0.91 l=4 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xload_ctia ib_ctia ib_ctia 0 0 sky130_fd_pr__nfet_01v8 w=0.59 l=4 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 
+* Go straight to gmin stepping, because every sweep point fails its direct Newton solve
+* and falls back to a full operating point.
+.option noopiter
+
 .control
 set num_threads=1
 

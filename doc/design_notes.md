@@ -202,6 +202,10 @@ Every short-window value sits 0.045 to 0.056 nA below the long run's. The long d
 
 The 20 ns cap was then questioned on the short deck. A 100 ns cap moved no sample by more than 0.006 nA from the 20 ns run and the 3σ figure by 0.0013 nA, and a 250 ns cap moved samples by up to 0.008 nA. The deck keeps 100 ns. On sample 1 this takes 4,903 accepted and 605 rejected time points against 16,655 and 559 at 20 ns, and 69,891 and 2,354 for the long deck. The ten samples now simulate 300 cycles instead of 1,260.
 
+**The DC sample benches spend their time in the operating point.** `ca_offset` and `ctia_offset` take under a second a sample here, of which 0.6 s is spent loading and expanding the netlist, so there is nothing to cut. `hold_offset` took 7 to 8 s a sample on sample 1 and 2 (`rusage all`): 1.5 s of loading, 2.4 s for an operating point that needs 1,777 iterations of gmin stepping, and 3.0 s for 1,008 time points at the 0.2 µs step. With `tran 1u 200u` the transient takes 208 points, and all 30 samples print the same CTIA, control-amplifier and E offsets to the last digit (`signoff sim signoff/sadie.toml hold_offset --corner tt -j 1`, before and after, 432 s against 282 s summed beside a load average of 6). The bench keeps the 1 µs step.
+
+`trim_reach` takes about 10 s a sample, 9.8 s of it in the two 32-point DC sweeps (30,224 Newton iterations on sample 1). Every sweep point fails its direct Newton solve from the previous point and falls back to a full operating point with gmin stepping, even when the code does not change (32 points at code 16 took 25,066 iterations). A larger or smaller `itl2` (10 to 500), `rshunt` and 1 TΩ on the swap state's dynamic nodes did not remove the fall-back, and `rshunt=1e12` moved 63 of the 65 currents. `.option noopiter` skips the direct attempt inside each fall-back and takes 24,088 iterations. It left all 65 currents of all 30 samples and the row's 0.2379 % exactly where they were (`signoff sim signoff/sadie.toml trim_reach --corner tt -j 1`, 473 s against 417 s summed), so `trim_dc.spice` keeps it. Why a converged point fails as the start of the next one was not traced further.
+
 **The first control-loop deck railed the CTIA.** The CTIA output was left apart from Cint, so nothing closed its loop. The deck ties the two together.
 
 **A 10¹² H inductor across Cint bypassed the hold switch.** The inductor now has a series resistor of 1 mΩ in integrate mode and 10¹⁵ Ω in hold.
