@@ -202,6 +202,43 @@ Every short-window value sits 0.045 to 0.056 nA below the long run's. The long d
 
 The 20 ns cap was then questioned on the short deck. A 100 ns cap moved no sample by more than 0.006 nA from the 20 ns run and the 3σ figure by 0.0013 nA, and a 250 ns cap moved samples by up to 0.008 nA. The deck keeps 100 ns. On sample 1 this takes 4,903 accepted and 605 rejected time points against 16,655 and 559 at 20 ns, and 69,891 and 2,354 for the long deck. The ten samples now simulate 300 cycles instead of 1,260.
 
+**The sequencer benches ran at trtol = 1.** A converting cycle of the whole macro took about 470 time points against 190 in `density`. The steps through an edge were about half as long as in `density` all the way through the buffer, the level shifter and the StrongARM's regeneration, not only at the bridge events, and the wake-up after `pd` took twice the points too. A 300 µs cut of `sequence_first` at tt (13 converting cycles, `rusage all`, run with `ngspice -b` on the deck that `signoff sim` writes) was run with one part of the co-simulation changed at a time.
+
+| Cut of `sequence_first`, 300 µs at tt | Accepted time points | Rejected |
+|---|---|---|
+| as committed | 7,816 | 2,644 |
+| count held at zero until READY | 7,816 | 2,644 |
+| BIT left out of the input bridge | 7,816 | 2,644 |
+| BIT bridged with 1 µs delays | 7,816 | 2,644 |
+| `d_cosim` output delay of 10 ps instead of 1 ns | 7,964 | 2,745 |
+| clock source with 1 ns edges instead of 5 ns | 8,034 | 2,787 |
+| comparator clock from a PULSE source, co-simulation still running | 8,068 | 2,721 |
+| co-simulation replaced by XSPICE buffers, bridges kept | 7,924 | 2,680 |
+| input bridges alone | 7,885 | 2,698 |
+| output bridges alone | 8,121 | 2,699 |
+| no XSPICE device, PULSE and PWL sources in place of the sequencer | 4,505 | 1,313 |
+| as committed, `set xtrtol=7` | 4,438 | 1,304 |
+| as committed, `set xtrtol=20` | 3,317 | 791 |
+
+Neither the co-simulation's events nor its bridges' edges set the step. Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, and the log says so ("Reducing trtol to 1 for xspice 'A' devices"). An `option trtol` is overridden, which is why `trtol=20` and `itl4=50` moved no time point of the cut recorded above. Only the control variable `xtrtol` sets it. The unit delays of the Icarus build do not bear on it either, because the one kit cell that the sequencer instantiates (`dlclkp_1`) has no delay in its functional model, so cmp_clk and the count change in the same Icarus step as the clock. In the cut, `xtrtol=7` brings a converting cycle from 467 to 252 time points, of which 135 (from 263) lie within 0.5 µs of the comparator clock's rising edge and 105 (from 187) of its falling edge. With `xtrtol=20` a cycle takes 178, as in `density` (191).
+
+`system`, `sequence_first` and `sequence` now `set xtrtol=7`, the trtol of every bench without XSPICE devices. The runs below are `signoff sim signoff/sadie.toml sequence_first sequence system --corner tt -j 2` and `signoff sim signoff/sadie.toml system --corner ss_cold,ff_hot -j 2`, extracted core, beside a load average of 4 to 7, before the change (from a copy of the committed tree) and after it. Time points are the accepted points of the whole transient.
+
+| Bench and corner | Count of 200 | Density error | WE-pin error | Time points | Run time |
+|---|---|---|---|---|---|
+| `system` tt, before | 168 | 0.667889 % | 0.0523 % | 100,986 | 724 s |
+| `system` tt, `xtrtol=7` | 168 | 0.667889 % | 0.0522 % | 56,941 | 413 s |
+| `system` ss_cold, before | 168 | 0.666430 % | 0.0124 % | 105,956 | 732 s |
+| `system` ss_cold, `xtrtol=7` | 168 | 0.666431 % | 0.0130 % | 59,133 | 435 s |
+| `system` ff_hot, before | 168 | 0.668619 % | 0.1315 % | 99,279 | 685 s |
+| `system` ff_hot, `xtrtol=7` | 168 | 0.668622 % | 0.1306 % | 56,032 | 438 s |
+| `sequence_first` tt, before | 151 | 0.501246 % | 0.0866 % | 102,505 | 750 s |
+| `sequence_first` tt, `xtrtol=7` | 151 | 0.501248 % | 0.0869 % | 55,435 | 407 s |
+| `sequence` tt, before | 66 | 0.0371779 % | 0.0513 % | 105,930 | 766 s |
+| `sequence` tt, `xtrtol=7`, new start state | 66 | 0.0371815 % | 0.0515 % | 57,031 | 437 s |
+
+No count moved, and no density error moved by more than 0.00001 % of full scale. The end state of `sequence_first` moved by 74 µV on every cell node (WE from 1.1062682 to 1.1063424 V), so `benches/sequence_state.spice` was written again from the run above, and the `sequence` row in the table starts from it (with the old state it also counted 66, at 0.0371761 %). The three benches still keep `minutes = 60`, because these runs are about 7 minutes here beside other jobs and CI's machine was slower. `xtrtol=20` was tried on the cut alone, so it is left for a later change that judges it at every corner.
+
 **The DC sample benches spend their time in the operating point.** `ca_offset` and `ctia_offset` take under a second a sample here, of which 0.6 s is spent loading and expanding the netlist, so there is nothing to cut. `hold_offset` took 7 to 8 s a sample on sample 1 and 2 (`rusage all`): 1.5 s of loading, 2.4 s for an operating point that needs 1,777 iterations of gmin stepping, and 3.0 s for 1,008 time points at the 0.2 µs step. With `tran 1u 200u` the transient takes 208 points, and all 30 samples print the same CTIA, control-amplifier and E offsets to the last digit (`signoff sim signoff/sadie.toml hold_offset --corner tt -j 1`, before and after, 432 s against 282 s summed beside a load average of 6). The bench keeps the 1 µs step.
 
 `trim_reach` takes about 10 s a sample, 9.8 s of it in the two 32-point DC sweeps (30,224 Newton iterations on sample 1). Every sweep point fails its direct Newton solve from the previous point and falls back to a full operating point with gmin stepping, even when the code does not change (32 points at code 16 took 25,066 iterations). A larger or smaller `itl2` (10 to 500), `rshunt` and 1 TΩ on the swap state's dynamic nodes did not remove the fall-back, and `rshunt=1e12` moved 63 of the 65 currents. `.option noopiter` skips the direct attempt inside each fall-back and takes 24,088 iterations. It left all 65 currents of all 30 samples and the row's 0.2379 % exactly where they were (`signoff sim signoff/sadie.toml trim_reach --corner tt -j 1`, 473 s against 417 s summed), so `trim_dc.spice` keeps it. Why a converged point fails as the start of the next one was not traced further.
