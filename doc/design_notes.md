@@ -235,6 +235,68 @@ The sequencer's comparator clock comes from the bridge with 1 ns edges against t
 
 **The count benches still run over the 10-minute bound on this machine.** A `sequence` run at tt took 793 s and a `system` run at tt 687 s with a load average of about 2 (`signoff sim signoff/sadie.toml sequence --corner tt -j 1`, extracted core), more than the last clean-clone CI gave with every core busy, so this machine is slower than the one that ran that CI. Both runs take about 470 to 520 time points a converting cycle, about 450 of them within 30 ns of a clock edge at steps of 10 to 40 ps, where the clock buffer, the level shifter and the StrongARM switch and regenerate, and about 40 a cycle in hold. A 300 µs cut of `sequence` (13 converting cycles, `rusage all`) was run with each option in its deck. `trtol=20` and `itl4=50`, in the control section or as `.option`, left the run exactly as it was (7,963 accepted and 2,656 rejected points, 35,213 iterations), so the step there is not limited by the options that `density` relies on and `trtol=20` was not added to `system` or `sequence`. `method=trap` took 24 % fewer points, but trapezoidal integration is what gave wrong mirror currents after a `pd` edge, so it is not used. `reltol=1e-3` halved the points (4,096), and it moved the `density` count by six before. No option was kept, and `sequence`, `sequence_first` and `system` keep `minutes = 60`. A cut in the time points needs fewer switching stages on the clock path, which changes the circuit and its figures, and it was not attempted.
 
+**The sampled offset row ran the locked 1,260 µs deck.** `reference_offset_current` took its ten samples at tt from `offset`, whose 100 counted cycles and 20 ns step cap belong to the locked `offset_current` row at ff_hot. The sampled row now has its own deck, `offset_short`, which shares the core, its sources and the known-current step with `offset` through `benches/offset_body.spice`. The reference pair swaps its source and sink units after each use, so both return to their first units every 40 µs (two bit periods), and each window must span whole swap periods. The short deck reads the offset from 30 to 190 µs (four swap periods, 16 cycles) and Cint from 210 to 290 µs, and stops at 300 µs. In a 1,260 µs run of sample 1 every swap period gave the same drift within 0.0002 nA, so four periods lose nothing. The runs below are `signoff sim signoff/sadie.toml offset --corner tt --samples 10 -j 2` and the same for `offset_short` with the step cap named, extracted core, beside a load average of about 5.
+
+| Sample | `offset`, 1,260 µs, 20 ns cap | `offset_short`, 20 ns cap | 100 ns cap | 250 ns cap |
+|---|---|---|---|---|
+| 1 | −0.2577 nA | −0.3057 nA | −0.3030 nA | −0.3063 nA |
+| 2 | 0.2194 | 0.1686 | 0.1659 | 0.1648 |
+| 3 | 0.1813 | 0.1310 | 0.1254 | 0.1243 |
+| 4 | −0.6150 | −0.6612 | −0.6605 | −0.6618 |
+| 5 | −0.2068 | −0.2551 | −0.2608 | −0.2629 |
+| 6 | −0.2700 | −0.3180 | −0.3195 | −0.3193 |
+| 7 | 0.3227 | 0.2721 | 0.2711 | 0.2713 |
+| 8 | −0.2498 | −0.2978 | −0.2994 | −0.2994 |
+| 9 | −0.5629 | −0.6088 | −0.6131 | −0.6167 |
+| 10 | −0.4885 | −0.5355 | −0.5333 | −0.5338 |
+| 3σ figure | | −1.2318 | −1.2305 | −1.2333 |
+| Run time a sample | 135 to 172 s | 36 to 47 s | 14 to 17 s | 11 to 13 s |
+
+Every short-window value sits 0.045 to 0.056 nA below the long run's. The long deck's offset window ends at 1,030 µs, 4.95 µs after its known 10 nA has started, which adds 10 nA × 4.95 µs / 1,000 µs = 0.0495 nA to its figure and 0.5 % to its Cint (42.04 against 41.84 pF). Without that share the two agree within 0.007 nA on every sample. The locked deck is left as it is, so its `offset_current` figure keeps the 0.05 nA.
+
+The 20 ns cap was then questioned on the short deck. A 100 ns cap moved no sample by more than 0.006 nA from the 20 ns run and the 3σ figure by 0.0013 nA, and a 250 ns cap moved samples by up to 0.008 nA. The deck keeps 100 ns. On sample 1 this takes 4,903 accepted and 605 rejected time points against 16,655 and 559 at 20 ns, and 69,891 and 2,354 for the long deck. The ten samples now simulate 300 cycles instead of 1,260.
+
+**The sequencer benches ran at trtol = 1.** A converting cycle of the whole macro took about 470 time points against 190 in `density`. The steps through an edge were about half as long as in `density` all the way through the buffer, the level shifter and the StrongARM's regeneration, not only at the bridge events, and the wake-up after `pd` took twice the points too. A 300 µs cut of `sequence_first` at tt (13 converting cycles, `rusage all`, run with `ngspice -b` on the deck that `signoff sim` writes) was run with one part of the co-simulation changed at a time.
+
+| Cut of `sequence_first`, 300 µs at tt | Accepted time points | Rejected |
+|---|---|---|
+| as committed | 7,816 | 2,644 |
+| count held at zero until READY | 7,816 | 2,644 |
+| BIT left out of the input bridge | 7,816 | 2,644 |
+| BIT bridged with 1 µs delays | 7,816 | 2,644 |
+| `d_cosim` output delay of 10 ps instead of 1 ns | 7,964 | 2,745 |
+| clock source with 1 ns edges instead of 5 ns | 8,034 | 2,787 |
+| comparator clock from a PULSE source, co-simulation still running | 8,068 | 2,721 |
+| co-simulation replaced by XSPICE buffers, bridges kept | 7,924 | 2,680 |
+| input bridges alone | 7,885 | 2,698 |
+| output bridges alone | 8,121 | 2,699 |
+| no XSPICE device, PULSE and PWL sources in place of the sequencer | 4,505 | 1,313 |
+| as committed, `set xtrtol=7` | 4,438 | 1,304 |
+| as committed, `set xtrtol=20` | 3,317 | 791 |
+
+Neither the co-simulation's events nor its bridges' edges set the step. Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, and the log says so ("Reducing trtol to 1 for xspice 'A' devices"). An `option trtol` is overridden, which is why `trtol=20` and `itl4=50` moved no time point of the cut recorded above. Only the control variable `xtrtol` sets it. The unit delays of the Icarus build do not bear on it either, because the one kit cell that the sequencer instantiates (`dlclkp_1`) has no delay in its functional model, so cmp_clk and the count change in the same Icarus step as the clock. In the cut, `xtrtol=7` brings a converting cycle from 467 to 252 time points, of which 135 (from 263) lie within 0.5 µs of the comparator clock's rising edge and 105 (from 187) of its falling edge. With `xtrtol=20` a cycle takes 178, as in `density` (191).
+
+`system`, `sequence_first` and `sequence` now `set xtrtol=7`, the trtol of every bench without XSPICE devices. The runs below are `signoff sim signoff/sadie.toml sequence_first sequence system --corner tt -j 2` and `signoff sim signoff/sadie.toml system --corner ss_cold,ff_hot -j 2`, extracted core, beside a load average of 4 to 7, before the change (from a copy of the committed tree) and after it. Time points are the accepted points of the whole transient.
+
+| Bench and corner | Count of 200 | Density error | WE-pin error | Time points | Run time |
+|---|---|---|---|---|---|
+| `system` tt, before | 168 | 0.667889 % | 0.0523 % | 100,986 | 724 s |
+| `system` tt, `xtrtol=7` | 168 | 0.667889 % | 0.0522 % | 56,941 | 413 s |
+| `system` ss_cold, before | 168 | 0.666430 % | 0.0124 % | 105,956 | 732 s |
+| `system` ss_cold, `xtrtol=7` | 168 | 0.666431 % | 0.0130 % | 59,133 | 435 s |
+| `system` ff_hot, before | 168 | 0.668619 % | 0.1315 % | 99,279 | 685 s |
+| `system` ff_hot, `xtrtol=7` | 168 | 0.668622 % | 0.1306 % | 56,032 | 438 s |
+| `sequence_first` tt, before | 151 | 0.501246 % | 0.0866 % | 102,505 | 750 s |
+| `sequence_first` tt, `xtrtol=7` | 151 | 0.501248 % | 0.0869 % | 55,435 | 407 s |
+| `sequence` tt, before | 66 | 0.0371779 % | 0.0513 % | 105,930 | 766 s |
+| `sequence` tt, `xtrtol=7`, new start state | 66 | 0.0371815 % | 0.0515 % | 57,031 | 437 s |
+
+No count moved, and no density error moved by more than 0.00001 % of full scale. The end state of `sequence_first` moved by 74 µV on every cell node (WE from 1.1062682 to 1.1063424 V), so `benches/sequence_state.spice` was written again from the run above, and the `sequence` row in the table starts from it (with the old state it also counted 66, at 0.0371761 %). The three benches still keep `minutes = 60`, because these runs are about 7 minutes here beside other jobs and CI's machine was slower. `xtrtol=20` was tried on the cut alone, so it is left for a later change that judges it at every corner.
+
+**The DC sample benches spend their time in the operating point.** `ca_offset` and `ctia_offset` take under a second a sample here, of which 0.6 s is spent loading and expanding the netlist, so there is nothing to cut. `hold_offset` took 7 to 8 s a sample on sample 1 and 2 (`rusage all`): 1.5 s of loading, 2.4 s for an operating point that needs 1,777 iterations of gmin stepping, and 3.0 s for 1,008 time points at the 0.2 µs step. With `tran 1u 200u` the transient takes 208 points, and all 30 samples print the same CTIA, control-amplifier and E offsets to the last digit (`signoff sim signoff/sadie.toml hold_offset --corner tt -j 1`, before and after, 432 s against 282 s summed beside a load average of 6). The bench keeps the 1 µs step.
+
+`trim_reach` takes about 10 s a sample, 9.8 s of it in the two 32-point DC sweeps (30,224 Newton iterations on sample 1). Every sweep point fails its direct Newton solve from the previous point and falls back to a full operating point with gmin stepping, even when the code does not change (32 points at code 16 took 25,066 iterations). A larger or smaller `itl2` (10 to 500), `rshunt` and 1 TΩ on the swap state's dynamic nodes did not remove the fall-back, and `rshunt=1e12` moved 63 of the 65 currents. `.option noopiter` skips the direct attempt inside each fall-back and takes 24,088 iterations. It left all 65 currents of all 30 samples and the row's 0.2379 % exactly where they were (`signoff sim signoff/sadie.toml trim_reach --corner tt -j 1`, 473 s against 417 s summed), so `trim_dc.spice` keeps it. Why a converged point fails as the start of the next one was not traced further.
+
 **The first control-loop deck railed the CTIA.** The CTIA output was left apart from Cint, so nothing closed its loop. The deck ties the two together.
 
 **A 10¹² H inductor across Cint bypassed the hold switch.** The inductor now has a series resistor of 1 mΩ in integrate mode and 10¹⁵ Ω in hold.
