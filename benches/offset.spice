@@ -1,5 +1,7 @@
 * Offset current of the core at zero input
-.param known_on=1025u known_off=1255u
+
+* The known current starts after the offset window closes at 1030 us, or it adds 0.05 nA to the offset.
+.param known_on=1035u known_off=1255u
 .include $ROOT/benches/offset_body.spice
 
 .control
