@@ -127,30 +127,49 @@ xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 
 * start-up of the fold bias
 * The fold bias node carries about 26 pF of gate, which its 500 nA diode alone pulls down from VDDA in
-* tens of microseconds. Until the sense device carries more than the sink, kick stays low and the LVT
-* device pulls the bias node down; it lets go shortly before the diode's own level.
-* sense device about a fifth of a fold unit's W/L, so that it trips near the diode's own level at 500 nA
+* tens of microseconds. Until the sense device carries more than the sink, kick stays low, kickn high, and
+* the NMOS pulls the bias node down. kick is held low in power-down, so the pull-down acts from the first
+* nanosecond after release.
+* sense device about a fifth of a fold unit's W/L; a sink of 0.59/7 um let go 75 mV above the bias level
+* at tt, and the diode took 40 us for the rest while both loops held the cell
 xmsense kick vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=7.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmkick kickd kick vbp vbp sky130_fd_pr__pfet_01v8_lvt w=3.00 l=0.50 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* opens the pull-down in power-down, where an LVT pull-down a third as wide leaked 38 nA at ff_hot
+xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=5.50 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmkickinv kickn kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkicksink kickn ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* An NMOS pull-down keeps its drive down to the bias level. The former LVT PMOS with its source on the
+* bias node faded near 0.57 V at tt and left the rest to the diode.
+xmkick vbp kickn kickd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* opens the pull-down in power-down
 xmkicken kickd pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up of the load mirror
+* The mirror node carries about 9 pF, which the left branch alone charged in 2 us, so the output stage
+* started with its loads off. The LVT follower lifts the node until the sense device outruns its source,
+* near 0.7 V at tt, and is off in operation.
+xmmirrorsense kickm mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmmirrorsrc kickm vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmmirrorkick vdda kickm mirror vssa sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down: both output gates off, so the output floats with the cell, and every bias node off
 xpdib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdmirror mirror pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdclassn classn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvbp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvbpf vbpf pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvcp vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdclassp classp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdkick kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdkick kick pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdkickm kickm pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * fold and load nodes at the rails, so that both capacitors start from a fixed level
 xpdfoldl foldl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdfoldr foldr pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdloadl loadl pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdloadr loadr pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The output gates are released slowly, without a kick.
-xpdgatep gatep pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdgaten gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output stage held off until the fold bias start-up lets go
+* The class-AB bias and both output gates are released by kick, not by pd. Released with pd, the class-AB
+* stacks followed the bias current's overshoot at release, the floating pair shorted gatep to gaten, and
+* the output drove the floating cell 0.5 V up within a microsecond.
+xpdclassn classn kickn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdclassp classp kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdgatep gatep kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdgaten gaten kickn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sadie_ctia_amp

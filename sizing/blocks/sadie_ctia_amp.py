@@ -50,8 +50,9 @@ UNIT_WIDTH = 7.5            # widest width bin, as the folding sources
 
 # NMOS unit of the bias diode and its copies
 NMOS_MIRROR = ("nfet_01v8", 4.0, 15)
-NMOS_HALF = (0.59, 8.0)     # half-current legs: the PMOS cascode bias and the start-up sense sink
-SENSE_SINK = (0.59, 7.0)
+NMOS_HALF = (0.59, 8.0)     # half-current leg of the PMOS cascode bias
+# The fold start-up sink sets where the pull-down lets go: 0.59/7 um let go 75 mV above the bias level at tt.
+SENSE_SINK = (0.59, 5.5)
 
 # small PMOS legs on the fold bias whose current sets no ratio
 PMOS_LEG = (1.0, 6.5)
@@ -82,9 +83,15 @@ FLOATING_UNITS = 5
 MILLER_P = 52.0
 MILLER_N = 40.0
 
-# start-up accelerator of the fold bias
-KICK = (3.0, 0.5)
+# start-up of the fold bias: an NMOS pull-down behind an inverter, so that it keeps its drive down to the level
+KICK = (0.42, 1.0)
 KICK_ENABLE = (1.0, 0.5)
+KICK_INVERTER = (0.42, 0.5)
+
+# start-up of the load mirror: an LVT follower, let go by a sense device about 2.4 times a load unit's
+# W/L at a tenth of its current, so that it lets go near 0.7 V at tt
+MIRROR_SENSE = (0.42, 8.0)
+MIRROR_KICK = (1.0, 0.5)
 
 CLAMP = (0.42, 1.0)
 SWITCH = (0.42, 0.5)
@@ -178,7 +185,7 @@ def size(tables):
     # small legs, the class-AB and NMOS cascode ones on a small reference of their own
     sizes["xmfgen"] = unit_n
     sizes["xmsense"] = SENSE
-    for name in ("xmfdiode", "xmcngen", "xmclasssrc"):
+    for name in ("xmfdiode", "xmcngen", "xmclasssrc", "xmmirrorsrc"):
         sizes[name] = PMOS_LEG
 
     # cascodes, their bias replicas and the diode's cascode
@@ -214,10 +221,14 @@ def size(tables):
     # start-up, clamps and power-down
     sizes["xmkick"] = KICK
     sizes["xmkicken"] = KICK_ENABLE
+    sizes["xmkickinv"] = KICK_INVERTER
+    sizes["xmkicksink"] = unit_n
+    sizes["xmmirrorsense"] = MIRROR_SENSE
+    sizes["xmmirrorkick"] = MIRROR_KICK
     sizes["xmclampl"] = CLAMP
     sizes["xmclampr"] = CLAMP
     for name in ("xpdib", "xpdmirror", "xpdclassn", "xpdvbp", "xpdvbpf", "xpdvcp", "xpdclassp", "xpdkick",
-                 "xpdfoldl", "xpdfoldr", "xpdloadl", "xpdloadr"):
+                 "xpdkickm", "xpdfoldl", "xpdfoldr", "xpdloadl", "xpdloadr"):
         sizes[name] = SWITCH
     sizes["xpdgatep"] = SLOW_SWITCH
     sizes["xpdgaten"] = SLOW_SWITCH
