@@ -108,13 +108,14 @@ xmfloatn5 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0
 xmreplp stackp stackp vdda vdda sky130_fd_pr__pfet_01v8 w=7.00 l=0.50 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmstackp classp classp stackp stackp sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstackn classn classn stackn vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=7.00 l=0.50 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=3.50 l=1.00 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * output devices, five replicas wide, 1.4 uA quiescent at tt
-* The NMOS is a standard-threshold device: with an LVT one its gate sat so low at ff_hot that the NMOS
-* cascode below it fell into triode and left 60 uV of systematic offset.
+* The NMOS is a standard-threshold device, a quarter of the PMOS's W/L, so that its gate sits high enough
+* for the NMOS cascode above loadr. At 35/0.5 um its gate sat 73 mV above loadr at ff_hot, the cascode ran
+* in triode, and E held about -85 uV in hold.
 xmoutp out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=17.50 l=1.00 ad=5.075 as=5.075 pd=35.58 ps=35.58
 
 * cascoded-Miller compensation, 5.6 pF on foldr and 3.3 pF on loadr
 * The cascodes pass each capacitor's current into gatep and gaten, so there is no feedforward path to the

@@ -74,6 +74,8 @@ TAIL_DIODE = (14.0, 0.5)
 # class-AB output: replicas in the widest width bin with the output devices, floating pair in the 1 to 3 um bin
 # Each floating device carries half the 2.5 uA branch, so it is five units of the stack device at 250 nA.
 REPLICA = (7.0, 0.5)
+# The NMOS side is a quarter of the W/L, which lifts gaten clear of the NMOS cascode's source at ff_hot.
+REPLICA_N = (3.5, 1.0)
 OUTPUT_RATIO = 5
 STACK = (2.0, 1.0)
 FLOATING_UNITS = 5
@@ -209,10 +211,9 @@ def size(tables):
     sizes["xmstackp"] = STACK
     sizes["xmstackn"] = STACK
     sizes["xmreplp"] = REPLICA
-    sizes["xmrepln"] = REPLICA
-    output = (round(REPLICA[0] * OUTPUT_RATIO, 2), REPLICA[1])
-    sizes["xmoutp"] = output
-    sizes["xmoutn"] = output
+    sizes["xmrepln"] = REPLICA_N
+    sizes["xmoutp"] = (round(REPLICA[0] * OUTPUT_RATIO, 2), REPLICA[1])
+    sizes["xmoutn"] = (round(REPLICA_N[0] * OUTPUT_RATIO, 2), REPLICA_N[1])
 
     # compensation
     sizes["xccp"] = (MILLER_P, MILLER_P)
