@@ -132,7 +132,17 @@ The nulling devices `xrzpn`, `xrzpp` and `xrzn` are gone. The layout script stil
 
 **The fold bias start-up let go too early.** The 1/6.5 µm sense device was sized for a 250 nA diode. At 500 nA it outran its sink far above the bias level, and the fold bias node (now about 26 pF) settled through the diode alone for about 30 µs. WE then sank up to 19 µA and the 1 µF wake at tt ended hold with 691 nA against 500 nA. A 0.42/10 µm sense device brought that to 602 nA, and with the other changes above to 543 nA.
 
-**The wake misses at 1 µF.** WE jumps about 0.3 V within a microsecond of release (0.04 V with the nulling-resistor compensation), and the wake charge that follows leaves more recharge at the end of hold than the nulling-resistor design did (table below). The kick did not change when the capacitor ratio was moved from 52/40 to 58/34 µm, so it does not come from the capacitors' balance. The output devices' start against the slower fold bias and the systematic offset at ff_hot (about −0.1 mV at 70 °C in `ctia_loop_open`) are the next things to check. This is open.
+**The wake missed at 1 µF.** WE jumped about 0.3 V within a microsecond of release (0.04 V with the nulling-resistor compensation), and the wake charge that followed left more recharge at the end of hold than the nulling-resistor design did (table below). The kick did not change when the capacitor ratio was moved from 52/40 to 58/34 µm, so it did not come from the capacitors' balance. Its causes and fixes follow.
+
+**The output stage started on the bias current's overshoot.** At release `ib` rises to about 1.1 V for some 300 ns before it settles at 0.67 V (tt). The class-AB stacks followed it: `classp` fell to 0.13 V and `classn` rose to 1.2 V, both floating pairs turned fully on and shorted `gatep` to `gaten` near 0.65 V, and the output PMOS drove the floating cell 0.5 V up within a microsecond. The Miller capacitors on `gatep` and `gaten` had slowed those nodes before. The class-AB bias nodes and both output gates are now held at their rails by `kick` and `kickn` rather than by `pd` and `pdb`, so the output stage starts only once the fold bias start-up lets go, about 0.7 µs after release. Holding the output gates alone did not work: the 0.42/2 µm switches lost to the floating pairs, and both gates fell to 0.1 V.
+
+**The fold bias start-up let go 75 mV above the bias level.** The LVT PMOS pull-down had its source on the bias node and faded near 0.57 V at tt, and the 0.59/7 µm sink let the sense trip near 0.55 V against a level of 0.47 V. The 26 pF node then settled through its 500 nA diode for about 40 µs after both loops held the cell, and the changing fold and tail currents held E 1 to 4 mV off for that time, which took about 45 pC from the 1 µF double layer at tt. The pull-down is now an NMOS driven through an inverter, `kick` is held low in power-down so that the pull-down acts from release, and the sense sink is 0.59/5.5 µm.
+
+**The load mirror lagged the fold.** The mirror node (about 9 pF) was charged by the left branch alone and reached its level about 2 µs after the fold bias, so the output stage ran without its loads while the control amplifier took CE. An LVT follower from VDDA now lifts the node until a 0.42/8 µm sense device outruns a 240 nA source on `vbpf`, near 0.7 V at tt. In operation its gate sits below 0.1 V.
+
+**The NMOS cascode ran in triode at ff_hot.** With 35/0.5 µm output devices `gaten` sat 73 mV above `loadr` at ff_hot, and `loadr` stood 12 mV below `loadl`. E held about −85 µV in hold, which alone is 85 nA of recharge at 1 µF. The output NMOS and its replica are now a quarter of the PMOS side's W/L (17.5/1 and 3.5/1 µm), which lifts `gaten` by about 40 mV at ff_hot and brings the recharge slope at the end of the wake deck to about −10 nA.
+
+**The displaced wake still misses at 1 µF.** With the cell 0.6 V off its set point the end-of-hold recharge is +28 to +44 nA at every corner (table below), against +4 to +18 nA with the nulling-resistor CTIA. This is open. The output stage now starts about 0.7 µs after release while the control amplifier already drives CE, which is the first thing to check.
 
 These figures are from the schematic of this CTIA at commit 5ac89ee. The wake rows compare it with the nulling-resistor CTIA at commit 9caa724, both on the schematic core (`--schematic`).
 
@@ -149,6 +159,24 @@ These figures are from the schematic of this CTIA at commit 5ac89ee. The wake ro
 | `wake_time`, tt, 1 µF | no valid bit, 542.8 nA against 499.9 nA | 130 µs, 503.3 nA against 500.0 nA | same, `--corner tt` |
 | `wake_time_displaced_cell`, ss_cold, 1 µF | no valid bit, 298.7 nA against 500.2 nA | 130 µs, 509.6 nA against 500.0 nA | `signoff sim signoff/sadie.toml wake_displaced --schematic --at cdl=1u --corner ss_cold -j 1` |
 | `wake_time_displaced_cell`, tt, 1 µF | no valid bit, 528.9 nA against 500.0 nA | 130 µs, 517.5 nA against 500.0 nA | same, `--corner tt` |
+
+With the start-ups and the output stage released by `kick` (commit d5779d0), on the schematic core (`--schematic`), 1 µF:
+
+| Row | This CTIA | Cascoded Miller at 5ac89ee | Nulling resistors at 9caa724 | Command |
+|---|---|---|---|---|
+| `wake_time`, tt | 130 µs, 497.7 nA against 500.0 nA | no valid bit, 542.8 nA | 130 µs, 503.3 nA | `signoff sim signoff/sadie.toml wake --schematic --at cdl=1u --corner tt,ss_cold,ff_hot -j 3` |
+| `wake_time`, ss_cold | 130 µs, 500.5 nA | no valid bit, 665.1 nA | no valid bit, 523.5 nA | same run |
+| `wake_time`, ff_hot | 130 µs, 491.2 nA | no valid bit, 454.9 nA | 130 µs, 494.8 nA | same run; the older two with `--corner ff_hot -j 1` |
+| `wake_time_displaced_cell`, tt | no valid bit, 541.7 nA | no valid bit, 528.9 nA | 130 µs, 517.5 nA | `signoff sim signoff/sadie.toml wake_displaced --schematic --at cdl=1u --corner tt,ss_cold,ff_hot -j 3` |
+| `wake_time_displaced_cell`, ss_cold | no valid bit, 527.9 nA | no valid bit, 298.7 nA | 130 µs, 509.6 nA | same run |
+| `wake_time_displaced_cell`, ff_hot | no valid bit, 544.1 nA | no valid bit, 450.8 nA | 130 µs, 503.8 nA | same run; the older two with `--corner ff_hot -j 1` |
+| `ctia_loop_open` | 50.2° worst, ff_hot, 70 °C, 1.7 V | 48.6° | | `signoff sim signoff/sadie.toml ctia_loop_open --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9 --schematic -j 3` |
+| `ctia_loop_phase_margin` | 49.6° worst, ss_cold, 10 nF, no diffusion | 49.6° | | `signoff sim signoff/sadie.toml ctia_loop --corner tt,ss_cold,ff_hot --at cdl=10n,1u --at diffusion=0,1 --schematic -j 3` |
+| `control_loop_phase_margin` | 52.4° worst, ff_hot, 10 nF, no diffusion | 53.5° | | `signoff sim signoff/sadie.toml control_loop --corner tt,ss_cold,ff_hot --schematic -j 3` |
+| `ctia_offset_sigma` | 0.340 mV (sigma, 30 samples, tt) | 0.340 mV | | `signoff sim signoff/sadie.toml ctia_offset --corner tt --samples 30 -j 3` |
+| `active_current` | 21.04 µA at −500 nA, tt | 20.76 µA | | `signoff sim signoff/sadie.toml supply --schematic --corner tt -j 1` |
+
+Each figure at the end of hold is the mean WE-pin current against the faradaic current of about 500.0 nA. In `ctia_loop_open` E now holds −0.035 to −0.053 mV at ff_hot, 70 °C, 1.7 V, where it held about −0.1 mV.
 
 The compensation fault (`tests/faults/ctia_compensation.patch`) now halves the sides of the capacitor on `foldr`, which takes `ctia_loop_open` at tt to 38.6°. Halving the sides of the capacitor on `loadr` instead raised it to 56.5°, because the PMOS-side capacitor alone still compensates the loop.
 
