@@ -122,7 +122,7 @@ Each Miller capacitor now runs from the output to the source of a right-hand fol
 | Miller capacitors `xccp`, `xccn` | 52 and 40 µm MIM, on `foldr` and `loadr` | |
 | Power-down switches `xpdfoldl`, `xpdfoldr`, `xpdloadl`, `xpdloadr` | 0.42/0.5 µm | |
 
-The nulling devices `xrzpn`, `xrzpp` and `xrzn` are gone. The layout script still places the former devices, so `make layout` stops and the drawn core and every bench that simulates it hold the previous CTIA until the core is redrawn. Until then `tests/test_sequence_state.py` also fails, because the cell state that `sequence` starts from was taken with the previous front end, and `make sequence-state` is rerun once the core is drawn again.
+The nulling devices `xrzpn`, `xrzpp` and `xrzn` are gone. The layout script places the new devices, the folding sources in a common-centroid array over two rows, and the core grew from 142,480 to about 170,000 µm².
 
 **The class-AB output starved at 2.5 µA a branch.** The floating pair carries the whole right-hand branch. At ten times its former current the 1/1 µm floating devices took a larger gate-source drop out of the translinear loop, the output devices fell from 1.4 µA to 75 nA and `ctia_loop_open` read −27° at tt. Each floating device is now five units of the 2/1 µm stack device at the stack's current density, which brings the output back to 1.26 µA.
 
