@@ -144,6 +144,16 @@ The nulling devices `xrzpn`, `xrzpp` and `xrzn` are gone. The layout script stil
 
 **The displaced wake still misses at 1 µF.** With the cell 0.6 V off its set point the end-of-hold recharge is +28 to +44 nA at every corner (table below), against +4 to +18 nA with the nulling-resistor CTIA. This is open. The output stage now starts about 0.7 µs after release while the control amplifier already drives CE, which is the first thing to check.
 
+**The PMOS cascodes were off when the output stage was released.** In the displaced wake the cascode bias `vcp` falls from VDDA on its 125 nA leg and took about 2 µs at tt, so both PMOS cascodes still carried nothing when `kick` released the output stage 0.6 µs after release. The NMOS cascode alone pulled `gaten` to VSSA, the floating NMOS took `gatep` with it, and the output PMOS drove the cell back up to VDDA for about 1 µs before the loop took over. The slew that followed left E up to 10 mV low for 10 µs and took about 50 pC from the 1 µF double layer, which is the 42 nA still flowing at the end of hold. An NMOS `xmkickcp` (0.42/1 µm), driven by `kickn` like the fold bias pull-down, now holds `vcp` low until the start-up lets go. In the short copy of the deck (140 µs, schematic, tt) the end-of-hold WE-pin current fell from 541.2 to 517.0 nA, and the cell no longer moves up at release.
+
+| Row, 1 µF, schematic | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| `wake_time_displaced_cell` | 130 µs, 517.0 nA | 130 µs, 513.4 nA | 130 µs, 507.9 nA | `signoff sim signoff/sadie.toml wake_displaced --schematic --at cdl=1u --corner tt,ss_cold,ff_hot -j 3` |
+| `wake_time` | 130 µs, 497.3 nA | 130 µs, 503.4 nA | 130 µs, 485.6 nA | `signoff sim signoff/sadie.toml wake --schematic --at cdl=1u --corner tt,ss_cold,ff_hot -j 3` |
+| `powerdown_current` | | | 20.9 nA | `signoff sim signoff/sadie.toml sleep --corner ff_hot --schematic` |
+
+Each wake figure is the mean WE-pin current at the end of hold against about 500.0 nA faradaic, at commit 10358f4. The displaced wake at tt is 17.0 nA off against the 18 nA window, so it has little margin. The rest of that charge comes from the slow return of `gatep` and `gaten` after the slew (E about 2 mV low from 12 to 20 µs). The sleep figure was taken before `xmkickcp` was added, at commit 84a69d8.
+
 These figures are from the schematic of this CTIA at commit 5ac89ee. The wake rows compare it with the nulling-resistor CTIA at commit 9caa724, both on the schematic core (`--schematic`).
 
 | Row | Cascoded Miller | Nulling resistors | Command |
