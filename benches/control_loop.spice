@@ -42,6 +42,8 @@ iprobe 0 re_sense dc 0 ac 0
 
 .control
 set num_threads=1
+* Skip the direct Newton attempt, which fails on every operating point here before gmin stepping.
+option noopiter
 set wr_singlescale
 set wr_vecnames
 save v(re) v(re_sense) i(vprobe) v(we) v(vwes) v(amp_out)

@@ -40,6 +40,8 @@ rclose close_mid cint_out {hold > 0.5 ? 1e15 : 1m}
 
 .control
 set num_threads=1
+* Skip the direct Newton attempt, which fails on every operating point here before gmin stepping.
+option noopiter
 set wr_singlescale
 set wr_vecnames
 save v(we) v(vwes) v(amp_out) v(cint_out) i(vprobe)
