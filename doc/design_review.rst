@@ -199,3 +199,51 @@ F1 to F10. The plan's second round (M1 to M5) followed from them.
      - medium
      - A WE-open case of the CTIA loop, and the compensation fault aimed there; the layout fault is a connectivity slip that LVS catches.
      - ``ctia_loop_open`` at every corner; faults ``ctia_compensation`` and ``core_layout``.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core met its binding rows at the three sign-off
+corners, but the range crossings found the CTIA's compensation short inside the
+specified supply and temperature range, and CI cost more than a 2-core machine
+can run within CI's time. The findings D1 to D7 came from a review of the landed
+netlists, runs and waveforms, and the plan's third round (L1 to L5) from cases
+worked through its changes. This section covers the compensation and CI time.
+D2, D3, D5 and D6, L2, L3 and L5 are the wake, the hold-to-integrate step, the
+trim and the potential offset, which stand in ``signoff/pending`` where they are
+missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The CTIA with WE open kept 10.9° at ss, 1.7 V, 70 °C and under 45° at three more crossings, because the triode LVT devices in series with the Miller capacitors follow mobility, threshold and supply. The three sign-off corners showed 50.3°.
+     - high
+     - Cascoded-Miller compensation: 5.6 pF from the output to the PMOS folding cascode's source and 3.3 pF to the NMOS cascode's source, with no nulling resistor. The alternative, nulling devices biased from a replica of the output stage, kept 5.8° at ff, 1.9 V, 70 °C, because the 0.25 µA cascodes' fold pole sat near the crossover (design notes).
+     - ``ctia_loop_open`` with ``at = {temp = [0, 70], vdd = [1.7, 1.9]}``, own rows ``ctia_loop_range`` (1 µF kinetic cell) and ``control_loop_range`` (10 nF diffusion cell) with the same sweep, at every corner; ``make crossings``.
+   * - D4
+     - The swap toggle's master node had no DC path while ``bit`` is low.
+     - high
+     - In part. Clocked keepers on the master and slave nodes, cleared by power-down. With the new CTIA the control loop at tt had no operating point in integrate at 0 nA without them. The trim's steps (D5) are not changed yet.
+     - ``control_loop`` and ``control_loop_range`` at every corner.
+   * - D7
+     - CI took 292 summed run-minutes for 7,704 cycles, which a 2-core machine cannot finish within CI's 120 minutes.
+     - high
+     - Any XSPICE device lowers ngspice's ``trtol`` from 7 to 1 for the whole circuit, which doubled the time points of the co-simulated benches. They now ``set xtrtol=7``, which left every count where it was. The sampled offset row runs its own 16-cycle deck of the core alone, within 0.06 nA of the 100-cycle run on each sample. ``hold_offset`` steps at 1 µs, and the trim sweeps and the loop benches skip the direct Newton attempt that fails on every operating point.
+     - The run-time table that ``.ci/run`` prints; design notes (Benches).
+   * - L1
+     - Cascoded-Miller compensation on 0.25 µA cascodes levels the first stage's gain near 3.5 above 180 kHz, and a pole pair near 3 MHz takes the margin to zero.
+     - high
+     - Every cascode carries 2.5 µA. The PMOS cascodes (25/2 µm, about 40 µS) and the NMOS cascodes (10/2 µm, about 50 µS) together have about 3.4 times the pair's 26 µS. The folding sources (two 60/20 µm in series) and loads (three 11.15/16 µm in series) are resized for their offset share.
+     - The swept loop rows; ``ctia_offset_sigma``.
+   * - L4
+     - Capacitors on the cascodes' sources lose the release balance of gatep and gaten, the NMOS cascode's source floats in power-down, and a cascode that cuts off while a displaced cell pulls the output lets its source run away.
+     - medium
+     - Power-down holds both fold nodes at VDDA and both load nodes at VSSA. The capacitors are in the ratio of the two nodes' release moves (about 0.2 and 0.33 V). A start-up holds the PMOS cascode bias low with the fold bias until the output stage is released, so both cascodes conduct when the output first slews a displaced cell.
+     - ``wake`` and ``wake_displaced`` at 10 nF and 1 µF, every corner; ``sleep``.

@@ -71,7 +71,7 @@ PLACEMENT = [
            ("row", ["xamp.xmcndiode", "xamp.xmcnshift*"]),
            ("row", ["xamp.xpdib", "xamp.xpdmirror", "xamp.xpdclassn", "xamp.xpdgaten", "xamp.xpdload*",
                     "xamp.xmkicken", "xamp.xpdkick*"]),
-           ("row", ["xamp.xmkick", "xamp.xmkickcp", "xamp.xmkicksink", "xamp.xmmirrorsense", "xamp.xmmirrorkick"])]),
+           ("row", ["xamp.xmkick", "xamp.xmkicksink", "xamp.xmmirrorsense", "xamp.xmmirrorkick"])]),
     ("n", [("row", ["xamp.xmrepln", "xamp.xmoutn"]),
            ("row", ["xamp.xmstackn", "xamp.xmfloatn*", "xamp.xmclamp*"])]),
     ("p", [("cc", ["xamp.xmsrcl*", "xamp.xmsrcr*"], 3, 2, 0)]),

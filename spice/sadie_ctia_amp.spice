@@ -140,10 +140,6 @@ xmkicksink kickn ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as
 * An NMOS pull-down keeps its drive down to the bias level. The former LVT PMOS with its source on the
 * bias node faded near 0.57 V at tt and left the rest to the diode.
 xmkick vbp kickn kickd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS cascode bias held low with the fold bias
-* vcp falls from VDDA on a 125 nA leg and took about 2 us, so the PMOS cascodes were still off when the
-* output stage was released, gatep and gaten fell to VSSA and the output drove the cell to VDDA.
-xmkickcp vcp kickn kickd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * opens the pull-down in power-down
 xmkicken kickd pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

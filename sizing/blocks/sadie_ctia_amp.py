@@ -221,7 +221,6 @@ def size(tables):
 
     # start-up, clamps and power-down
     sizes["xmkick"] = KICK
-    sizes["xmkickcp"] = KICK
     sizes["xmkicken"] = KICK_ENABLE
     sizes["xmkickinv"] = KICK_INVERTER
     sizes["xmkicksink"] = unit_n

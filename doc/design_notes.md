@@ -190,6 +190,8 @@ Each figure at the end of hold is the mean WE-pin current against the faradaic c
 
 The compensation fault (`tests/faults/ctia_compensation.patch`) now halves the sides of the capacitor on `foldr`, which takes `ctia_loop_open` at tt to 38.6°. Halving the sides of the capacitor on `loadr` instead raised it to 56.5°, because the PMOS-side capacitor alone still compensates the loop.
 
+**The cascode bias hold did not survive extraction.** With the core drawn and extracted, `xmkickcp` traded one wake for the other. The plain wake at 1 µF read 476.9, 479.0 and 459.5 nA at the end of hold at tt, ss_cold and ff_hot, so the double layer ended hold overcharged by up to 40 nA, while the displaced wake read 484.0, 495.7 and 466.2 nA. Without the device the plain wake read 494.9 nA at tt and 500.1 nA at ff_hot, and the displaced wake 562.3 and 564.8 nA (`signoff sim signoff/sadie.toml wake wake_displaced --at cdl=1u --corner tt,ss_cold,ff_hot -j 4`, extracted core, with and without the device). Its length did not matter (0.42/4 and 0.42/10 µm gave the same figures within 2 nA), and moving it out of the load rows, which cut the coupling of `vcp` to `loadr` from 14 to 0.2 fF, moved nothing. The schematic showed neither effect. `xmkickcp` is removed, because `wake_time` is the specification's own row and `wake_time_displaced_cell` the project's, which stays listed. The cause on the extracted core was not found.
+
 ### Replica-biased nulling devices, the alternative not taken
 
 The other way to a tracking zero keeps the Miller capacitors on `gatep` and `gaten` (2.4 and 4.2 pF) and biases each nulling device from a replica leg: a diode of the output device's type and current density (7/0.5 µm at 250 nA) whose level sits where the output gate sits, with a diode of the nulling device's type on top at the same current. The nulling device, with no DC current and its source at the output gate, then sees the replica's gate-source voltage, so its resistance follows 1/gm of the output stage. The legs were fed from the existing 250 nA copies. Standard-threshold replicas did not fit: a 0.42/2 µm PMOS had a threshold near 0.99 V at tt, and its stack on the output replica ran out of VDDA, so the replica and nulling devices are LVT, the PMOS ones in a well tied to their source. The nulling devices are two in parallel, each as wide as its replica or wider.
