@@ -25,9 +25,10 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} i
 
 .control
 set num_threads=1
-* Restore ngspice's default trtol of 7, which it drops to 1 for the whole circuit once any
-* XSPICE device is present. The sequencer's bridges alone would halve every time step.
-set xtrtol=7
+* Set trtol through xtrtol, because ngspice drops it to 1 for the whole circuit once any XSPICE
+* device is present. 20 as in density: against 7 it left every count and density error of this
+* bench unchanged at the three corners and cut about a quarter of the run time.
+set xtrtol=20
 save v(clk_drv) v(ready) i(v.xb.xcell.vfar) i(v.xb.vwe) v(we) v(re) v(xb.xcell.dl) v(xb.xcell.w0) v(xb.xcell.w1) v(xb.xcell.w2) v(xb.xcell.w3) v(xb.xcell.w4) v(xb.xcell.wr)
 option method=gear
 tran 10n 2260u 0 1u
