@@ -333,6 +333,8 @@ Neither the co-simulation's events nor its bridges' edges set the step. Any XSPI
 
 No count moved, and no density error moved by more than 0.00001 % of full scale. The end state of `sequence_first` moved by 74 µV on every cell node (WE from 1.1062682 to 1.1063424 V), so `benches/sequence_state.spice` was written again from the run above, and the `sequence` row in the table starts from it (with the old state it also counted 66, at 0.0371761 %). The three benches still keep `minutes = 60`, because these runs are about 7 minutes here beside other jobs and CI's machine was slower. `xtrtol=20` was tried on the cut alone, so it is left for a later change that judges it at every corner.
 
+**`xtrtol=20` in the conversion benches.** With the cascoded-Miller CTIA, `system` at the three corners and `sequence_first` at the three corners were run at `xtrtol=7` and at `xtrtol=20` from two copies of the same tree (`signoff sim signoff/sadie.toml system sequence_first --corner tt,ss_cold,ff_hot -j 2`, extracted core). Every count stayed (`system` 168, 168 and 169 of 200, `sequence_first` 151 at each corner), every density error agreed within 0.0005 % of full scale, and the WE-pin error, which no row judges, moved by at most 0.01 % of full scale. The six runs took 17.3 minutes of wall time at 20 against 23.5 at 7, beside the same load. `system` and `sequence_first` run at 20, as `density` does. `sequence` was not compared and stays at 7.
+
 **The DC sample benches spend their time in the operating point.** `ca_offset` and `ctia_offset` take under a second a sample here, of which 0.6 s is spent loading and expanding the netlist, so there is nothing to cut. `hold_offset` took 7 to 8 s a sample on sample 1 and 2 (`rusage all`): 1.5 s of loading, 2.4 s for an operating point that needs 1,777 iterations of gmin stepping, and 3.0 s for 1,008 time points at the 0.2 µs step. With `tran 1u 200u` the transient takes 208 points, and all 30 samples print the same CTIA, control-amplifier and E offsets to the last digit (`signoff sim signoff/sadie.toml hold_offset --corner tt -j 1`, before and after, 432 s against 282 s summed beside a load average of 6). The bench keeps the 1 µs step.
 
 `trim_reach` takes about 10 s a sample, 9.8 s of it in the two 32-point DC sweeps (30,224 Newton iterations on sample 1). Every sweep point fails its direct Newton solve from the previous point and falls back to a full operating point with gmin stepping, even when the code does not change (32 points at code 16 took 25,066 iterations). A larger or smaller `itl2` (10 to 500), `rshunt` and 1 TΩ on the swap state's dynamic nodes did not remove the fall-back, and `rshunt=1e12` moved 63 of the 65 currents. `.option noopiter` skips the direct attempt inside each fall-back and takes 24,088 iterations. It left all 65 currents of all 30 samples and the row's 0.2379 % exactly where they were (`signoff sim signoff/sadie.toml trim_reach --corner tt -j 1`, 473 s against 417 s summed), so `trim_dc.spice` keeps it. Why a converged point fails as the start of the next one was not traced further.
