@@ -230,8 +230,8 @@ missed.
    * - D4
      - The swap toggle's master node had no DC path while ``bit`` is low.
      - high
-     - In part. Clocked keepers on the master and slave nodes, cleared by power-down. With the new CTIA the control loop at tt had no operating point in integrate at 0 nA without them. The trim's steps (D5) are not changed yet.
-     - ``control_loop`` and ``control_loop_range`` at every corner.
+     - Still open. Clocked keepers on the master and slave nodes gave the control loop an operating point in every case, but broke the swap on mismatch samples (``reference_offset_current`` −13.6 nA at 3 sigma) and hid the reference-mirror fault, so they were taken out (design notes). Without them every control-loop case solves with the final CTIA, and the master node still has no DC path while ``bit`` is low.
+     - ``control_loop`` at every corner; ``reference_offset_current``; fault ``reference_mirror``.
    * - D7
      - CI took 292 summed run-minutes for 7,704 cycles, which a 2-core machine cannot finish within CI's 120 minutes.
      - high

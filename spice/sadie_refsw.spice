@@ -60,10 +60,8 @@ xgndump_on1 gndump bit ib vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.121
 xgndump_on2 gndump hold ib vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * swap state, a toggle on the falling edge of bit
-* The master and slave are clocked inverters on bit and bitb, each with a clocked keeper, so m and s
-* have a DC path in either state of bit. The sequencer stops the comparator clock with bit low for the
-* whole settling time, and without the keeper m floated and the loop benches lost their operating point.
-* Power-down holds bit low and pd clears m; the keeper's two series PMOS lose to the reset device.
+* The master and slave are clocked inverters on bit and bitb, so m and s are dynamic nodes.
+* Power-down holds bit low, where pd clears m without contention and every node is static.
 xmp_p m_up p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_pc m bitb m_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_nc m bit m_dn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -77,16 +75,6 @@ xout_n p s vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xq_p q p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xq_n q p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrst m pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* keepers: m from s while bit is low, s from p while bit is high
-xkm_p km_up s vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkm_pc m bit km_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkm_nc m bitb km_dn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkm_n km_dn s vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xks_p ks_up p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xks_pc s bitb ks_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xks_nc s bit ks_dn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xks_n ks_dn p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sink swap state, p xor bit, which toggles on each rising edge of bit
 xtgs_n n bit q vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

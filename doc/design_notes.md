@@ -222,6 +222,8 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 A clocked keeper on each half was simulated. Each keeper is four 0.42/1 µm devices (a clocked inverter from s back to m, enabled while bit is low, and one from p back to s, enabled while bit is high), and the long devices let xrst still clear m in power-down. With the keepers both benches converged at tt and 70 C, every operating point by gmin stepping, with margins of 112° and 53.6° (`signoff sim targets/crossings.toml ctia_loop ctia_loop_open --corner tt_70c`, schematic). The core then drew in the same 420.6 × 184.1 µm, passed `signoff run signoff/sadie_core.toml` (0.109 nA at ff_hot, extracted), and every row of `offset`, `ref_compliance`, `sleep`, `wake`, `control_loop`, `ctia_loop` and `ctia_loop_open` held at tt, ss_cold and ff_hot (`signoff sim signoff/sadie.toml` on those benches with `--corner tt,ss_cold,ff_hot`). `reference_offset_current` read −1.06 to +1.65 nA at 3σ (10 samples, tt, extracted). The fix is not in the release, because the eight new devices move the kit's fixed-seed mismatch draws onto other devices, so `trim_reach` at tt ran on 30 new samples. One of them (sample 8) trims only to 0.42 % against 0.3 %, against 0.24 % worst with the release netlist (`signoff sim signoff/sadie.toml trim_reach --corner tt`, schematic). The trim then holds 30 of 30 only for one draw of the samples, and needs margin before the keepers go in.
 
+**Clocked keepers on the swap toggle broke the swap on mismatch samples.** With the cascoded-Miller CTIA and its cascode-bias hold `xmkickcp`, the control loop at tt had no operating point in integrate at 0 nA with a diffusion cell, and the toggle's master node, which has no DC path while `bit` is low, was the first suspect. Clocked keepers on the master and slave (eight minimum devices, enabled in the opposite phase to each stage's clocked inverter) gave every control-loop case an operating point (52.4° worst over the three corners, 48.7° over the supply and temperature ends), but the offset current of the core alone over 10 mismatch samples at tt spread from −8.3 to +3.0 nA, −13.6 nA at 3 sigma (`offset_short`, clean-clone `.ci/run` at d807bea, extracted core), where the toggle without keepers gives −1.49 nA with every sample between −1.05 and −0.26 nA. The planted reference-mirror slip, which shows only in every other swap state, was no longer caught by `offset_current`, so in at least some samples and at ff_hot the swap no longer alternated. Keepers 2 µm and 8 µm long gave 2.78 and −15.2 nA at 3 sigma. The cause was not found in the time, so the keepers are out. Once `xmkickcp` was removed as well, every control-loop case had its operating point again without them (52.4° worst at the three corners and 48.7° over the supply and temperature ends, `signoff sim signoff/sadie.toml control_loop --corner tt,ss_cold,ff_hot -j 8`, schematic), so the floating master node stays the open item it was.
+
 ## Benches
 
 **The conversion benches started the cell at rest.** With the front end asleep at the operating point no current can flow, so the double layer settled to the cell's open-circuit potential, 0.4 V from the set potential at +400 nA. The first `system` run counted 200 ones of 200. The conversion benches now start the double layer and the Warburg ladder at their steady state for the stated current, with `.ic`.
