@@ -226,7 +226,7 @@ missed.
      - The CTIA with WE open kept 10.9° at ss, 1.7 V, 70 °C and under 45° at three more crossings, because the triode LVT devices in series with the Miller capacitors follow mobility, threshold and supply. The three sign-off corners showed 50.3°.
      - high
      - Cascoded-Miller compensation: 5.6 pF from the output to the PMOS folding cascode's source and 3.3 pF to the NMOS cascode's source, with no nulling resistor. The alternative, nulling devices biased from a replica of the output stage, kept 5.8° at ff, 1.9 V, 70 °C, because the 0.25 µA cascodes' fold pole sat near the crossover (design notes).
-     - ``ctia_loop_open`` with ``at = {temp = [0, 70], vdd = [1.7, 1.9]}``, own rows ``ctia_loop_range`` (1 µF kinetic cell) and ``control_loop_range`` (10 nF diffusion cell) with the same sweep, at every corner; ``make crossings``.
+     - ``ctia_loop_open`` with ``at = {temp = [0, 70], vdd = [1.7, 1.9]}`` (50.2° at ff, 1.7 V, 70 °C), own rows ``ctia_loop_range`` with a 1 µF kinetic cell (70.6°) and ``control_loop_range`` with a 10 nF diffusion cell (48.7°) with the same sweep, at every corner (schematic, ``.ci/run`` at cac1019). ``make crossings`` was not rerun on this CTIA (listed).
    * - D4
      - The swap toggle's master node had no DC path while ``bit`` is low.
      - high
@@ -235,7 +235,7 @@ missed.
    * - D7
      - CI took 292 summed run-minutes for 7,704 cycles, which a 2-core machine cannot finish within CI's 120 minutes.
      - high
-     - Any XSPICE device lowers ngspice's ``trtol`` from 7 to 1 for the whole circuit, which doubled the time points of the co-simulated benches. They now ``set xtrtol=7``, which left every count where it was. The sampled offset row runs its own 16-cycle deck of the core alone, within 0.06 nA of the 100-cycle run on each sample. ``hold_offset`` steps at 1 µs, and the trim sweeps and the loop benches skip the direct Newton attempt that fails on every operating point.
+     - Still open, listed as ``ci_run_time``: 268.5 summed run-minutes with the loop sweeps in (clean-clone ``.ci/run`` at cac1019). Any XSPICE device lowers ngspice's ``trtol`` from 7 to 1 for the whole circuit, which doubled the time points of the co-simulated benches. ``system`` and ``sequence_first`` now ``set xtrtol=20`` and ``sequence`` 7, which left every count where it was. The sampled offset row runs its own 16-cycle deck of the core alone, within 0.06 nA of the 100-cycle run on each sample. ``hold_offset`` steps at 1 µs, and the trim sweeps and the loop benches skip the direct Newton attempt that fails on every operating point.
      - The run-time table that ``.ci/run`` prints; design notes (Benches).
    * - L1
      - Cascoded-Miller compensation on 0.25 µA cascodes levels the first stage's gain near 3.5 above 180 kHz, and a pole pair near 3 MHz takes the margin to zero.

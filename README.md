@@ -25,36 +25,38 @@ The ones density is D = (1 + I/600 nA)/2, where I is the anodic current flowing 
 
 ## Results
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit f7bac3d (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit cac1019 (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Bench | Core |
 |---|---|---|---|---|---|
-| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.119 mV | ff_hot, +500 nA, E = −0.5 V | `potential` | extracted |
-| Ones-density error, 200 cycles, −250, 0, +250 nA | ≤ 1.5 % | 0.50 % | tt, 0 nA | `density` | extracted |
-| Input offset current, 100 cycles | ≤ 2 nA | 0.43 nA | ff_hot | `offset` | extracted |
-| Wake-up to the first valid bit | ≤ 200 µs | 130 µs at every corner with 10 nF and at tt and ff_hot with 1 µF; no valid bit at ss_cold with 1 µF (28.6 nA of recharge at the end of hold against 18 nA), unmet | ss_cold, 1 µF | `wake` | extracted |
-| Power-down current of VDDA | ≤ 50 nA | 8.5 nA | ff_hot | `sleep` | extracted |
-| Active supply current | ≤ 30 µA | 16.3 µA | tt, +500 nA | `supply` | extracted |
-| Control-loop phase margin | ≥ 45° | 86° | ss_cold, 10 nF | `control_loop` | schematic |
-| CTIA loop phase margin, cell on WE | ≥ 45° | 47.2° | ss_cold, 10 nF | `ctia_loop` | schematic |
-| CTIA loop phase margin, WE open (own row) | ≥ 45° | 50.3° | ss_cold | `ctia_loop_open` | schematic |
+| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.053 mV | ff_hot, +500 nA, E = −0.5 V | `potential` | extracted |
+| Ones-density error, 200 cycles, −250, 0, +250 nA | ≤ 1.5 % | 0.17 % | ff_hot, +250 nA | `density` | extracted |
+| Input offset current, 100 cycles | ≤ 2 nA | 0.50 nA | ff_hot | `offset` | extracted |
+| Wake-up to the first valid bit | ≤ 200 µs | 130 µs at every corner with 10 nF and 1 µF (at most 9.8 nA of recharge at the end of hold against 18 nA, ss_cold, 1 µF) | every corner | `wake` | extracted |
+| Power-down current of VDDA | ≤ 50 nA | 20.9 nA | ff_hot | `sleep` | extracted |
+| Active supply current | ≤ 30 µA | 21.1 µA | tt, −500 nA | `supply` | extracted |
+| Control-loop phase margin | ≥ 45° | 52.4° | ff_hot, 10 nF | `control_loop` | schematic |
+| CTIA loop phase margin, cell on WE | ≥ 45° | 49.6° | ss_cold, 10 nF | `ctia_loop` | schematic |
+| CTIA loop phase margin, WE open, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 50.2° | ff, 1.7 V, 70 °C | `ctia_loop_open` | schematic |
+| CTIA loop margin, 1 µF kinetic cell, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 70.6° | ss, 1.7 V, 0 °C | `ctia_loop` | schematic |
+| Control-loop margin, 10 nF diffusion cell, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 48.7° | ff, 1.9 V, 0 °C | `control_loop` | schematic |
 | Bias start-up | ≤ 100 µs | 0.48 µs | ss_cold | `bias_start` | |
-| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 0.67 % | ff_hot | `system` | extracted |
-| Two conversions with a sleep between them, the second | ≤ 1.5 % | 0.04 % | tt | `sequence` | extracted |
+| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 1.17 % | ff_hot | `system` | extracted |
+| Two conversions with a sleep between them, the second | ≤ 1.5 % | 0.46 % | tt | `sequence` | extracted |
 | Two conversions with a sleep between them, the first (own row) | ≤ 1.5 % | 0.50 % | tt | `sequence_first` | extracted |
-| Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.076 V | ff_hot, +500 nA, E = +0.5 V | `potential` | extracted |
+| Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.066 V | ff_hot, +500 nA, E = +0.5 V | `potential` | extracted |
 | Source current at E = +0.5 V against E = 0 (own row) | ≤ 0.1 % | 0.067 % | ss_cold | `ref_compliance` | schematic |
-| CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 742 mV (ss_cold), 113 dB (ff_hot) | | `ctia_headroom` | schematic |
-| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at every corner with 10 nF and at ss_cold and ff_hot with 1 µF; no valid bit at tt with 1 µF (21.3 nA of recharge at the end of hold against 18 nA), unmet | tt, 1 µF | `wake_displaced` | extracted |
+| CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 775 mV (ss_cold), 105 dB (ff_hot) | | `ctia_headroom` | schematic |
+| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at every corner with 10 nF; no valid bit with 1 µF (62.4, 45.4 and 64.9 nA of recharge at the end of hold at tt, ss_cold and ff_hot against 18 nA), unmet | 1 µF | `wake_displaced` | extracted |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
 | Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
-| Offset current of the core alone (core configuration) | ≤ 2 nA | 0.43 nA | ff_hot | `offset` | extracted |
+| Offset current of the core alone (core configuration) | ≤ 2 nA | CORE_OFF | ff_hot | `offset` | extracted |
 | Real-number model against the transistors, ones density of 200 cycles | ≤ 1 % | 0 % at every corner (167 of 167 at tt, +400 nA; 58 of 58 at ss_cold, −250 nA; 142 of 142 at ff_hot, +250 nA) | every corner | `model` | extracted |
-| Fitted reference at the committed code against 600 nA (own row) | within ±2.9 % | 0.236 % | ss_cold | `model_dr` | extracted |
-| Dynamic range over a 4096-cycle count (stretch) | ≥ 70 dB | 73.7 dB, model with noise from the `.noise` estimate | tt | `model_dr` | extracted |
+| Fitted reference at the committed code against 600 nA (own row) | within ±2.9 % | 0.237 % | ss_cold | `model_dr` | extracted |
+| Dynamic range over a 4096-cycle count (stretch) | ≥ 70 dB | 73.4 dB, model with noise from the `.noise` estimate | ff_hot | `model_dr` | extracted |
 | Sequencer self-checking testbench around the model | 0 failures | 0 | Icarus | `seq_bench` | |
 
-The model rows judge the real-number model (`model/sadie_model.sv`) with parameters that `model/fit.py` fits at each corner from the reference pair's and the core's own runs on the extracted core. The noise of `dynamic_range` is a `.noise` estimate of the front end in hold (`benches/noise.spice`, schematic), since ngspice has no periodic noise analysis. The planted faults are caught: `reference_mirror` by `offset_current` and, in the model, by `reference_drift` (fitted sink 300.7 nA, −24.9 %, by hand at tt), `ctia_compensation` by `ctia_loop_open`, `sequencer` by `sequencer_bench` (22 failures) and `core_layout` by LVS. Rows that are not met are listed in `signoff/pending` with their reasons.
+The model rows judge the real-number model (`model/sadie_model.sv`) with parameters that `model/fit.py` fits at each corner from the reference pair's and the core's own runs on the extracted core. The noise of `dynamic_range` is a `.noise` estimate of the front end in hold (`benches/noise.spice`, schematic), since ngspice has no periodic noise analysis. The planted faults are caught: `reference_mirror` by `offset_current` and, in the model, by `reference_drift` (fitted sink 300.7 nA, −24.9 %, by hand at tt with the earlier CTIA), `ctia_compensation` (the `foldr` capacitor's sides halved) by `ctia_loop_open`, `sequencer` by `sequencer_bench` (22 failures) and `core_layout` by LVS. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 `signoff run signoff/sadie.toml --release` has not been run yet, so this release has no release verdict.
 
@@ -64,17 +66,17 @@ Each row runs at tt on fixed-seed mismatch samples, from the same `.ci/run`. The
 
 | Row | Limit | Figure | Samples | Bench | Core |
 |---|---|---|---|---|---|
-| E offset of the whole front end in hold, untrimmed (own row) | ≤ 2 mV at 3σ | 3.09 mV, unmet | 30 | `hold_offset` | extracted |
-| CTIA offset (own row) | ≤ 0.38 mV σ | 0.296 mV | 30 | `ctia_offset` | schematic |
+| E offset of the whole front end in hold, untrimmed (own row) | ≤ 2 mV at 3σ | 2.99 mV, unmet | 30 | `hold_offset` | extracted |
+| CTIA offset (own row) | ≤ 0.38 mV σ | 0.340 mV | 30 | `ctia_offset` | schematic |
 | Control-amplifier offset (stretch) | ≤ 1.5 mV σ | 1.25 mV | 30 | `ca_offset` | |
-| Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | −1.19 nA | 10 | `offset` | extracted |
-| Trim residual of every sample at its own code (own row) | ≤ 0.3 % | 0.24 % | 30 | `trim_reach` | schematic |
+| Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | −1.49 nA | 10 | `offset_short` | extracted |
+| Trim residual of every sample at its own code (own row) | ≤ 0.3 % | 0.238 % | 30 | `trim_reach` | schematic |
 
-Over the same samples the untrimmed potential offset has a sigma of 0.97 mV (mean 0.18 mV), with the CTIA's own offset at 0.36 mV and the control amplifier's at 0.97 mV in that bench, and the offset current a sigma of 0.33 nA (mean −0.19 nA, 10 samples), all with the core extracted. The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The CTIA's pair and folding sources are sized for its share of the potential budget, so E of a real part is now set mostly by the control amplifier (1.25 mV σ). A control amplifier sized for 0.43 mV (σ) met the potential row at 1.44 mV (3σ) but made E ring after the wake, so it is not in this release (design notes).
+Over the same samples the untrimmed potential offset has a sigma of 0.96 mV (mean 0.10 mV), with the CTIA's own offset at 0.34 mV and the control amplifier's at 0.97 mV in that bench, and the offset current a sigma of 0.29 nA (mean −0.63 nA, 10 samples of the 16-cycle `offset_short` run), all with the core extracted. The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The CTIA's pair and folding sources are sized for its share of the potential budget, so E of a real part is now set mostly by the control amplifier (1.25 mV σ). A control amplifier sized for 0.43 mV (σ) met the potential row at 1.44 mV (3σ) but made E ring after the wake, so it is not in this release (design notes).
 
 ## Layout
 
-`make layout` draws the core with gdstk from the block netlists into `build/layout/sadie_core.gds`. It is clean in Magic's and KLayout's DRC and matches in LVS, and `signoff` reports its area as 142,480 µm² (420.6 × 338.7 µm). The Cint array sits on the left with its WE edge towards the transistor rows; the input pair, hold switch and steering switches are in the rows nearest that edge, and each mirror array is in common centroid with dummies and a guard ring. The plot is made by `make layout-plot`.
+`make layout` draws the core with gdstk from the block netlists into `build/layout/sadie_core.gds`. It is clean in Magic's and KLayout's DRC and matches in LVS, and `signoff` reports its area as 170,050 µm² (481.2 × 353.4 µm). The Cint array sits on the left with its WE edge towards the transistor rows; the input pair, hold switch and steering switches are in the rows nearest that edge, and each mirror array is in common centroid with dummies and a guard ring. The plot is made by `make layout-plot`.
 
 ![sadie_core layout](doc/layout.png)
 
@@ -86,7 +88,7 @@ Over the same samples the untrimmed potential offset has a sigma of 0.97 mV (mea
 | Model linearity, 51 points over ±500 nA, 4,096 cycles | largest density error 0.119 % of full scale against the ideal and 0.031 % against the fitted transfer. Model, fitted at tt on the extracted core, with the `.noise` estimate, `doc/linearity.md` | `make linearity`, commit f7bac3d |
 | Two conversions at 1 µF, 10 ms sleep, SETTLE = 681 | 0.50 % of full scale (151 of 200 at +300 nA, 67 of 200 at −200 nA) | `make sequence-1u`, tt, commit d6a0dc7 with the schematic core |
 | 1 µF wake at ss_cold, 5 samples, each cell started at its own hold | 3 samples valid at 130 µs, 5 to 10 nA of recharge at the end of hold; 2 samples give no valid bit, because their hold leaves E 5.2 and 3.1 mV off the set potential | `make mismatch-wake`, commit f4faa9c with the extracted core |
-| Range crossings, ten corners | 114 of 120 judged cases met. `ctia_loop_open` misses at four crossings (worst 10.9° at ss, 1.7 V, 70 °C) and `ctia_loop` at one (43.7°), because the CTIA's MOS nulling resistors drift; `control_loop` at ff, 1.7 V, 70 °C has no operating point in one case. The table is in `doc/crossings.md` | `CROSSING_JOBS=3 make crossings`, 35 minutes on 3 cores, commit ebc63bd with the extracted core where a bench holds it |
+| Range crossings, ten corners, with the nulling-resistor CTIA | 114 of 120 judged cases met. `ctia_loop_open` misses at four crossings (worst 10.9° at ss, 1.7 V, 70 °C) and `ctia_loop` at one (43.7°), because the CTIA's MOS nulling resistors drift; `control_loop` at ff, 1.7 V, 70 °C has no operating point in one case. The table is in `doc/crossings.md` | `CROSSING_JOBS=3 make crossings`, 35 minutes on 3 cores, commit ebc63bd with the extracted core where a bench holds it |
 
 ## Tools
 
@@ -146,22 +148,19 @@ make check
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME (commit f7bac3d) took 54 minutes of wall time on 8 cores, with 284 minutes summed over the benches' runs for 7,704 simulated clock cycles, on a slower machine than the run before it (37 minutes and 193 minutes at 67c87db, without the model benches). A converting cycle of the whole front end takes about 470 to 520 time points, about 450 of them within 30 ns of a clock edge, where the clock buffer, the level shifter and the StrongARM switch and regenerate. The extracted core holds 251 MOS fingers with dummies and its wiring capacitors, and every instance costs the same to evaluate. `density` runs with ngspice's `trtol=20`, which left every count of its nine points where it was. In the whole-macro benches `trtol` and `itl4` change no time point, and no option that leaves the counts alone was found (design notes). The two conversions of the duty-cycle record run as two benches of about 225 cycles each. The plan's 10-minute bound on a single run is missed by `sequence` (868 s), `system` (806 s) and `sequence_first` (779 s), which keep `minutes = 60`, and the `model` bench (467 s, with `minutes = 20`) is the next longest after `density` (515 s). The cycle counts below leave out the `model` bench's own 200-cycle run, which its command writes.
+The last `.ci/run` on a clean clone with an empty HOME (commit cac1019) took 44 minutes of wall time on 8 cores, with 268.5 minutes summed over the benches' runs for 6,870 simulated clock cycles. A run of the `blocks` group of `make crossings` shared the machine at nice 19 on 3 cores for the whole of it, so each run's time reads somewhat high. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`. Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, which an `option trtol` cannot undo, so the co-simulated conversion benches `set xtrtol=20` (`sequence` keeps 7) and take about half the time points they did. The samples of `reference_offset_current` come from a 16-cycle run of the core alone (`offset_short`), `hold_offset` steps at 1 µs, and the trim sweeps and the loop benches skip the direct Newton attempt that fails on every operating point. The loop rows' supply and temperature sweeps add 36 runs. Each loop run spends its time in three operating points a case, one before the check and one in each AC analysis. The one run over 10 minutes is a `density` run (657 s).
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|
-| `potential` | 18 | 855 | 42 min | 168 s |
-| `density` | 9 | 1,957 | 64 min | 515 s |
-| `system` | 3 | 996 | 39 min | 806 s |
-| `sequence_first` | 1 | 226 | 13 min | 779 s |
-| `sequence` | 1 | 222 | 14 min | 868 s |
-| `offset` (10 mismatch samples and nominal) | 11 | 1,386 | 31 min | 180 s |
-| `wake`, `wake_displaced` | 12 | 672 | 23 min | 122 s |
-| `model` (fit and 200 cycles of the front end) | 3 | | 21 min | 467 s |
-| `model_dr` (fit, noise estimate, model) | 3 | | 5.2 min | 109 s |
-| `hold_offset` (30 samples) | 30 | 600 | 4.3 min | 14 s |
-| `supply`, `sleep` | 3 | 70 | 2.4 min | 63 s |
-| AC loops, headroom, start-up | 33 | | 13 min | 39 s |
-| `trim_reach`, `ca_offset`, `ctia_offset`, `ref_compliance` | 91 | | 7.5 min | 23 s |
-| Sequencer flow, reset test and self-checking testbench | 3 | | 3.6 min | 214 s |
-| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.4 min | 146 s |
+| `density` | 9 | 1,957 | 81 min | 657 s |
+| `potential` | 18 | 855 | 43 min | 180 s |
+| `model` (fit and 200 cycles of the front end) | 3 | | 25 min | 529 s |
+| `system` | 3 | 996 | 22 min | 455 s |
+| `sequence_first`, `sequence` | 2 | 448 | 15 min | 562 s |
+| `wake`, `wake_displaced` | 12 | 672 | 24 min | 150 s |
+| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 30 min | 92 s |
+| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 6.0 min | 173 s |
+| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 8.7 min | 16 s |
+| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 8.2 min | 119 s |
+| Sequencer flow, reset test and self-checking testbench | 3 | | 3.8 min | 228 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.5 min | 153 s |
