@@ -46,11 +46,11 @@ SETTLE values below 12 are raised to 12. A SETTLE of 12 lets the cell settle aft
 | 100 nF | 47 | 70 | 93 | 116 |
 | 1 µF | 451 | 681 | 911 | 1141 |
 
-The cell potential settles within 0.3 mV in the first cycle after release and stays there through the hold. Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve).
+The cell potential rises by up to 1.0 mV (10 nF) or 0.6 mV (1 µF) in the first cycles after release and settles within about 0.05 mV by 60 µs, where it stays through the hold. Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve), and with 10 nF E ramps back by about 0.5 mV between packets.
 
 ![Cycle means of E after power-down release at tt](wake_tt.png)
 
-The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the last `.ci/run` with the core extracted.
+The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the clean-clone `.ci/run` at commit cac1019 with the core extracted.
 
 ## Electrical characteristics
 

@@ -294,7 +294,7 @@ The sequencer's comparator clock comes from the bridge with 1 ns edges against t
 | 3σ figure | | −1.2318 | −1.2305 | −1.2333 |
 | Run time a sample | 135 to 172 s | 36 to 47 s | 14 to 17 s | 11 to 13 s |
 
-Every short-window value sits 0.045 to 0.056 nA below the long run's. The long deck's offset window ends at 1,030 µs, 4.95 µs after its known 10 nA has started, which adds 10 nA × 4.95 µs / 1,000 µs = 0.0495 nA to its figure and 0.5 % to its Cint (42.04 against 41.84 pF). Without that share the two agree within 0.007 nA on every sample. The locked deck is left as it is, so its `offset_current` figure keeps the 0.05 nA.
+Every short-window value sits 0.045 to 0.056 nA below the long run's. The long deck's offset window ends at 1,030 µs, 4.95 µs after its known 10 nA has started, which adds 10 nA × 4.95 µs / 1,000 µs = 0.0495 nA to its figure and 0.5 % to its Cint (42.04 against 41.84 pF). Without that share the two agree within 0.007 nA on every sample. The known current in `offset` now starts at 1,035 µs, after the offset window closes, so `offset_current` no longer carries the 0.05 nA. The sample-by-sample comparison above was not repeated after that change.
 
 The 20 ns cap was then questioned on the short deck. A 100 ns cap moved no sample by more than 0.006 nA from the 20 ns run and the 3σ figure by 0.0013 nA, and a 250 ns cap moved samples by up to 0.008 nA. The deck keeps 100 ns. On sample 1 this takes 4,903 accepted and 605 rejected time points against 16,655 and 559 at 20 ns, and 69,891 and 2,354 for the long deck. The ten samples now simulate 300 cycles instead of 1,260.
 
