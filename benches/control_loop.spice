@@ -3,7 +3,7 @@
 .include $ROOT/benches/iref_source.spice
 .include $ROOT/benches/loop_afe.spice
 
-.param mode_hold=1 icell_na=0
+.param icell_na=0
 
 * supplies
 vdda vdda 0 {vdd}
@@ -21,8 +21,8 @@ cres vres 0 1p
 vddb vddb 0 {vdd}
 xiref vdda vddb iref iref_source
 
-* hold or integrate
-vhold hold_in 0 {mode_hold * vdd_dig}
+* hold or integrate: the hold input follows VDD, with the gain altered to 0 for integrate
+ehold hold_in 0 vdd 0 1
 
 * front end, CTIA loop closed on itself
 xafe vdda 0 vdd 0 we re re_sense ce vwes vres iref amp_out amp_out hold_in loop_afe
@@ -42,36 +42,44 @@ iprobe 0 re_sense dc 0 ac 0
 
 .control
 set num_threads=1
-* Skip the direct Newton attempt, which fails on every operating point here before gmin stepping.
-option noopiter
 set wr_singlescale
 set wr_vecnames
 save v(re) v(re_sense) i(vprobe) v(we) v(vwes) v(amp_out)
 
-foreach hold 1 0
-  if $hold = 1
-    set modename = hold
-  else
-    set modename = integrate
-  end
-  foreach current -500 0 500
-    alterparam mode_hold = $hold
-    alterparam icell_na = $current
-    reset
+* The cell current is a parameter of the cell and needs a reset; the mode and the injections are
+* altered in place.
+foreach current -500 0 500
+  alterparam icell_na = $current
+  reset
+  * Options set here, since a reset drops those set before it. noopiter skips the direct Newton
+  * attempt, which fails on every operating point here before gmin stepping. keepopinfo keeps the AC
+  * analysis' own operating point as a plot, which the check reads, so a case solves two operating
+  * points, one an injection, and not three. KLU as in the transient benches.
+  option noopiter keepopinfo klu
+  foreach hold 1 0
+    if $hold = 1
+      set modename = hold
+    else
+      set modename = integrate
+    end
+    alter ehold gain = $hold
 
-    * check the operating point before any margin
-    op
+    * voltage injection, its operating point checked before any margin
+    alter vprobe ac = 1
+    alter iprobe ac = 0
+    ac dec 20 0.1 100meg
+    set voltage_plot = $curplot
+    setplot previous
     let we_error_mv = 1000 * (v(we) - v(vwes))
     let amp_out_v = v(amp_out)
     echo "op $modename $current nA: we error $&we_error_mv mV, amp_out $&amp_out_v V"
+    set op_ok = 0
     if abs(we_error_mv) < 1 & amp_out_v > 0.45 & amp_out_v < 1.55
-
-      * voltage injection
-      alter vprobe ac = 1
-      alter iprobe ac = 0
-      ac dec 20 0.1 100meg
+      set op_ok = 1
+    end
+    setplot $voltage_plot
+    if $op_ok = 1
       let tv = -v(re) / v(re_sense)
-      set voltage_plot = $curplot
 
       * current injection
       alter vprobe ac = 0
@@ -82,11 +90,11 @@ foreach hold 1 0
       * combine, positive at DC for negative feedback
       let t = ({$voltage_plot}.tv * ti - 1) / (2 + {$voltage_plot}.tv + ti)
       wrdata loop_{$modename}_{$current}.txt t
-      destroy all
     else
       echo "op check failed in $modename at $current nA"
       echo "pm_deg = 0"
     end
+    destroy all
   end
 end
 .endc

@@ -20,7 +20,8 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench
 .control
 set num_threads=1
 save v(clk_drv) i(vdda)
-option method=gear
+* KLU solves the same matrix as Sparse 1.3 in less time a point
+option method=gear klu
 tran 10n 275u 0 100n
 write supply.raw
 .endc
