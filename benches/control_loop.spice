@@ -54,8 +54,9 @@ foreach current -500 0 500
   * Options set here, since a reset drops those set before it. noopiter skips the direct Newton
   * attempt, which fails on every operating point here before gmin stepping. keepopinfo keeps the AC
   * analysis' own operating point as a plot, which the check reads, so a case solves two operating
-  * points, one an injection, and not three. KLU as in the transient benches.
-  option noopiter keepopinfo klu
+  * points, one an injection, and not three. Sparse 1.3 stays: with KLU, true gmin stepping
+  * failed here at ff, 1.7 V and 70 C, where it solves with Sparse.
+  option noopiter keepopinfo
   foreach hold 1 0
     if $hold = 1
       set modename = hold

@@ -339,6 +339,16 @@ No count moved, and no density error moved by more than 0.00001 % of full scale.
 
 **The DC sample benches spend their time in the operating point.** `ca_offset` and `ctia_offset` take under a second a sample here, of which 0.6 s is spent loading and expanding the netlist, so there is nothing to cut. `hold_offset` took 7 to 8 s a sample on sample 1 and 2 (`rusage all`): 1.5 s of loading, 2.4 s for an operating point that needs 1,777 iterations of gmin stepping, and 3.0 s for 1,008 time points at the 0.2 µs step. With `tran 1u 200u` the transient takes 208 points, and all 30 samples print the same CTIA, control-amplifier and E offsets to the last digit (`signoff sim signoff/sadie.toml hold_offset --corner tt -j 1`, before and after, 432 s against 282 s summed beside a load average of 6). The bench keeps the 1 µs step.
 
+**The loop decks spent their time rebuilding the circuit and solving it three times a case.** A `control_loop` run at tt with a 10 nF diffusion cell took 37 s of ngspice time for its six cases, with timestamps printed around each command: 1.45 s a case for the `reset` that every `alterparam` needs, which parses and expands the deck again, 1.4 to 1.7 s for each of three operating points (the explicit `op` of the check and one inside each of the two AC analyses, each about 400 iterations of gmin stepping), and 0.1 s for the AC points themselves. The `option noopiter` that the decks set before their first `reset` was dropped by it and never acted. The decks now switch the mode (the hold input, a VCVS from VDD with its gain altered, and the CTIA deck's DC-path resistor) and the two injections with `alter`, which needs no reset. Only the swept parameter (the cell current, or VWES with WE open) still takes one reset a value, 3 a run instead of 6 or 12. The options are set after each reset, and `keepopinfo` makes the voltage-injection AC keep its own operating point as a plot, which the check reads, so the explicit `op` is gone. Every margin of `control_loop` at tt with 10 nF and a diffusion cell (five runs) and of `ctia_loop` and `ctia_loop_open` at tt (twelve runs) came out equal to the clean-clone CI at cac1019 to the printed 0.01° (`signoff sim signoff/sadie.toml control_loop --corner tt --at cdl=10n --at diffusion=1 -j 1`, 86 s against 121 s before on an idle machine, and `signoff sim signoff/sadie.toml ctia_loop ctia_loop_open --corner tt -j 4`, 20 runs in 218 CPU-seconds against about 30 s a run in that CI).
+
+**KLU in place of Sparse 1.3.** The whole front end's matrix has about 2,000 extracted capacitors besides its 400 transistors. A 215 µs cut of `density` at tt and +250 nA (`ngspice -b` on the deck that `signoff sim` writes, `rusage all`, idle machine) took 32.6 s with Sparse 1.3 and 26.7 s with `option klu`, at 3,802 and 3,801 accepted time points: the factor time fell from 7.0 to 3.9 s and the solve time from 2.1 to 0.9 s, while the 16 to 17 s of device evaluation stayed. The whole 200-cycle run with KLU counted 142 ones, and its density error stayed 0.166742 % to every printed digit (WE-pin error 0.0360 % against 0.0359 %). KLU is set in the control section of every transient deck and of `model/fit.py`. Set as a `.option` in the sign-off header, it also reached the noise deck, whose own `option sparse` in its control section then no longer took effect, and KLU refuses `.noise`. `sequence_state.spice` was generated again with KLU; its cell nodes moved by 1.1 µV.
+
+**Device bypass broke the count.** `option bypass=1`, which skips a device's evaluation while its terminal voltages stay within tolerance, took the cut above to 17.9 s and the whole run to 130 s, but that run read a density error of 54.6 %. It is not used.
+
+**The potential deck at a 250 ns step cap.** With `tran 10n 475u 0 250n` in place of 100 ns, the six runs at tt read E errors within 0.00006 mV and integrator swings within 0.00001 V of the clean-clone CI at cac1019 (`signoff sim signoff/sadie.toml potential --corner tt -j 4`, with KLU), and took 73 to 100 s a run beside three other jobs, against 124 to 158 s in that CI.
+
+**`sequence` stays at `xtrtol=7`.** From the new cell state and with KLU, `sequence` at tt counted 66 of 200 at `xtrtol=20` (0.038 % of full scale) and 67 at `xtrtol=7` (0.461 %), which is what the clean-clone CI at cac1019 counted. The second conversion's ideal count lies near 66.1, so the count sits at a boundary, but a figure that moves by a count for a solver option is not kept for 2 minutes of CPU (245 s against 380 s, `signoff sim signoff/sadie.toml sequence --corner tt -j 1` from two copies of the tree run side by side).
+
 `trim_reach` takes about 10 s a sample, 9.8 s of it in the two 32-point DC sweeps (30,224 Newton iterations on sample 1). Every sweep point fails its direct Newton solve from the previous point and falls back to a full operating point with gmin stepping, even when the code does not change (32 points at code 16 took 25,066 iterations). A larger or smaller `itl2` (10 to 500), `rshunt` and 1 TΩ on the swap state's dynamic nodes did not remove the fall-back, and `rshunt=1e12` moved 63 of the 65 currents. `.option noopiter` skips the direct attempt inside each fall-back and takes 24,088 iterations. It left all 65 currents of all 30 samples and the row's 0.2379 % exactly where they were (`signoff sim signoff/sadie.toml trim_reach --corner tt -j 1`, 473 s against 417 s summed), so `trim_dc.spice` keeps it. Why a converged point fails as the start of the next one was not traced further.
 
 **The first control-loop deck railed the CTIA.** The CTIA output was left apart from Cint, so nothing closed its loop. The deck ties the two together.
