@@ -341,7 +341,7 @@ No count moved, and no density error moved by more than 0.00001 % of full scale.
 
 **The loop decks spent their time rebuilding the circuit and solving it three times a case.** A `control_loop` run at tt with a 10 nF diffusion cell took 37 s of ngspice time for its six cases, with timestamps printed around each command: 1.45 s a case for the `reset` that every `alterparam` needs, which parses and expands the deck again, 1.4 to 1.7 s for each of three operating points (the explicit `op` of the check and one inside each of the two AC analyses, each about 400 iterations of gmin stepping), and 0.1 s for the AC points themselves. The `option noopiter` that the decks set before their first `reset` was dropped by it and never acted. The decks now switch the mode (the hold input, a VCVS from VDD with its gain altered, and the CTIA deck's DC-path resistor) and the two injections with `alter`, which needs no reset. Only the swept parameter (the cell current, or VWES with WE open) still takes one reset a value, 3 a run instead of 6 or 12. The options are set after each reset, and `keepopinfo` makes the voltage-injection AC keep its own operating point as a plot, which the check reads, so the explicit `op` is gone. Every margin of `control_loop` at tt with 10 nF and a diffusion cell (five runs) and of `ctia_loop` and `ctia_loop_open` at tt (twelve runs) came out equal to the clean-clone CI at cac1019 to the printed 0.01° (`signoff sim signoff/sadie.toml control_loop --corner tt --at cdl=10n --at diffusion=1 -j 1`, 86 s against 121 s before on an idle machine, and `signoff sim signoff/sadie.toml ctia_loop ctia_loop_open --corner tt -j 4`, 20 runs in 218 CPU-seconds against about 30 s a run in that CI).
 
-**KLU in place of Sparse 1.3.** The whole front end's matrix has about 2,000 extracted capacitors besides its 400 transistors. A 215 µs cut of `density` at tt and +250 nA (`ngspice -b` on the deck that `signoff sim` writes, `rusage all`, idle machine) took 32.6 s with Sparse 1.3 and 26.7 s with `option klu`, at 3,802 and 3,801 accepted time points: the factor time fell from 7.0 to 3.9 s and the solve time from 2.1 to 0.9 s, while the 16 to 17 s of device evaluation stayed. The whole 200-cycle run with KLU counted 142 ones, and its density error stayed 0.166742 % to every printed digit (WE-pin error 0.0360 % against 0.0359 %). KLU is set in the control section of every transient deck and of `model/fit.py`. Set as a `.option` in the sign-off header, it also reached the noise deck, whose own `option sparse` in its control section then no longer took effect, and KLU refuses `.noise`. `sequence_state.spice` was generated again with KLU; its cell nodes moved by 1.1 µV.
+**KLU in place of Sparse 1.3.** The whole front end's matrix has about 2,000 extracted capacitors besides its 400 transistors. A 215 µs cut of `density` at tt and +250 nA (`ngspice -b` on the deck that `signoff sim` writes, `rusage all`, idle machine) took 32.6 s with Sparse 1.3 and 26.7 s with `option klu`, at 3,802 and 3,801 accepted time points: the factor time fell from 7.0 to 3.9 s and the solve time from 2.1 to 0.9 s, while the 16 to 17 s of device evaluation stayed. The whole 200-cycle run with KLU counted 142 ones, and its density error stayed 0.166742 % to every printed digit (WE-pin error 0.0360 % against 0.0359 %). KLU is set in the control section of every transient deck and of `model/fit.py`. Set as a `.option` in the sign-off header, it also reached the noise deck, whose own `option sparse` in its control section then no longer took effect, and KLU refuses `.noise`. `sequence_state.spice` was generated again with KLU; its cell nodes moved by 1.1 µV. The loop decks keep Sparse 1.3: with KLU, the control loop's operating point at ff, 1.7 V and 70 °C with −500 nA failed through gmin and source stepping and fell to a transient operating point that ran for over ten minutes in `make crossings`, where Sparse solves every case by gmin or source stepping in 39 s for the run. The floating node of the swap toggle makes that matrix nearly singular.
 
 **Device bypass broke the count.** `option bypass=1`, which skips a device's evaluation while its terminal voltages stay within tolerance, took the cut above to 17.9 s and the whole run to 130 s, but that run read a density error of 54.6 %. It is not used.
 
