@@ -23,8 +23,7 @@ xload_ref2 mid_ref load_ref 0 0 sky130_fd_pr__nfet_01v8 w=0.44 l=8 ad=0.1276 as=
 set num_threads=1
 * Use Gear integration, because trapezoidal integration left a 30% error in the
 * mirror currents after the power-down edge that never decayed.
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 save i(vm_ca) i(vm_ctia) i(vm_trim) i(vm_ref) i(vsupply)
 tran 20n 1.6m 0 100n
 

@@ -23,8 +23,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} c
 .control
 set num_threads=1
 save v(clk_drv) v(ready) i(v.xb.xcell.vfar) i(v.xb.vwe)
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 
 * report progress every tenth of the record
 let tstop = 2300u

@@ -22,8 +22,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench
 set num_threads=1
 save v(clk_drv) v(bit_out) i(v.xb.xcell.vfar) i(v.xb.vwe) v(xb.iref) i(v.xb.viref)
 * trtol=20 takes a third fewer time points and moved no count at any corner or current
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu trtol=20
+option method=gear trtol=20
 tran 10n 2175u 0 1u
 write density.raw
 .endc

@@ -20,8 +20,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e=0 icell=0 cdl=1
 .control
 set num_threads=1
 save v(we) v(re) v(xb.vwes) v(xb.vres)
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 
 * Read the offsets after 150 us of transient, because a failed operating point silently
 * becomes a transient one, and such a sample takes up to 100 us to settle in hold.

@@ -9,8 +9,7 @@
 set num_threads=1
 * Use Gear integration, because trapezoidal integration drifts on the charge of
 * the kit's MOS models by far more than the 0.1 nA resolution needed here.
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 save v(out) v(we)
 tran 10n 300u 0 100n
 

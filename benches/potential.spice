@@ -21,8 +21,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={vcell} icell={
 .control
 set num_threads=1
 save v(we) v(re) v(clk_drv) v(eset) v(xb.xafe.integ) v(xb.vwes)
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 tran 10n 475u 0 250n
 write potential.raw
 .endc

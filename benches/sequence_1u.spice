@@ -27,8 +27,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} i
 .control
 set num_threads=1
 save v(clk_drv) v(ready) i(v.xb.xcell.vfar) i(v.xb.vwe)
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 tran 10n 27900u 0 1u
 write sequence.raw
 eprvcd xseq.dready xseq.d0 xseq.d1 xseq.d2 xseq.d3 xseq.d4 xseq.d5 xseq.d6 xseq.d7 xseq.d8 xseq.d9 xseq.d10 xseq.d11 xseq.d12 > count.vcd

@@ -22,8 +22,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e=0.5 icell=500n 
 .control
 set num_threads=1
 save i(vdda)
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 tran 10n 150u 0 100n
 write sleep.raw
 .endc

@@ -20,8 +20,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench
 .control
 set num_threads=1
 save v(clk_drv) i(vdda)
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 tran 10n 275u 0 100n
 write supply.raw
 .endc

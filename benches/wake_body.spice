@@ -24,8 +24,7 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} c
 .control
 set num_threads=1
 save v(we) v(re) v(clk_ref) v(pd_drv) v(hold_drv) v(eset) i(v.xb.xcell.vfar) i(v.xb.vwe)
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 tran 10n 560u 0 100n
 write wake.raw
 .endc

@@ -202,8 +202,7 @@ xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia 
 
 .control
 set num_threads=1
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 save i(vwe)
 tran 10n {LEVELS * LEVEL_US}u 0 20n
 {measures}
@@ -249,8 +248,7 @@ xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia 
 set num_threads=1
 * Gear integration, because the trapezoidal rule drifts on the kit's MOS charge by more than
 * the nanoampere resolution needed here.
-* KLU solves the same matrix as Sparse 1.3 in less time a point
-option method=gear klu
+option method=gear
 save v(out) v(we) i(vknown)
 tran 10n {CORE_END_US}u 0 20n
 write fit_core.raw

@@ -198,6 +198,8 @@ The other way to a tracking zero keeps the Miller capacitors on `gatep` and `gat
 
 At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ on `gaten` and 110 kΩ on `gatep` (LVT replicas 0.5/1 µm and 1/1 µm, nulling devices two of 1/1 µm and two of 3/1 µm) gave 46.9° worst (hold, VWES = 0.75 V), against −34° at 113 and 211 kΩ and 40° at 43 and 110 kΩ. Over the supply and temperature ends of the three corners that netlist read 54.1° or more at ss, 70 °C (the nulling-resistor CTIA's worst point, 33.8°), but 5.8° at ff, 1.9 V, 70 °C, 18.5° at ff, 1.7 V, 70 °C and 29.2° at tt, 1.9 V, 70 °C (`ctia_loop_open --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9`, schematic, on a variant of the netlist at commit 9caa724 that was not kept). The loop gain at tt crosses unity near 650 kHz and loses about 50° of phase between 300 kHz and 1 MHz, at VWES = 0.75 V most. This points at the fold nodes' pole, 0.25 µA cascodes (3 to 4.5 µS) against the pair's and folding sources' drain capacitance, although no run isolated it. A tracking zero cannot cancel such a pole, so the cascode current has to rise whichever way the zero is made, and the cascoded-Miller compensation was taken.
 
+**The NMOS cascode above loadr runs out of headroom at ss, low resistors, 70 °C and 1.7 V.** `make crossings` at 96e6805 ran the loop rows' own supply and temperature sweeps at each crossing, so the crossing of slow transistors with low resistors (`ss_rc_low`) also ran at 70 °C and 1.7 V. There every operating point of `ctia_loop_open`, `ctia_loop` with a 1 µF kinetic cell and `control_loop` with a 10 nF diffusion cell had WE 1.1 to 1.3 mV from VWES, beyond the decks' 1 mV check, so no margin was written (schematic). An operating point of the WE-open deck there (hold, VWES = 1.0 V) shows why: the beta multiplier's current follows the poly resistor, so the CTIA's branches run about a third above their typical current (the loads carry 4.35 µA), the 48 µm load stacks need a gate overdrive of 0.47 V, the cascode bias puts loadr at 0.435 V, and the output NMOS, near weak inversion at 70 °C, holds gaten only 0.507 V up. The right NMOS cascode then has 72 mV across it against a saturation voltage of 118 mV, and the CTIA's gain falls. Its margin is met at every other crossing and sweep point (53.4° or more with WE open). The remedies trade against each other: wider loads lower the overdrive but add to the load mirror's gate capacitance, whose pole already costs both loops margin; shorter loads raise the CTIA's offset; a narrower output NMOS lifts gaten and was the fix for the same squeeze at ff_hot; a bias less tied to the resistor narrows the current spread. None was made here, and the point stays listed.
+
 ## Bias, trim and reference
 
 **3 µA in power-down.** A start-up stack with its gates on `pd` left its inner nodes floating 0.26 V above VDDA. The stack gates are on VSSA and a separate `pd`-gated switch is in series.
@@ -341,11 +343,11 @@ No count moved, and no density error moved by more than 0.00001 % of full scale.
 
 **The loop decks spent their time rebuilding the circuit and solving it three times a case.** A `control_loop` run at tt with a 10 nF diffusion cell took 37 s of ngspice time for its six cases, with timestamps printed around each command: 1.45 s a case for the `reset` that every `alterparam` needs, which parses and expands the deck again, 1.4 to 1.7 s for each of three operating points (the explicit `op` of the check and one inside each of the two AC analyses, each about 400 iterations of gmin stepping), and 0.1 s for the AC points themselves. The `option noopiter` that the decks set before their first `reset` was dropped by it and never acted. The decks now switch the mode (the hold input, a VCVS from VDD with its gain altered, and the CTIA deck's DC-path resistor) and the two injections with `alter`, which needs no reset. Only the swept parameter (the cell current, or VWES with WE open) still takes one reset a value, 3 a run instead of 6 or 12. The options are set after each reset, and `keepopinfo` makes the voltage-injection AC keep its own operating point as a plot, which the check reads, so the explicit `op` is gone. Every margin of `control_loop` at tt with 10 nF and a diffusion cell (five runs) and of `ctia_loop` and `ctia_loop_open` at tt (twelve runs) came out equal to the clean-clone CI at cac1019 to the printed 0.01° (`signoff sim signoff/sadie.toml control_loop --corner tt --at cdl=10n --at diffusion=1 -j 1`, 86 s against 121 s before on an idle machine, and `signoff sim signoff/sadie.toml ctia_loop ctia_loop_open --corner tt -j 4`, 20 runs in 218 CPU-seconds against about 30 s a run in that CI).
 
-**KLU in place of Sparse 1.3.** The whole front end's matrix has about 2,000 extracted capacitors besides its 400 transistors. A 215 µs cut of `density` at tt and +250 nA (`ngspice -b` on the deck that `signoff sim` writes, `rusage all`, idle machine) took 32.6 s with Sparse 1.3 and 26.7 s with `option klu`, at 3,802 and 3,801 accepted time points: the factor time fell from 7.0 to 3.9 s and the solve time from 2.1 to 0.9 s, while the 16 to 17 s of device evaluation stayed. The whole 200-cycle run with KLU counted 142 ones, and its density error stayed 0.166742 % to every printed digit (WE-pin error 0.0360 % against 0.0359 %). KLU is set in the control section of every transient deck and of `model/fit.py`. Set as a `.option` in the sign-off header, it also reached the noise deck, whose own `option sparse` in its control section then no longer took effect, and KLU refuses `.noise`. `sequence_state.spice` was generated again with KLU; its cell nodes moved by 1.1 µV. The loop decks keep Sparse 1.3: with KLU, the control loop's operating point at ff, 1.7 V and 70 °C with −500 nA failed through gmin and source stepping and fell to a transient operating point that ran for over ten minutes in `make crossings`, where Sparse solves every case by gmin or source stepping in 39 s for the run. The floating node of the swap toggle makes that matrix nearly singular.
+**KLU moved the counts, and every deck keeps Sparse 1.3.** The whole front end's matrix has about 2,000 extracted capacitors besides its 400 transistors. A 215 µs cut of `density` at tt and +250 nA (`ngspice -b` on the deck that `signoff sim` writes, `rusage all`, idle machine) took 32.6 s with Sparse 1.3 and 26.7 s with `option klu`, at 3,802 and 3,801 accepted time points: the factor time fell from 7.0 to 3.9 s and the solve time from 2.1 to 0.9 s, while the 16 to 17 s of device evaluation stayed. The whole 200-cycle run with KLU counted 142 ones, as with Sparse. These standalone runs lacked the HSPICE compatibility mode that the sign-off's runs start in ("Compatibility modes selected: hs a" in their logs), so they were not the sign-off's setting. With KLU in the control section of every transient deck and of `model/fit.py`, the clean-clone `.ci/run` at a14bfca took 172.9 summed run-minutes (against 268.5 at cac1019) and no run over 10 minutes, but it moved figures: `density` counted 144 of 200 at tt and +250 nA (142 before), 56 at ff_hot and −250 nA (58) and 143 at ff_hot and +250 nA (142), so the density error rose from 0.17 % to 1.17 % of full scale; `model` read 0.5 % at ff_hot (0 before); `potential` at ff_hot, −500 nA and E = +0.5 V read 0.195 mV and a swing of 0.255 V (0.031 mV and 0.066 V before), while tt stayed within 0.0001 mV. The operating points took other paths with KLU (at tt and +250 nA dynamic gmin stepping converged, where Sparse needs true gmin stepping), and the front end has more than one operating point as long as the swap toggle's master node floats, so the start differs. A solver that moves a count by two is not kept, and KLU was taken out of every deck again. Set as a `.option` in the sign-off header, KLU had also reached the noise deck, whose own `option sparse` then no longer took effect, and KLU refuses `.noise`. In the loop decks, with KLU the control loop's operating point at ff, 1.7 V and 70 °C with −500 nA failed through gmin and source stepping and fell to a transient operating point that ran for over ten minutes in `make crossings`, where Sparse solves every case by gmin or source stepping in 39 s for the run.
 
 **Device bypass broke the count.** `option bypass=1`, which skips a device's evaluation while its terminal voltages stay within tolerance, took the cut above to 17.9 s and the whole run to 130 s, but that run read a density error of 54.6 %. It is not used.
 
-**The potential deck at a 250 ns step cap.** With `tran 10n 475u 0 250n` in place of 100 ns, the six runs at tt read E errors within 0.00006 mV and integrator swings within 0.00001 V of the clean-clone CI at cac1019 (`signoff sim signoff/sadie.toml potential --corner tt -j 4`, with KLU), and took 73 to 100 s a run beside three other jobs, against 124 to 158 s in that CI.
+**The potential deck at a 250 ns step cap.** With `tran 10n 475u 0 250n` in place of 100 ns, the six runs at tt read E errors within 0.00006 mV and integrator swings within 0.00001 V of the clean-clone CI at cac1019 (`signoff sim signoff/sadie.toml potential --corner tt -j 4`, then with KLU, which at tt moved nothing), and with Sparse at the two points that KLU had moved, ff_hot and ss_cold at −500 nA and E = +0.5 V, 0.031012 and 0.035080 mV with swings of 0.065502 and 0.038636 V against 0.031013 and 0.035111 mV and 0.065501 and 0.038582 V (`signoff sim signoff/sadie.toml potential --corner ff_hot,ss_cold --at icell=-500n --at vcell=0.5 -j 2`). The runs at tt took 73 to 100 s beside three other jobs, against 124 to 158 s in that CI.
 
 **`sequence` stays at `xtrtol=7`.** From the new cell state and with KLU, `sequence` at tt counted 66 of 200 at `xtrtol=20` (0.038 % of full scale) and 67 at `xtrtol=7` (0.461 %), which is what the clean-clone CI at cac1019 counted. The second conversion's ideal count lies near 66.1, so the count sits at a boundary, but a figure that moves by a count for a solver option is not kept for 2 minutes of CPU (245 s against 380 s, `signoff sim signoff/sadie.toml sequence --corner tt -j 1` from two copies of the tree run side by side).
 
