@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset seq-bench flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state linearity trim-spread
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset seq-bench flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state linearity trim-spread couplings
 
 all: build
 
@@ -78,6 +78,11 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+
+# largest coupling of a switched net onto each bias, fold and output-gate node of the extracted core
+couplings: layout
+	signoff extract signoff/sadie_core.toml --to build/extracted
+	$(PYTHON) -m sadie.couplings build/extracted/sadie_core.spice
 
 # cell state that the sequence bench starts from, from sequence_first at tt
 sequence-state: cosim

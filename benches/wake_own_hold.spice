@@ -11,11 +11,11 @@ vdda vdda 0 {vdd}
 vdd vdd 0 {vdd_dig}
 
 * With asleep = 0 the part is held awake to find its own offsets. With asleep = 1 it wakes
-* at 10 us, hold falls 12 cycles later and the comparator is clocked after that.
-vclkref clk_ref 0 pulse(0 {vdd_dig} 10u 5n 5n 5u 10u)
-vpd pd_drv 0 pwl(0 {vdd_dig * asleep} 10u {vdd_dig * asleep} 10.005u 0)
-vhold hold_drv 0 pwl(0 {vdd_dig} 130u {vdd_dig} 130.005u {vdd_dig * (1 - asleep)})
-vclk clk_drv 0 pulse(0 {vdd_dig * asleep} 140u 5n 5n 5u 10u)
+* at 10 ns, hold falls 12 cycles later and the comparator is clocked after that.
+vclkref clk_ref 0 pulse(0 {vdd_dig} 10n 5n 5n 5u 10u)
+vpd pd_drv 0 pwl(0 {vdd_dig * asleep} 10n {vdd_dig * asleep} 15n 0)
+vhold hold_drv 0 pwl(0 {vdd_dig} 120.01u {vdd_dig} 120.015u {vdd_dig * (1 - asleep)})
+vclk clk_drv 0 pulse(0 {vdd_dig * asleep} 130.01u 5n 5n 5u 10u)
 vset eset 0 {e}
 
 * The offsets are found with a 10 nF cell and read after 150 us, because a sample whose
@@ -49,10 +49,10 @@ alterparam we_shift = $&we_offset
 alterparam re_shift = $&re_offset
 alterparam asleep = 1
 reset
-save v(we) v(re) v(clk_ref) v(pd_drv) v(hold_drv) v(eset) i(v.xb.xcell.vfar) i(v.xb.vwe)
+save v(we) v(re) v(clk_ref) v(pd_drv) v(hold_drv) v(eset) i(v.xb.xcell.vfar) i(v.xb.vwe) v(ce)
 * KLU solves the same matrix as Sparse 1.3 in less time a point
 option method=gear klu
-tran 10n 560u 0 100n
+tran 10n 550.01u 0 100n
 write wake.raw
 .endc
 .end

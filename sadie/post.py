@@ -11,6 +11,8 @@ from sadie.density import MeasureError
 
 PERIOD = 10e-6
 LOOP_CASES = 6
+# rsol of benches/randles.spice, between CE and the sensed solution node
+CELL_RSOL = 2e3
 
 
 def run_dir():
@@ -95,16 +97,30 @@ def sleep():
     say("current_na", 1e9 * current)
 
 
+def first_driven(time, current, target, release, hold=1e-6, step=10e-9):
+    """Time from release until a pin carries at least half of the cell's current for a whole
+    microsecond, so that the coupled spikes of the release itself do not count"""
+    grid = np.arange(release, time[-1], step)
+    carrying = np.abs(np.interp(grid, time, current)) >= 0.5 * abs(target)
+    span = int(round(hold / step))
+    runs = np.convolve(carrying.astype(int), np.ones(span, dtype=int), mode="valid")
+    held = np.nonzero(runs == span)[0]
+    if len(held) == 0:
+        raise MeasureError("the pin never carries half of the cell's current for a microsecond")
+    return grid[held[0]] - release
+
+
 def wake():
     names = ["time", "v(we)", "v(re)", "v(clk_ref)", "v(pd_drv)", "v(hold_drv)", "v(eset)",
-             "i(v.xb.xcell.vfar)", "i(v.xb.vwe)"]
+             "i(v.xb.xcell.vfar)", "i(v.xb.vwe)", "v(ce)"]
     traces = raw.read(run_dir() / "wake.raw", names)
     time = traces["time"]
     edges = density.rising_edges(time, traces["v(clk_ref)"], threshold(traces["v(clk_ref)"]))
     release = falling_edge(time, traces["v(pd_drv)"])
     hold_fall = falling_edge(time, traces["v(hold_drv)"])
     edges = edges[edges > release]
-    means = settle.cycle_means(time, traces["v(we)"] - traces["v(re)"], edges)
+    cell = traces["v(we)"] - traces["v(re)"]
+    means = settle.cycle_means(time, cell, edges)
     last_hold = edges[edges <= hold_fall][-2:]
     if len(last_hold) < 2:
         raise MeasureError("no whole cycle in hold")
@@ -114,6 +130,19 @@ def wake():
         print(f"cycle {index:3d} e_mv {1e3 * value:9.4f}")
     say("hold_we_na", 1e9 * hold_we)
     say("hold_faradaic_na", 1e9 * hold_far)
+
+    # the wake's own figures: when each pin first carries half of the cell's current, the charge
+    # that the double layer gained from release to the end of hold, and E in the last hold cycle
+    far = traces["i(v.xb.xcell.vfar)"]
+    target = far[np.searchsorted(time, release)]
+    say("we_driven_us", 1e6 * first_driven(time, traces["i(v.xb.vwe)"], target, release))
+    # the CE current flows through the cell's solution resistance, from CE to the sensed RE node
+    counter = (traces["v(ce)"] - traces["v(re)"]) / CELL_RSOL
+    say("ce_driven_us", 1e6 * first_driven(time, counter, target, release))
+    charge = density.trace_mean(time, traces["i(v.xb.vwe)"] - far, release, last_hold[1]) * (last_hold[1] - release)
+    say("wake_charge_pc", 1e12 * charge)
+    hold_e = density.window_mean(time, cell, last_hold[0], last_hold[1])
+    say("hold_e_offset_uv", 1e6 * (hold_e - traces["v(eset)"][0]))
     time_to_valid = settle.wake_time(means, edges[:-1], hold_fall, traces["v(eset)"][0], release, hold_we, hold_far)
     say("time_us", 1e6 * time_to_valid)
 
