@@ -198,7 +198,7 @@ The other way to a tracking zero keeps the Miller capacitors on `gatep` and `gat
 
 At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ on `gaten` and 110 kΩ on `gatep` (LVT replicas 0.5/1 µm and 1/1 µm, nulling devices two of 1/1 µm and two of 3/1 µm) gave 46.9° worst (hold, VWES = 0.75 V), against −34° at 113 and 211 kΩ and 40° at 43 and 110 kΩ. Over the supply and temperature ends of the three corners that netlist read 54.1° or more at ss, 70 °C (the nulling-resistor CTIA's worst point, 33.8°), but 5.8° at ff, 1.9 V, 70 °C, 18.5° at ff, 1.7 V, 70 °C and 29.2° at tt, 1.9 V, 70 °C (`ctia_loop_open --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9`, schematic, on a variant of the netlist at commit 9caa724 that was not kept). The loop gain at tt crosses unity near 650 kHz and loses about 50° of phase between 300 kHz and 1 MHz, at VWES = 0.75 V most. This points at the fold nodes' pole, 0.25 µA cascodes (3 to 4.5 µS) against the pair's and folding sources' drain capacitance, although no run isolated it. A tracking zero cannot cancel such a pole, so the cascode current has to rise whichever way the zero is made, and the cascoded-Miller compensation was taken.
 
-**The NMOS cascode above loadr runs out of headroom at ss, low resistors, 70 °C and 1.7 V.** `make crossings` at 96e6805 ran the loop rows' own supply and temperature sweeps at each crossing, so the crossing of slow transistors with low resistors (`ss_rc_low`) also ran at 70 °C and 1.7 V. There every operating point of `ctia_loop_open`, `ctia_loop` with a 1 µF kinetic cell and `control_loop` with a 10 nF diffusion cell had WE 1.1 to 1.3 mV from VWES, beyond the decks' 1 mV check, so no margin was written (schematic). An operating point of the WE-open deck there (hold, VWES = 1.0 V) shows why: the beta multiplier's current follows the poly resistor, so the CTIA's branches run about a third above their typical current (the loads carry 4.35 µA), the 48 µm load stacks need a gate overdrive of 0.47 V, the cascode bias puts loadr at 0.435 V, and the output NMOS, near weak inversion at 70 °C, holds gaten only 0.507 V up. The right NMOS cascode then has 72 mV across it against a saturation voltage of 118 mV, and the CTIA's gain falls. Its margin is met at every other crossing and sweep point (53.4° or more with WE open). The remedies trade against each other: wider loads lower the overdrive but add to the load mirror's gate capacitance, whose pole already costs both loops margin; shorter loads raise the CTIA's offset; a narrower output NMOS lifts gaten and was the fix for the same squeeze at ff_hot; a bias less tied to the resistor narrows the current spread. None was made here, and the point stays listed.
+**The NMOS cascode above loadr runs out of headroom at ss, low resistors, 70 °C and 1.7 V.** `make crossings` at 96e6805, and again at 60975ea with the same result, ran the loop rows' own supply and temperature sweeps at each crossing, so the crossing of slow transistors with low resistors (`ss_rc_low`) also ran at 70 °C and 1.7 V. There every operating point of `ctia_loop_open`, `ctia_loop` with a 1 µF kinetic cell and `control_loop` with a 10 nF diffusion cell had WE 1.1 to 1.3 mV from VWES, beyond the decks' 1 mV check, so no margin was written (schematic). An operating point of the WE-open deck there (hold, VWES = 1.0 V) shows why: the beta multiplier's current follows the poly resistor, so the CTIA's branches run about a third above their typical current (the loads carry 4.35 µA), the 48 µm load stacks need a gate overdrive of 0.47 V, the cascode bias puts loadr at 0.435 V, and the output NMOS, near weak inversion at 70 °C, holds gaten only 0.507 V up. The right NMOS cascode then has 72 mV across it against a saturation voltage of 118 mV, and the CTIA's gain falls. Its margin is met at every other crossing and sweep point (53.4° or more with WE open). The remedies trade against each other: wider loads lower the overdrive but add to the load mirror's gate capacitance, whose pole already costs both loops margin; shorter loads raise the CTIA's offset; a narrower output NMOS lifts gaten and was the fix for the same squeeze at ff_hot; a bias less tied to the resistor narrows the current spread. None was made here, and the point stays listed.
 
 ## Bias, trim and reference
 
