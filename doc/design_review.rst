@@ -208,10 +208,11 @@ corners, but the range crossings found the CTIA's compensation short inside the
 specified supply and temperature range, and CI cost more than a 2-core machine
 can run within CI's time. The findings D1 to D7 came from a review of the landed
 netlists, runs and waveforms, and the plan's third round (L1 to L5) from cases
-worked through its changes. This section covers the compensation and CI time.
-D2, D3, D5 and D6, L2, L3 and L5 are the wake, the hold-to-integrate step, the
-trim and the potential offset, which stand in ``signoff/pending`` where they are
-missed.
+worked through its changes. This section covers the compensation and CI time,
+and the wake bench and the first figures of the wake's budget (D2 in part, L2).
+D3, D5 and D6, L3 and L5 are the hold-to-integrate step, the wake's start-ups,
+the trim and the potential offset, which stand in ``signoff/pending`` where they
+are missed.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +227,7 @@ missed.
      - The CTIA with WE open kept 10.9° at ss, 1.7 V, 70 °C and under 45° at three more crossings, because the triode LVT devices in series with the Miller capacitors follow mobility, threshold and supply. The three sign-off corners showed 50.3°.
      - high
      - Cascoded-Miller compensation: 5.6 pF from the output to the PMOS folding cascode's source and 3.3 pF to the NMOS cascode's source, with no nulling resistor. The alternative, nulling devices biased from a replica of the output stage, kept 5.8° at ff, 1.9 V, 70 °C, because the 0.25 µA cascodes' fold pole sat near the crossover (design notes).
-     - ``ctia_loop_open`` with ``at = {temp = [0, 70], vdd = [1.7, 1.9]}`` (50.2° at ff, 1.7 V, 70 °C), own rows ``ctia_loop_range`` with a 1 µF kinetic cell (70.6°) and ``control_loop_range`` with a 10 nF diffusion cell (48.7°) with the same sweep, at every corner (schematic, ``.ci/run`` at cac1019). ``make crossings`` was not rerun on this CTIA (listed).
+     - ``ctia_loop_open`` with ``at = {temp = [0, 70], vdd = [1.7, 1.9]}`` (50.2° at ff, 1.7 V, 70 °C), own rows ``ctia_loop_range`` with a 1 µF kinetic cell (70.6°) and ``control_loop_range`` with a 10 nF diffusion cell (48.7°) with the same sweep, at every corner (schematic, ``.ci/run`` at cac1019). ``make crossings`` at 60975ea with those sweeps at each of its ten crossings: every loop row holds at every crossing and sweep point (worst 53.4° WE open, 53.9° with a cell, 51.6° for the control loop), except at ss with low resistors, 70 °C and 1.7 V, where the NMOS cascode above the right load runs out of headroom and no margin is written (listed as ``crossings_ctia_headroom``).
    * - D4
      - The swap toggle's master node had no DC path while ``bit`` is low.
      - high
@@ -235,8 +236,18 @@ missed.
    * - D7
      - CI took 292 summed run-minutes for 7,704 cycles, which a 2-core machine cannot finish within CI's 120 minutes.
      - high
-     - Still open, listed as ``ci_run_time``: 268.5 summed run-minutes with the loop sweeps in (clean-clone ``.ci/run`` at cac1019). Any XSPICE device lowers ngspice's ``trtol`` from 7 to 1 for the whole circuit, which doubled the time points of the co-simulated benches. ``system`` and ``sequence_first`` now ``set xtrtol=20`` and ``sequence`` 7, which left every count where it was. The sampled offset row runs its own 16-cycle deck of the core alone, within 0.06 nA of the 100-cycle run on each sample. ``hold_offset`` steps at 1 µs, and the trim sweeps and the loop benches skip the direct Newton attempt that fails on every operating point.
+     - Still open, listed as ``ci_run_time``: 302.9 summed run-minutes in the clean-clone ``.ci/run`` at 24a913c, on a machine whose per-run times for unchanged decks vary by a quarter between runs with the load (172.9 at a14bfca with KLU, which moved ``density`` counts by up to two and was taken out). Kept: ``xtrtol=20`` in ``system`` and ``sequence_first`` (any XSPICE device lowers ``trtol`` to 1), the 16-cycle ``offset_short`` samples within 0.06 nA of the 100-cycle run, ``hold_offset`` at a 1 µs step, ``potential`` at a 250 ns cap (figures equal), and loop decks that alter the mode and injections in place and read the AC analysis' own operating point (margins equal to 0.01°). Rejected, each because it moved a figure: KLU, device bypass, ``xtrtol=20`` in ``sequence``.
      - The run-time table that ``.ci/run`` prints; design notes (Benches).
+   * - D2
+     - The binding wake missed at ss_cold with 1 µF and the displaced wake at tt; the bench drained the double layer for 10 µs before release.
+     - high
+     - In part. The wake benches now release 10 ns into the run with the double layer at the set potential, and print when WE and CE first carry half of the cell's current for a microsecond, the wake charge and E in the last hold cycle. The binding wake is met at every corner (at most 14.3 nA of recharge at the end of hold, ss_cold, 1 µF), WE and CE are driven within 1.5 µs, but E holds 8 to 23 µV off the set potential in hold against the plan's 5 µV, and the displaced wake misses at 1 µF (listed). No start-up or shield was changed yet; the largest coupling of a switched net onto a bias, fold or output-gate node is 20.5 fF (``make couplings``).
+     - ``wake`` and ``wake_displaced`` at every corner with 10 nF and 1 µF (``signoff sim`` at e7b13c4 and the last ``.ci/run``, extracted core); ``make couplings``.
+   * - L2
+     - The wake bench drained the double layer for 10 µs before release, which the specification does not ask for.
+     - medium
+     - The release comes 10 ns into the run, from the front end's power-down operating point, with the double layer at the set potential. The start from the part's own hold stays a record (``make mismatch-wake``), not rerun with this bench.
+     - ``wake``, ``wake_displaced``.
    * - L1
      - Cascoded-Miller compensation on 0.25 µA cascodes levels the first stage's gain near 3.5 above 180 kHz, and a pole pair near 3 MHz takes the margin to zero.
      - high

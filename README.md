@@ -25,14 +25,14 @@ The ones density is D = (1 + I/600 nA)/2, where I is the anodic current flowing 
 
 ## Results
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit cac1019 (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit 24a913c (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Bench | Core |
 |---|---|---|---|---|---|
 | Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.053 mV | ff_hot, +500 nA, E = −0.5 V | `potential` | extracted |
 | Ones-density error, 200 cycles, −250, 0, +250 nA | ≤ 1.5 % | 0.17 % | ff_hot, +250 nA | `density` | extracted |
 | Input offset current, 100 cycles | ≤ 2 nA | 0.50 nA | ff_hot | `offset` | extracted |
-| Wake-up to the first valid bit | ≤ 200 µs | 130 µs at every corner with 10 nF and 1 µF (at most 9.8 nA of recharge at the end of hold against 18 nA, ss_cold, 1 µF) | every corner | `wake` | extracted |
+| Wake-up to the first valid bit | ≤ 200 µs | 130 µs at every corner with 10 nF and 1 µF, released with the double layer at the set potential (at most 14.3 nA of recharge at the end of hold against 18 nA, ss_cold, 1 µF; WE and CE driven within 1.5 µs; E 8 to 23 µV off in hold) | every corner | `wake` | extracted |
 | Power-down current of VDDA | ≤ 50 nA | 20.9 nA | ff_hot | `sleep` | extracted |
 | Active supply current | ≤ 30 µA | 21.1 µA | tt, −500 nA | `supply` | extracted |
 | Control-loop phase margin | ≥ 45° | 52.4° | ff_hot, 10 nF | `control_loop` | schematic |
@@ -47,10 +47,10 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 | Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.066 V | ff_hot, +500 nA, E = +0.5 V | `potential` | extracted |
 | Source current at E = +0.5 V against E = 0 (own row) | ≤ 0.1 % | 0.067 % | ss_cold | `ref_compliance` | schematic |
 | CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 775 mV (ss_cold), 105 dB (ff_hot) | | `ctia_headroom` | schematic |
-| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at every corner with 10 nF; no valid bit with 1 µF (62.4, 45.4 and 64.9 nA of recharge at the end of hold at tt, ss_cold and ff_hot against 18 nA), unmet | 1 µF | `wake_displaced` | extracted |
+| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at every corner with 10 nF; no valid bit with 1 µF (58.0, 40.9 and 60.6 nA of recharge at the end of hold at tt, ss_cold and ff_hot against 18 nA), unmet | 1 µF | `wake_displaced` | extracted |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
 | Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
-| Offset current of the core alone (core configuration) | ≤ 2 nA | CORE_OFF | ff_hot | `offset` | extracted |
+| Offset current of the core alone (core configuration) | ≤ 2 nA | 0.50 nA | ff_hot | `offset` | extracted |
 | Real-number model against the transistors, ones density of 200 cycles | ≤ 1 % | 0 % at every corner (167 of 167 at tt, +400 nA; 58 of 58 at ss_cold, −250 nA; 142 of 142 at ff_hot, +250 nA) | every corner | `model` | extracted |
 | Fitted reference at the committed code against 600 nA (own row) | within ±2.9 % | 0.237 % | ss_cold | `model_dr` | extracted |
 | Dynamic range over a 4096-cycle count (stretch) | ≥ 70 dB | 73.4 dB, model with noise from the `.noise` estimate | ff_hot | `model_dr` | extracted |
@@ -88,7 +88,8 @@ Over the same samples the untrimmed potential offset has a sigma of 0.96 mV (mea
 | Model linearity, 51 points over ±500 nA, 4,096 cycles | largest density error 0.119 % of full scale against the ideal and 0.031 % against the fitted transfer. Model, fitted at tt on the extracted core, with the `.noise` estimate, `doc/linearity.md` | `make linearity`, commit f7bac3d |
 | Two conversions at 1 µF, 10 ms sleep, SETTLE = 681 | 0.50 % of full scale (151 of 200 at +300 nA, 67 of 200 at −200 nA) | `make sequence-1u`, tt, commit d6a0dc7 with the schematic core |
 | 1 µF wake at ss_cold, 5 samples, each cell started at its own hold | 3 samples valid at 130 µs, 5 to 10 nA of recharge at the end of hold; 2 samples give no valid bit, because their hold leaves E 5.2 and 3.1 mV off the set potential | `make mismatch-wake`, commit f4faa9c with the extracted core |
-| Range crossings, ten corners, with the nulling-resistor CTIA | 114 of 120 judged cases met. `ctia_loop_open` misses at four crossings (worst 10.9° at ss, 1.7 V, 70 °C) and `ctia_loop` at one (43.7°), because the CTIA's MOS nulling resistors drift; `control_loop` at ff, 1.7 V, 70 °C has no operating point in one case. The table is in `doc/crossings.md` | `CROSSING_JOBS=3 make crossings`, 35 minutes on 3 cores, commit ebc63bd with the extracted core where a bench holds it |
+| Range crossings, ten corners, cascoded-Miller CTIA, with the loop rows' own supply and temperature sweeps at each | 135 of 140 judged cases met. Every loop row holds at every crossing and sweep point (worst `ctia_loop_open` 53.4°, `ctia_loop` 53.9°, `control_loop` 51.6°) except one: at ss with low resistors, 70 °C and 1.7 V the NMOS cascode above the CTIA's right load runs out of headroom, WE sits 1.1 to 1.3 mV from VWES, and the three loop benches write no margin there (listed as `crossings_ctia_headroom`). The CTIA loop with a cell at tt and 70 °C needs ngspice's transient operating point in two of its six cases, because the swap toggle's master node floats. The table is in `doc/crossings.md` | `CROSSING_JOBS=6 make crossings`, 31 minutes on 6 cores, commit 60975ea, schematic loops and the extracted core where a bench holds it |
+| Largest coupling of a switched net onto each bias, fold and output-gate node of the core | 20.5 fF (`pdb` onto `ib_ctia`) at worst; 15 of the 23 nodes have more than 2 fF from some switched net, among them the fold nodes (13.3 and 9.8 fF from the reference pair's steering gates), the load mirror's gate (18.6 fF from `pd`) and the reference pair's PMOS bias (14.8 fF from the toggle). The drawing has no shields yet | `make couplings` (`python3 -m sadie.couplings` on the netlist of `signoff extract`), commit 24a913c, extracted core |
 
 ## Tools
 
@@ -127,6 +128,7 @@ make check
 | `make seq-bench` | the sequencer's self-checking testbench around the real-number model in Icarus |
 | `make linearity` | the model's density error over −500 to +500 nA at tt, fitted and with the noise estimate, into `doc/linearity.md` and `doc/linearity.png` |
 | `make trim-spread` | the model's density error at code 16 and at each part's own code over 30 mismatch samples, each fitted from its own block runs, into `doc/trim_spread.md` and `doc/trim_spread.png` |
+| `make couplings` | the core extracted, and the largest capacitance from a switched net onto each bias, fold and output-gate node |
 | `make sequence-state` | the cell state that `sequence` starts from, from `sequence_first` at tt; a test fails when the front end has changed since |
 
 `make crossings`, `make sequence-1u`, `make mismatch-wake` and `make trim-spread` are too long for CI. Their configurations live in `targets/`, because CI runs every configuration in `signoff/`.
@@ -148,19 +150,19 @@ make check
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME (commit cac1019) took 44 minutes of wall time on 8 cores, with 268.5 minutes summed over the benches' runs for 6,870 simulated clock cycles. A run of the `blocks` group of `make crossings` shared the machine at nice 19 on 3 cores for the whole of it, so each run's time reads somewhat high. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`. Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, which an `option trtol` cannot undo, so the co-simulated conversion benches `set xtrtol=20` (`sequence` keeps 7) and take about half the time points they did. The samples of `reference_offset_current` come from a 16-cycle run of the core alone (`offset_short`), `hold_offset` steps at 1 µs, and the trim sweeps and the loop benches skip the direct Newton attempt that fails on every operating point. The loop rows' supply and temperature sweeps add 36 runs. Each loop run spends its time in three operating points a case, one before the check and one in each AC analysis. The one run over 10 minutes is a `density` run (657 s).
+The last `.ci/run` on a clean clone with an empty HOME (commit 24a913c) took 52 minutes of wall time on 8 cores with nothing else running, with 302.9 minutes summed over the runs of `signoff/sadie.toml` and 3.0 over those of `signoff/sadie_core.toml`, for 6,859 simulated clock cycles. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`, and three runs are over 10 minutes (`density` 829 s, `sequence` 695 s, `model` 608 s). The figure follows the machine's load as much as the decks: the loop decks, the same in both runs, took a quarter longer than in the clean-clone run at a14bfca, where every transient deck ran KLU and the whole took 172.9 minutes. KLU was taken out again because it moved `density` counts by up to two (design notes). Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, which an `option trtol` cannot undo, so `system` and `sequence_first` `set xtrtol=20` (`sequence` keeps 7, at which its count stays). The samples of `reference_offset_current` come from a 16-cycle run of the core alone (`offset_short`), `hold_offset` steps at 1 µs, `potential` at a 250 ns cap, and the trim sweeps skip the direct Newton attempt that fails on every operating point. The loop decks alter the mode and the injections in place, so a case takes one reset a swept value and two operating points, the one of each AC analysis, read from the first one's own plot.
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|
-| `density` | 9 | 1,957 | 81 min | 657 s |
-| `potential` | 18 | 855 | 43 min | 180 s |
-| `model` (fit and 200 cycles of the front end) | 3 | | 25 min | 529 s |
-| `system` | 3 | 996 | 22 min | 455 s |
-| `sequence_first`, `sequence` | 2 | 448 | 15 min | 562 s |
-| `wake`, `wake_displaced` | 12 | 672 | 24 min | 150 s |
-| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 30 min | 92 s |
-| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 6.0 min | 173 s |
-| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 8.7 min | 16 s |
-| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 8.2 min | 119 s |
-| Sequencer flow, reset test and self-checking testbench | 3 | | 3.8 min | 228 s |
-| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.5 min | 153 s |
+| `density` | 9 | 1,957 | 97.5 min | 829 s |
+| `potential` | 18 | 855 | 46.6 min | 193 s |
+| `model` (fit and 200 cycles of the front end) | 3 | | 29.3 min | 608 s |
+| `system` | 3 | 996 | 26.7 min | 559 s |
+| `sequence_first`, `sequence` | 2 | 448 | 18.7 min | 695 s |
+| `wake`, `wake_displaced` | 12 | 660 | 29.4 min | 170 s |
+| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 23.0 min | 86 s |
+| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 7.2 min | 237 s |
+| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 10.4 min | 19 s |
+| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 9.8 min | 125 s |
+| Sequencer flow, reset test and self-checking testbench | 3 | | 4.3 min | 259 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 3.0 min | 179 s |

@@ -6,7 +6,7 @@ D = (1 + I / 600 nA) / 2
 
 where I is the mean anodic current flowing out of the WE pin into the cell. A control amplifier drives the counter electrode (CE) so that the reference electrode (RE) follows VRES. The cell potential is E = V(WE) − V(RE), set by V(VWES) − V(VRES).
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every figure of a bench that holds it comes from its extracted layout (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure names the bench and corner that produced it and whether the core was extracted, and the electrical table comes from ngspice 45 in the last `.ci/run` (commit cac1019, cascoded-Miller CTIA). The noise, dynamic-range, model-fit and trim-spread sections still come from the run at commit f7bac3d, with the earlier CTIA, where their text names it. Model figures come from the real-number model in Icarus, fitted on the extracted core.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every figure of a bench that holds it comes from its extracted layout (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure names the bench and corner that produced it and whether the core was extracted, and the electrical table comes from ngspice 45 in the last `.ci/run` (commit 24a913c, cascoded-Miller CTIA). The noise, dynamic-range, model-fit and trim-spread sections still come from the run at commit f7bac3d, with the earlier CTIA, where their text names it. Model figures come from the real-number model in Icarus, fitted on the extracted core.
 
 ## Pins
 
@@ -46,11 +46,11 @@ SETTLE values below 12 are raised to 12. A SETTLE of 12 lets the cell settle aft
 | 100 nF | 47 | 70 | 93 | 116 |
 | 1 µF | 451 | 681 | 911 | 1141 |
 
-The cell potential rises by up to 1.0 mV (10 nF) or 0.6 mV (1 µF) in the first cycles after release and settles within about 0.05 mV by 60 µs, where it stays through the hold. Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve), and with 10 nF E ramps back by about 0.5 mV between packets.
+The cell potential rises by up to 1.0 mV (10 nF) or 0.6 mV (1 µF) in the first cycles after release and settles within about 0.05 mV by 70 µs, where it stays through the hold, 8 to 11 µV below the set potential at tt. Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve), and with 10 nF E ramps back by about 0.5 mV between packets.
 
 ![Cycle means of E after power-down release at tt](wake_tt.png)
 
-The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the clean-clone `.ci/run` at commit cac1019 with the core extracted.
+The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the clean-clone `.ci/run` at commit 24a913c with the core extracted.
 
 ## Electrical characteristics
 
@@ -61,7 +61,7 @@ Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the commi
 | Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.053 mV | ≤ 2 mV | `potential` (x), ff_hot |
 | Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF | 0.17 % of full scale | ≤ 1.5 % | `density` (x), ff_hot |
 | Input offset current | 100 cycles at zero input, Cint measured in the run | 0.50 nA | ≤ 2 nA | `offset` (x), ff_hot |
-| Wake-up to the first valid bit | E = +0.5 V, +500 nA, Cdl = 10 nF and 1 µF | 130 µs (at most 9.8 nA of recharge at the end of hold against 18 nA, ss_cold, 1 µF) | ≤ 200 µs | `wake` (x), every corner |
+| Wake-up to the first valid bit | E = +0.5 V, +500 nA, Cdl = 10 nF and 1 µF | 130 µs, released with the double layer at the set potential (at most 14.3 nA of recharge at the end of hold against 18 nA, ss_cold, 1 µF) | ≤ 200 µs | `wake` (x), every corner |
 | Power-down current of VDDA | CLK running, IREF source counted | 20.9 nA | ≤ 50 nA | `sleep` (x), ff_hot |
 | Active supply current of VDDA | converting at ±500 nA, IREF source counted | 21.1 µA | ≤ 30 µA | `supply` (x), tt |
 | Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 52.4° | ≥ 45° | `control_loop`, ff_hot |
@@ -69,7 +69,7 @@ Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the commi
 | CTIA loop phase margin with WE open | hold and integrate, VWES 0.75 to 1.25 V, also at 1.7 and 1.9 V and 0 and 70 °C of each corner | 50.2° | ≥ 45° (own row) | `ctia_loop_open`, ff, 1.7 V, 70 °C |
 | Bias start-up | after `pd` release and after a 1 ms supply ramp | 0.48 µs | ≤ 100 µs | `bias_start`, ss_cold |
 | Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 1.17 % of full scale | ≤ 1.5 % | `system` (x), ff_hot |
-| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 130 µs with 10 nF, but no valid bit with 1 µF (45 to 65 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
+| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 130 µs with 10 nF, but no valid bit with 1 µF (41 to 61 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
 | Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale (first), 0.46 % (second) | ≤ 1.5 % | `sequence_first` and `sequence` (x), tt |
 | Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |
 | CTIA input-pair headroom | VWES 0.75 to 1.25 V | 742 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
@@ -96,7 +96,7 @@ Each figure comes from fixed-seed mismatch samples at tt in the same run.
 
 The core's area is 170,050 µm² (481.2 × 353.4 µm), as `signoff` reports it for the drawn layout.
 
-With a 1 µF cell that starts 0.6 V off its set point the front end leaves more recharge current at the end of hold than a valid first bit allows (45 to 65 nA against 18 nA). A cell held at its set point through the sleep gives a valid first bit at 130 µs. That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF you should allow a longer SETTLE than the table gives.
+With a 1 µF cell that starts 0.6 V off its set point the front end leaves more recharge current at the end of hold than a valid first bit allows (41 to 61 nA against 18 nA). A cell held at its set point through the sleep gives a valid first bit at 130 µs. That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF you should allow a longer SETTLE than the table gives.
 
 ## Noise and dynamic range
 

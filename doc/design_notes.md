@@ -341,6 +341,16 @@ No count moved, and no density error moved by more than 0.00001 % of full scale.
 
 **The DC sample benches spend their time in the operating point.** `ca_offset` and `ctia_offset` take under a second a sample here, of which 0.6 s is spent loading and expanding the netlist, so there is nothing to cut. `hold_offset` took 7 to 8 s a sample on sample 1 and 2 (`rusage all`): 1.5 s of loading, 2.4 s for an operating point that needs 1,777 iterations of gmin stepping, and 3.0 s for 1,008 time points at the 0.2 µs step. With `tran 1u 200u` the transient takes 208 points, and all 30 samples print the same CTIA, control-amplifier and E offsets to the last digit (`signoff sim signoff/sadie.toml hold_offset --corner tt -j 1`, before and after, 432 s against 282 s summed beside a load average of 6). The bench keeps the 1 µs step.
 
+**The wake bench drained the double layer before the release.** `wake` and `wake_displaced` released `pd` at 10 µs, so the sleeping cell's faradaic current took 5 pC from the double layer before the front end woke, a start that the specification does not state. They now release 10 ns into the run, from the front end's power-down operating point, with the double layer at the set potential, and print the time from release until WE and CE each carry at least half of the cell's current for a whole microsecond (so that the release's own coupled spikes do not count), the charge that the double layer gains from release to the end of hold, and E in the last hold cycle against the set potential. At 1 µF (`signoff sim signoff/sadie.toml wake wake_displaced --corner tt,ss_cold,ff_hot -j 3` at e7b13c4, extracted core):
+
+| Corner | End-of-hold recharge | WE, CE driven | Wake charge | E in hold | Displaced cell: recharge |
+|---|---|---|---|---|---|
+| tt | 9.5 nA | 0.96, 0.95 µs | +0.57 pC | −8.8 µV | 58.0 nA |
+| ss_cold | 14.3 nA | 1.5, 0.18 µs | +6.0 pC | −8.1 µV | 40.9 nA |
+| ff_hot | 4.3 nA | 0.73, 0.71 µs | −17.7 pC | −22.0 µV | 60.6 nA |
+
+With 10 nF every case is valid at 130 µs, and E holds −8.5 to −23.4 µV off. The binding wake stays met at every corner, at ss_cold with 14.3 nA against 9.8 nA when the drain came first, because the drain had moved the double layer the same way as the hold's offset. The recharge that is left follows E's systematic offset in hold (about 1 nA a microvolt through RΩ = 1 kΩ), which is 8 to 23 µV against the plan's 5 µV, so that offset, not the wake transient, now sets the 1 µF wake at tt and ss_cold.
+
 **The loop decks spent their time rebuilding the circuit and solving it three times a case.** A `control_loop` run at tt with a 10 nF diffusion cell took 37 s of ngspice time for its six cases, with timestamps printed around each command: 1.45 s a case for the `reset` that every `alterparam` needs, which parses and expands the deck again, 1.4 to 1.7 s for each of three operating points (the explicit `op` of the check and one inside each of the two AC analyses, each about 400 iterations of gmin stepping), and 0.1 s for the AC points themselves. The `option noopiter` that the decks set before their first `reset` was dropped by it and never acted. The decks now switch the mode (the hold input, a VCVS from VDD with its gain altered, and the CTIA deck's DC-path resistor) and the two injections with `alter`, which needs no reset. Only the swept parameter (the cell current, or VWES with WE open) still takes one reset a value, 3 a run instead of 6 or 12. The options are set after each reset, and `keepopinfo` makes the voltage-injection AC keep its own operating point as a plot, which the check reads, so the explicit `op` is gone. Every margin of `control_loop` at tt with 10 nF and a diffusion cell (five runs) and of `ctia_loop` and `ctia_loop_open` at tt (twelve runs) came out equal to the clean-clone CI at cac1019 to the printed 0.01° (`signoff sim signoff/sadie.toml control_loop --corner tt --at cdl=10n --at diffusion=1 -j 1`, 86 s against 121 s before on an idle machine, and `signoff sim signoff/sadie.toml ctia_loop ctia_loop_open --corner tt -j 4`, 20 runs in 218 CPU-seconds against about 30 s a run in that CI).
 
 **KLU moved the counts, and every deck keeps Sparse 1.3.** The whole front end's matrix has about 2,000 extracted capacitors besides its 400 transistors. A 215 µs cut of `density` at tt and +250 nA (`ngspice -b` on the deck that `signoff sim` writes, `rusage all`, idle machine) took 32.6 s with Sparse 1.3 and 26.7 s with `option klu`, at 3,802 and 3,801 accepted time points: the factor time fell from 7.0 to 3.9 s and the solve time from 2.1 to 0.9 s, while the 16 to 17 s of device evaluation stayed. The whole 200-cycle run with KLU counted 142 ones, as with Sparse. These standalone runs lacked the HSPICE compatibility mode that the sign-off's runs start in ("Compatibility modes selected: hs a" in their logs), so they were not the sign-off's setting. With KLU in the control section of every transient deck and of `model/fit.py`, the clean-clone `.ci/run` at a14bfca took 172.9 summed run-minutes (against 268.5 at cac1019) and no run over 10 minutes, but it moved figures: `density` counted 144 of 200 at tt and +250 nA (142 before), 56 at ff_hot and −250 nA (58) and 143 at ff_hot and +250 nA (142), so the density error rose from 0.17 % to 1.17 % of full scale; `model` read 0.5 % at ff_hot (0 before); `potential` at ff_hot, −500 nA and E = +0.5 V read 0.195 mV and a swing of 0.255 V (0.031 mV and 0.066 V before), while tt stayed within 0.0001 mV. The operating points took other paths with KLU (at tt and +250 nA dynamic gmin stepping converged, where Sparse needs true gmin stepping), and the front end has more than one operating point as long as the swap toggle's master node floats, so the start differs. A solver that moves a count by two is not kept, and KLU was taken out of every deck again. Set as a `.option` in the sign-off header, KLU had also reached the noise deck, whose own `option sparse` then no longer took effect, and KLU refuses `.noise`. In the loop decks, with KLU the control loop's operating point at ff, 1.7 V and 70 °C with −500 nA failed through gmin and source stepping and fell to a transient operating point that ran for over ten minutes in `make crossings`, where Sparse solves every case by gmin or source stepping in 39 s for the run.
@@ -350,6 +360,8 @@ No count moved, and no density error moved by more than 0.00001 % of full scale.
 **The potential deck at a 250 ns step cap.** With `tran 10n 475u 0 250n` in place of 100 ns, the six runs at tt read E errors within 0.00006 mV and integrator swings within 0.00001 V of the clean-clone CI at cac1019 (`signoff sim signoff/sadie.toml potential --corner tt -j 4`, then with KLU, which at tt moved nothing), and with Sparse at the two points that KLU had moved, ff_hot and ss_cold at −500 nA and E = +0.5 V, 0.031012 and 0.035080 mV with swings of 0.065502 and 0.038636 V against 0.031013 and 0.035111 mV and 0.065501 and 0.038582 V (`signoff sim signoff/sadie.toml potential --corner ff_hot,ss_cold --at icell=-500n --at vcell=0.5 -j 2`). The runs at tt took 73 to 100 s beside three other jobs, against 124 to 158 s in that CI.
 
 **`sequence` stays at `xtrtol=7`.** From the new cell state and with KLU, `sequence` at tt counted 66 of 200 at `xtrtol=20` (0.038 % of full scale) and 67 at `xtrtol=7` (0.461 %), which is what the clean-clone CI at cac1019 counted. The second conversion's ideal count lies near 66.1, so the count sits at a boundary, but a figure that moves by a count for a solver option is not kept for 2 minutes of CPU (245 s against 380 s, `signoff sim signoff/sadie.toml sequence --corner tt -j 1` from two copies of the tree run side by side).
+
+**The summed run time follows the machine's load more than the decks.** The clean-clone `.ci/run` at 24a913c, with the loop decks and the potential cap above and every deck on Sparse 1.3, took 302.9 summed run-minutes (52 minutes of wall time on 8 cores, nothing else running), against 172.9 at a14bfca with KLU and 268.5 at cac1019. Its figures equal those at cac1019 (the worst E error moved from 0.052518 to 0.052511 mV), but every run took longer: the loop decks, the same in both runs, took 1,382 s against 1,103 s at a14bfca, `seq_flow` 259 against 201 s, and `model_dr` 350 against 263 s, while a `control_loop` run of five cases took 81 s alone on the idle machine afterwards, as in the morning (86 s). Eight Sparse runs of the extracted front end at once contend for the shared 32 MB cache, which KLU's smaller working set relieved. The longest runs were `density` at 829 s, `sequence` at 695 s and `model` at 608 s. A rough estimate from the few runs timed on the nearly idle machine (a `density` run 414 s, a `control_loop` run 81 s, a `potential` run about 80 s, a `sequence` run 380 s) puts the whole set near 190 CPU-minutes, which two cores would take about 95 minutes of wall time for; it was not measured as a CI run. `ci_run_time` stays listed.
 
 `trim_reach` takes about 10 s a sample, 9.8 s of it in the two 32-point DC sweeps (30,224 Newton iterations on sample 1). Every sweep point fails its direct Newton solve from the previous point and falls back to a full operating point with gmin stepping, even when the code does not change (32 points at code 16 took 25,066 iterations). A larger or smaller `itl2` (10 to 500), `rshunt` and 1 TΩ on the swap state's dynamic nodes did not remove the fall-back, and `rshunt=1e12` moved 63 of the 65 currents. `.option noopiter` skips the direct attempt inside each fall-back and takes 24,088 iterations. It left all 65 currents of all 30 samples and the row's 0.2379 % exactly where they were (`signoff sim signoff/sadie.toml trim_reach --corner tt -j 1`, 473 s against 417 s summed), so `trim_dc.spice` keeps it. Why a converged point fails as the start of the next one was not traced further.
 
