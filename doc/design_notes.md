@@ -200,6 +200,8 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 **The NMOS cascode above loadr runs out of headroom at ss, low resistors, 70 °C and 1.7 V.** `make crossings` at 96e6805, and again at 60975ea with the same result, ran the loop rows' own supply and temperature sweeps at each crossing, so the crossing of slow transistors with low resistors (`ss_rc_low`) also ran at 70 °C and 1.7 V. There every operating point of `ctia_loop_open`, `ctia_loop` with a 1 µF kinetic cell and `control_loop` with a 10 nF diffusion cell had WE 1.1 to 1.3 mV from VWES, beyond the decks' 1 mV check, so no margin was written (schematic). An operating point of the WE-open deck there (hold, VWES = 1.0 V) shows why: the beta multiplier's current follows the poly resistor, so the CTIA's branches run about a third above their typical current (the loads carry 4.35 µA), the 48 µm load stacks need a gate overdrive of 0.47 V, the cascode bias puts loadr at 0.435 V, and the output NMOS, near weak inversion at 70 °C, holds gaten only 0.507 V up. The right NMOS cascode then has 72 mV across it against a saturation voltage of 118 mV, and the CTIA's gain falls. Its margin is met at every other crossing and sweep point (53.4° or more with WE open). The remedies trade against each other: wider loads lower the overdrive but add to the load mirror's gate capacitance, whose pole already costs both loops margin; shorter loads raise the CTIA's offset; a narrower output NMOS lifts gaten and was the fix for the same squeeze at ff_hot; a bias less tied to the resistor narrows the current spread. None was made here, and the point stays listed.
 
+*First attempt, not kept.* Output NMOS and its replica four times narrower (4.40/1 and 0.88/1 µm, the same quiescent current) lifted gaten from 0.507 to 0.581 V at that point and put the right NMOS cascode back in saturation by 26 mV, but WE still sat 0.8 mV (explicit operating point) and 1.1 mV (the AC analysis' own) from VWES, with the right PMOS cascode carrying 34 nA more than the left and the pair unbalanced by 31 nA to match, and the WE-open error at tt, 70 °C and 1.9 V rose from 13 to 34 µV (`signoff sim targets/crossings.toml ctia_loop_open --corner ss_rc_low,ss_1v7_70c,ff_1v7_70c,tt_0c --samples 0 -j 6` on a copy of a269d54, schematic). The headroom of the right cascode is therefore not the whole of it; the branch currents at that point were not traced further.
+
 ## Bias, trim and reference
 
 **3 µA in power-down.** A start-up stack with its gates on `pd` left its inner nodes floating 0.26 V above VDDA. The stack gates are on VSSA and a separate `pd`-gated switch is in series.
