@@ -246,7 +246,7 @@ are missed.
    * - L2
      - The wake bench drained the double layer for 10 µs before release, which the specification does not ask for.
      - medium
-     - The release comes 10 ns into the run, from the front end's power-down operating point, with the double layer at the set potential. The start from the part's own hold stays a record (``make mismatch-wake``), not rerun with this bench.
+     - The release comes 10 ns into the run, from the front end's power-down operating point, with the double layer at the set potential. The start from the part's own hold stays a record (``make mismatch-wake`` at cb237d2: 4 of 5 samples valid at ss_cold with 1 µF, one with 110 nA of recharge).
      - ``wake``, ``wake_displaced``.
    * - L1
      - Cascoded-Miller compensation on 0.25 µA cascodes levels the first stage's gain near 3.5 above 180 kHz, and a pole pair near 3 MHz takes the margin to zero.

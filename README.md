@@ -87,7 +87,7 @@ Over the same samples the untrimmed potential offset has a sigma of 0.96 mV (mea
 | Density error before and after trim, 30 samples | worst of −250, 0 and +250 nA over 4,096 cycles: 0.244 % mean and 0.667 % worst at code 16, 0.072 % mean and 0.179 % worst at each part's own code (codes 10 to 18); reference at code 16 spread 1.00 % (σ). Model fitted per sample on the extracted core, `doc/trim_spread.md` | `make trim-spread`, tt, commit f7bac3d |
 | Model linearity, 51 points over ±500 nA, 4,096 cycles | largest density error 0.119 % of full scale against the ideal and 0.031 % against the fitted transfer. Model, fitted at tt on the extracted core, with the `.noise` estimate, `doc/linearity.md` | `make linearity`, commit f7bac3d |
 | Two conversions at 1 µF, 10 ms sleep, SETTLE = 681 | 0.50 % of full scale (151 of 200 at +300 nA, 67 of 200 at −200 nA) | `make sequence-1u`, tt, commit d6a0dc7 with the schematic core |
-| 1 µF wake at ss_cold, 5 samples, each cell started at its own hold | 3 samples valid at 130 µs, 5 to 10 nA of recharge at the end of hold; 2 samples give no valid bit, because their hold leaves E 5.2 and 3.1 mV off the set potential | `make mismatch-wake`, commit f4faa9c with the extracted core |
+| 1 µF wake at ss_cold, 5 samples, each cell started at its own hold and released 10 ns into the run | 4 samples valid at 130 µs, with 2.9 to 14.7 nA of recharge at the end of hold; sample 2 (CTIA offset +0.84 mV) gives no valid bit: the wake moves 115 pC into its double layer and leaves 110 nA of recharge against 18 nA | `make mismatch-wake`, commit cb237d2 with the extracted core |
 | Range crossings, ten corners, cascoded-Miller CTIA, with the loop rows' own supply and temperature sweeps at each | 135 of 140 judged cases met. Every loop row holds at every crossing and sweep point (worst `ctia_loop_open` 53.4°, `ctia_loop` 53.9°, `control_loop` 51.6°) except one: at ss with low resistors, 70 °C and 1.7 V the NMOS cascode above the CTIA's right load runs out of headroom, WE sits 1.1 to 1.3 mV from VWES, and the three loop benches write no margin there (listed as `crossings_ctia_headroom`). The CTIA loop with a cell at tt and 70 °C needs ngspice's transient operating point in two of its six cases, because the swap toggle's master node floats. The table is in `doc/crossings.md` | `CROSSING_JOBS=6 make crossings`, 31 minutes on 6 cores, commit 60975ea, schematic loops and the extracted core where a bench holds it |
 | Largest coupling of a switched net onto each bias, fold and output-gate node of the core | 20.5 fF (`pdb` onto `ib_ctia`) at worst; 15 of the 23 nodes have more than 2 fF from some switched net, among them the fold nodes (13.3 and 9.8 fF from the reference pair's steering gates), the load mirror's gate (18.6 fF from `pd`) and the reference pair's PMOS bias (14.8 fF from the toggle). The drawing has no shields yet | `make couplings` (`python3 -m sadie.couplings` on the netlist of `signoff extract`), commit 24a913c, extracted core |
 
