@@ -353,6 +353,8 @@ No count moved, and no density error moved by more than 0.00001 % of full scale.
 
 With 10 nF every case is valid at 130 µs, and E holds −8.5 to −23.4 µV off. The binding wake stays met at every corner, at ss_cold with 14.3 nA against 9.8 nA when the drain came first, because the drain had moved the double layer the same way as the hold's offset. The recharge that is left follows E's systematic offset in hold (about 1 nA a microvolt through RΩ = 1 kΩ), which is 8 to 23 µV against the plan's 5 µV, so that offset, not the wake transient, now sets the 1 µF wake at tt and ss_cold.
 
+From each part's own hold the picture is different (`make mismatch-wake` at cb237d2, ss_cold, 1 µF, five samples, extracted core): four samples are valid at 130 µs with 2.9 to 14.7 nA of recharge, but sample 2, whose CTIA holds WE 0.84 mV above VWES, moves 115 pC into its double layer during the wake and leaves 110 nA of recharge at the end of hold. Where that charge comes from was not traced; the plan's 3 pC for each amplifier's wake transient is the target that covers it.
+
 **Where E's systematic offset in hold comes from.** The nominal `hold_offset` runs (E = 0, 0 nA, `signoff sim signoff/sadie.toml hold_offset --corner tt,ss_cold,ff_hot --samples 0 -j 3` at 55d923a, extracted core) split E's offset in hold, WE − VWES minus RE − VRES, into the two amplifiers' own systematic offsets: at tt the CTIA holds WE 2 µV above VWES and the control amplifier RE 11 µV above VRES (E −9 µV); at ss_cold −21 and −14 µV (E −7.5 µV); at ff_hot 0 and +17 µV (E −17 µV). The control amplifier's 11 to 17 µV, the first design's, sets E at tt and ff_hot, and the CTIA's −21 µV at ss_cold is partly cancelled there. The plan's 5 µV at every corner needs both amplifiers' systematic offsets within a few microvolts, which the control amplifier's redesign (its offset row) and the CTIA's fold balance have to take up; nothing was changed for it yet.
 
 **The loop decks spent their time rebuilding the circuit and solving it three times a case.** A `control_loop` run at tt with a 10 nF diffusion cell took 37 s of ngspice time for its six cases, with timestamps printed around each command: 1.45 s a case for the `reset` that every `alterparam` needs, which parses and expands the deck again, 1.4 to 1.7 s for each of three operating points (the explicit `op` of the check and one inside each of the two AC analyses, each about 400 iterations of gmin stepping), and 0.1 s for the AC points themselves. The `option noopiter` that the decks set before their first `reset` was dropped by it and never acted. The decks now switch the mode (the hold input, a VCVS from VDD with its gain altered, and the CTIA deck's DC-path resistor) and the two injections with `alter`, which needs no reset. Only the swept parameter (the cell current, or VWES with WE open) still takes one reset a value, 3 a run instead of 6 or 12. The options are set after each reset, and `keepopinfo` makes the voltage-injection AC keep its own operating point as a plot, which the check reads, so the explicit `op` is gone. Every margin of `control_loop` at tt with 10 nF and a diffusion cell (five runs) and of `ctia_loop` and `ctia_loop_open` at tt (twelve runs) came out equal to the clean-clone CI at cac1019 to the printed 0.01° (`signoff sim signoff/sadie.toml control_loop --corner tt --at cdl=10n --at diffusion=1 -j 1`, 86 s against 121 s before on an idle machine, and `signoff sim signoff/sadie.toml ctia_loop ctia_loop_open --corner tt -j 4`, 20 runs in 218 CPU-seconds against about 30 s a run in that CI).
