@@ -353,7 +353,7 @@ No count moved, and no density error moved by more than 0.00001 % of full scale.
 
 With 10 nF every case is valid at 130 µs, and E holds −8.5 to −23.4 µV off. The binding wake stays met at every corner, at ss_cold with 14.3 nA against 9.8 nA when the drain came first, because the drain had moved the double layer the same way as the hold's offset. The recharge that is left follows E's systematic offset in hold (about 1 nA a microvolt through RΩ = 1 kΩ), which is 8 to 23 µV against the plan's 5 µV, so that offset, not the wake transient, now sets the 1 µF wake at tt and ss_cold.
 
-From each part's own hold the picture is different (`make mismatch-wake` at cb237d2, ss_cold, 1 µF, five samples, extracted core): four samples are valid at 130 µs with 2.9 to 14.7 nA of recharge, but sample 2, whose CTIA holds WE 0.84 mV above VWES, moves 115 pC into its double layer during the wake and leaves 110 nA of recharge at the end of hold. Where that charge comes from was not traced; the plan's 3 pC for each amplifier's wake transient is the target that covers it.
+From each part's own hold the picture is different (`make mismatch-wake` at cb237d2, ss_cold, 1 µF, five samples, extracted core): four samples are valid at 130 µs with 2.9 to 14.7 nA of recharge, but sample 2, whose CTIA holds WE 0.84 mV above VWES, moves 115 pC into its double layer during the wake and leaves 110 nA of recharge at the end of hold. The traces of samples 2 and 5 (read from their `wake.raw`) show where it starts: 2 µs after release CE has swung to 1.13 to 1.14 V against its settled 0.75 V, and E is 7 to 10 mV above the set potential. In sample 5 E comes back within 4 mV by 5 µs and the double layer ends 3 pC off; in sample 2 E is still 20 mV high at 5 µs, while the CTIA drives 20 µA through WE to hold it, and the double layer has gained 46 pC by then, 81 pC by 10 µs and 115 pC by the end of hold. The control amplifier's start-up overshoot on CE, and how long E stays off after it, sets this charge, so the wake's start-ups are to be judged on E's excursion as well as on the drive times.
 
 **Where E's systematic offset in hold comes from.** The nominal `hold_offset` runs (E = 0, 0 nA, `signoff sim signoff/sadie.toml hold_offset --corner tt,ss_cold,ff_hot --samples 0 -j 3` at 55d923a, extracted core) split E's offset in hold, WE − VWES minus RE − VRES, into the two amplifiers' own systematic offsets: at tt the CTIA holds WE 2 µV above VWES and the control amplifier RE 11 µV above VRES (E −9 µV); at ss_cold −21 and −14 µV (E −7.5 µV); at ff_hot 0 and +17 µV (E −17 µV). The control amplifier's 11 to 17 µV, the first design's, sets E at tt and ff_hot, and the CTIA's −21 µV at ss_cold is partly cancelled there. The plan's 5 µV at every corner needs both amplifiers' systematic offsets within a few microvolts, which the control amplifier's redesign (its offset row) and the CTIA's fold balance have to take up; nothing was changed for it yet.
 
