@@ -4,9 +4,10 @@ Reads the core's extracted netlist (signoff extract writes it) and prints, for e
 the switched net with the largest capacitance to it. The drawing aims at under 2 fF on each.
 """
 
-import re
 import sys
 from pathlib import Path
+
+from sadie.spice_units import number
 
 NETLIST = Path("build/extracted/sadie_core.spice")
 AIM_FF = 2.0
@@ -32,16 +33,6 @@ QUIET = [
     "xref_vbp", "xref_nb", "xtrim_ng",
 ]
 
-UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.lower())
-    if not match:
-        raise ValueError(f"unreadable capacitance {text!r}")
-    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
-
-
 def couplings(path):
     """Capacitance between each pair of nets, summed over the netlist's capacitors"""
     pairs = {}
@@ -56,7 +47,7 @@ def couplings(path):
             a, b = fields[1], fields[2]
             nets.update((a, b))
             key = tuple(sorted((a, b)))
-            pairs[key] = pairs.get(key, 0.0) + value(fields[3])
+            pairs[key] = pairs.get(key, 0.0) + number(fields[3])
     return pairs, nets
 
 

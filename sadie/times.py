@@ -1,22 +1,19 @@
 """Run times of each bench from a sign-off output folder"""
 
 import json
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+from sadie.spice_units import number
+
 
 PERIOD = 10e-6
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def seconds(text):
     """An ngspice time such as 2175u, 1.5m or 3e-3, in seconds"""
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", text.lower())
-    if not match:
-        raise ValueError(f"unreadable time {text!r}")
-    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+    return number(text, "s")
 
 
 def simulated_cycles(deck):
