@@ -236,7 +236,7 @@ are missed.
    * - D7
      - CI took 292 summed run-minutes for 7,704 cycles, which a 2-core machine cannot finish within CI's 120 minutes.
      - high
-     - Still open, listed as ``ci_run_time``: 302.9 summed run-minutes in the clean-clone ``.ci/run`` at 24a913c, on a machine whose per-run times for unchanged decks vary by a quarter between runs with the load (172.9 at a14bfca with KLU, which moved ``density`` counts by up to two and was taken out). Kept: ``xtrtol=20`` in ``system`` and ``sequence_first`` (any XSPICE device lowers ``trtol`` to 1), the 16-cycle ``offset_short`` samples within 0.06 nA of the 100-cycle run, ``hold_offset`` at a 1 µs step, ``potential`` at a 250 ns cap (figures equal), and loop decks that alter the mode and injections in place and read the AC analysis' own operating point (margins equal to 0.01°). Rejected, each because it moved a figure: KLU, device bypass, ``xtrtol=20`` in ``sequence``.
+     - Still open, listed as ``ci_run_time``: 235.8 summed run-minutes in the clean-clone ``.ci/run`` at c722941 and 305.9 at 24a913c with the same decks, on a machine whose per-run times for unchanged decks vary by a quarter between runs with the load (172.9 at a14bfca with KLU, which moved ``density`` counts by up to two and was taken out). Kept: ``xtrtol=20`` in ``system`` and ``sequence_first`` (any XSPICE device lowers ``trtol`` to 1), the 16-cycle ``offset_short`` samples within 0.06 nA of the 100-cycle run, ``hold_offset`` at a 1 µs step, ``potential`` at a 250 ns cap (figures equal), and loop decks that alter the mode and injections in place and read the AC analysis' own operating point (margins equal to 0.01°). Rejected, each because it moved a figure: KLU, device bypass, ``xtrtol=20`` in ``sequence``.
      - The run-time table that ``.ci/run`` prints; design notes (Benches).
    * - D2
      - The binding wake missed at ss_cold with 1 µF and the displaced wake at tt; the bench drained the double layer for 10 µs before release.

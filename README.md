@@ -150,19 +150,19 @@ make check
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 24a913c) took 52 minutes of wall time on 8 cores with nothing else running, with 302.9 minutes summed over the runs of `signoff/sadie.toml` and 3.0 over those of `signoff/sadie_core.toml`, for 6,859 simulated clock cycles. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`, and three runs are over 10 minutes (`density` 829 s, `sequence` 695 s, `model` 608 s). The figure follows the machine's load as much as the decks: the loop decks, the same in both runs, took a quarter longer than in the clean-clone run at a14bfca, where every transient deck ran KLU and the whole took 172.9 minutes. KLU was taken out again because it moved `density` counts by up to two (design notes). Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, which an `option trtol` cannot undo, so `system` and `sequence_first` `set xtrtol=20` (`sequence` keeps 7, at which its count stays). The samples of `reference_offset_current` come from a 16-cycle run of the core alone (`offset_short`), `hold_offset` steps at 1 µs, `potential` at a 250 ns cap, and the trim sweeps skip the direct Newton attempt that fails on every operating point. The loop decks alter the mode and the injections in place, so a case takes one reset a swept value and two operating points, the one of each AC analysis, read from the first one's own plot.
+The last `.ci/run` on a clean clone with an empty HOME (commit c722941, the same decks and figures as 24a913c) took 41 minutes of wall time on 8 cores with nothing else running, with 233.3 minutes summed over the runs of `signoff/sadie.toml` and 2.5 over those of `signoff/sadie_core.toml`, for 6,859 simulated clock cycles. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`; no run is over 10 minutes (`density` 568 s at most). The figure follows the machine's load as much as the decks: the run at 24a913c, with the same decks, took 305.9 minutes and had three runs over 10 minutes (`density` 829 s, `sequence` 695 s, `model` 608 s), and the clean-clone run at a14bfca, where every transient deck ran KLU, took 172.9 minutes. KLU was taken out again because it moved `density` counts by up to two (design notes). Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, which an `option trtol` cannot undo, so `system` and `sequence_first` `set xtrtol=20` (`sequence` keeps 7, at which its count stays). The samples of `reference_offset_current` come from a 16-cycle run of the core alone (`offset_short`), `hold_offset` steps at 1 µs, `potential` at a 250 ns cap, and the trim sweeps skip the direct Newton attempt that fails on every operating point. The loop decks alter the mode and the injections in place, so a case takes one reset a swept value and two operating points, the one of each AC analysis, read from the first one's own plot.
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|
-| `density` | 9 | 1,957 | 97.5 min | 829 s |
-| `potential` | 18 | 855 | 46.6 min | 193 s |
-| `model` (fit and 200 cycles of the front end) | 3 | | 29.3 min | 608 s |
-| `system` | 3 | 996 | 26.7 min | 559 s |
-| `sequence_first`, `sequence` | 2 | 448 | 18.7 min | 695 s |
-| `wake`, `wake_displaced` | 12 | 660 | 29.4 min | 170 s |
-| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 23.0 min | 86 s |
-| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 7.2 min | 237 s |
-| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 10.4 min | 19 s |
-| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 9.8 min | 125 s |
-| Sequencer flow, reset test and self-checking testbench | 3 | | 4.3 min | 259 s |
-| Core configuration (`offset` on the extracted core) | 1 | 126 | 3.0 min | 179 s |
+| `density` | 9 | 1,957 | 71.3 min | 568 s |
+| `potential` | 18 | 855 | 34.7 min | 135 s |
+| `model` (fit and 200 cycles of the front end) | 3 | | 23.3 min | 497 s |
+| `system` | 3 | 996 | 20.0 min | 415 s |
+| `sequence_first`, `sequence` | 2 | 448 | 14.6 min | 555 s |
+| `wake`, `wake_displaced` | 12 | 660 | 23.8 min | 141 s |
+| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 19.1 min | 68 s |
+| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 5.8 min | 177 s |
+| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 8.8 min | 15 s |
+| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 8.6 min | 110 s |
+| Sequencer flow, reset test and self-checking testbench | 3 | | 3.5 min | 209 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.5 min | 153 s |

@@ -367,7 +367,7 @@ From each part's own hold the picture is different (`make mismatch-wake` at cb23
 
 **`sequence` stays at `xtrtol=7`.** From the new cell state and with KLU, `sequence` at tt counted 66 of 200 at `xtrtol=20` (0.038 % of full scale) and 67 at `xtrtol=7` (0.461 %), which is what the clean-clone CI at cac1019 counted. The second conversion's ideal count lies near 66.1, so the count sits at a boundary, but a figure that moves by a count for a solver option is not kept for 2 minutes of CPU (245 s against 380 s, `signoff sim signoff/sadie.toml sequence --corner tt -j 1` from two copies of the tree run side by side).
 
-**The summed run time follows the machine's load more than the decks.** The clean-clone `.ci/run` at 24a913c, with the loop decks and the potential cap above and every deck on Sparse 1.3, took 302.9 summed run-minutes (52 minutes of wall time on 8 cores, nothing else running), against 172.9 at a14bfca with KLU and 268.5 at cac1019. Its figures equal those at cac1019 (the worst E error moved from 0.052518 to 0.052511 mV), but every run took longer: the loop decks, the same in both runs, took 1,382 s against 1,103 s at a14bfca, `seq_flow` 259 against 201 s, and `model_dr` 350 against 263 s, while a `control_loop` run of five cases took 81 s alone on the idle machine afterwards, as in the morning (86 s). Eight Sparse runs of the extracted front end at once contend for the shared 32 MB cache, which KLU's smaller working set relieved. The longest runs were `density` at 829 s, `sequence` at 695 s and `model` at 608 s. A rough estimate from the few runs timed on the nearly idle machine (a `density` run 414 s, a `control_loop` run 81 s, a `potential` run about 80 s, a `sequence` run 380 s) puts the whole set near 190 CPU-minutes, which two cores would take about 95 minutes of wall time for; it was not measured as a CI run. `ci_run_time` stays listed.
+**The summed run time follows the machine's load more than the decks.** The clean-clone `.ci/run` at 24a913c, with the loop decks and the potential cap above and every deck on Sparse 1.3, took 302.9 summed run-minutes (52 minutes of wall time on 8 cores, nothing else running), against 172.9 at a14bfca with KLU and 268.5 at cac1019. Its figures equal those at cac1019 (the worst E error moved from 0.052518 to 0.052511 mV), but every run took longer: the loop decks, the same in both runs, took 1,382 s against 1,103 s at a14bfca, `seq_flow` 259 against 201 s, and `model_dr` 350 against 263 s, while a `control_loop` run of five cases took 81 s alone on the idle machine afterwards, as in the morning (86 s). Eight Sparse runs of the extracted front end at once contend for the shared 32 MB cache, which KLU's smaller working set relieved. The longest runs were `density` at 829 s, `sequence` at 695 s and `model` at 608 s. A rough estimate from the few runs timed on the nearly idle machine (a `density` run 414 s, a `control_loop` run 81 s, a `potential` run about 80 s, a `sequence` run 380 s) puts the whole set near 190 CPU-minutes, which two cores would take about 95 minutes of wall time for; it was not measured as a CI run. A second clean-clone `.ci/run` at c722941, with the same decks and the same figures, took 233.3 summed run-minutes (41 minutes of wall time, longest run 568 s), which shows the spread between runs directly. `ci_run_time` stays listed.
 
 `trim_reach` takes about 10 s a sample, 9.8 s of it in the two 32-point DC sweeps (30,224 Newton iterations on sample 1). Every sweep point fails its direct Newton solve from the previous point and falls back to a full operating point with gmin stepping, even when the code does not change (32 points at code 16 took 25,066 iterations). A larger or smaller `itl2` (10 to 500), `rshunt` and 1 TΩ on the swap state's dynamic nodes did not remove the fall-back, and `rshunt=1e12` moved 63 of the 65 currents. `.option noopiter` skips the direct attempt inside each fall-back and takes 24,088 iterations. It left all 65 currents of all 30 samples and the row's 0.2379 % exactly where they were (`signoff sim signoff/sadie.toml trim_reach --corner tt -j 1`, 473 s against 417 s summed), so `trim_dc.spice` keeps it. Why a converged point fails as the start of the next one was not traced further.
 
