@@ -241,8 +241,13 @@ are missed.
    * - D2
      - The binding wake missed at ss_cold with 1 µF and the displaced wake at tt; the bench drained the double layer for 10 µs before release.
      - high
-     - In part. The wake benches now release 10 ns into the run with the double layer at the set potential, and print when WE and CE first carry half of the cell's current for a microsecond, the wake charge and E in the last hold cycle. The binding wake is met at every corner (at most 14.3 nA of recharge at the end of hold, ss_cold, 1 µF), WE and CE are driven within 1.5 µs, but E holds 8 to 23 µV off the set potential in hold against the plan's 5 µV, and the displaced wake misses at 1 µF (listed). No start-up or shield was changed yet; the largest coupling of a switched net onto a bias, fold or output-gate node is 20.5 fF (``make couplings``).
-     - ``wake`` and ``wake_displaced`` at every corner with 10 nF and 1 µF (``signoff sim`` at e7b13c4 and the last ``.ci/run``, extracted core); ``make couplings``.
+     - In part. The wake benches release 10 ns into the run with the double layer at the set potential, and print when WE and CE first carry half of the cell's current for a microsecond, the wake charge and E in the last hold cycle. See W1 for the row over the cell range. E holds 10 to 31 µV off the set potential in hold against the plan's 5 µV, and the displaced wake misses at 1 µF (listed).
+     - ``wake`` and ``wake_displaced`` at every corner (extracted core); ``make couplings``.
+   * - W1
+     - Wake at 100 nF and E = 0: up to 341 nA of recharge at the end of hold against 18 nA.
+     - high
+     - LVT hold switch, CE open until the control amplifier's follower takes over, faster fold bias. 14 of 18 cases met; ss_cold 100 nF ±500 nA and ff_hot 1 µF still miss (listed).
+     - ``wake`` (18 cases), ``density_from_sleep``.
    * - L2
      - The wake bench drained the double layer for 10 µs before release, which the specification does not ask for.
      - medium

@@ -69,18 +69,27 @@ def count_window(traces, skip, cycles):
     return int(bits.sum()), faradaic, pin, edges
 
 
-def density_bench():
-    names = ["time", "v(clk_drv)", "v(bit_out)", "i(v.xb.xcell.vfar)", "i(v.xb.vwe)", "v(xb.iref)", "i(v.xb.viref)"]
-    traces = raw.read(run_dir() / "density.raw", names)
-    cycles = 200
-    ones, faradaic, pin, edges = count_window(traces, 15, cycles)
+def report_count(traces, skip, cycles=200):
+    """Prints a counted window's ones and its density error against the faradaic and WE-pin currents"""
+    ones, faradaic, pin, edges = count_window(traces, skip, cycles)
     say("ones", ones)
     say("faradaic_na", 1e9 * faradaic)
     say("we_pin_na", 1e9 * pin)
-    say("iref_pin_v", traces["v(xb.iref)"][-1])
-    say("iref_na", 1e9 * traces["i(v.xb.viref)"][-1])
     say("we_pin_error_pct", density.error_pct(ones, cycles, pin))
     say("error_pct", density.error_pct(ones, cycles, faradaic))
+
+
+def density_bench():
+    names = ["time", "v(clk_drv)", "v(bit_out)", "i(v.xb.xcell.vfar)", "i(v.xb.vwe)", "v(xb.iref)", "i(v.xb.viref)"]
+    traces = raw.read(run_dir() / "density.raw", names)
+    say("iref_pin_v", traces["v(xb.iref)"][-1])
+    say("iref_na", 1e9 * traces["i(v.xb.viref)"][-1])
+    report_count(traces, 15)
+
+
+def density_wake():
+    names = ["time", "v(clk_drv)", "v(bit_out)", "i(v.xb.xcell.vfar)", "i(v.xb.vwe)"]
+    report_count(raw.read(run_dir() / "density_wake.raw", names), 0)
 
 
 def supply():
@@ -221,6 +230,7 @@ def loop_bench():
 BENCHES = {
     "potential": potential,
     "density": density_bench,
+    "density_wake": density_wake,
     "supply": supply,
     "sleep": sleep,
     "wake": wake,

@@ -29,7 +29,7 @@ xcasbias cascp cascp cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1.00 a
 
 * input pair
 * 750 nA each at gm/ID 24.5, 136 um2 each for offset; LVT for 0.75 V common mode at ss_cold
-xinn foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=34.04 l=4.00 ad=9.872 as=9.872 pd=68.66 ps=68.66
+xinn foldn sense tail vssa sky130_fd_pr__nfet_01v8_lvt w=34.04 l=4.00 ad=9.872 as=9.872 pd=68.66 ps=68.66
 xinp foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=34.04 l=4.00 ad=9.872 as=9.872 pd=68.66 ps=68.66
 
 * folding sources, four units each (1 uA)
@@ -77,22 +77,22 @@ xstackn2 classn classn stackn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.00 ad=
 xrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stage, six replica units a side (1.5 uA quiescent)
-xoutp1 out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp2 out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp3 out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp4 out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp5 out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp6 out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn1 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn2 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn3 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn4 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn5 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn6 out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp1 drive gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp2 drive gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp3 drive gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp4 drive gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp5 drive gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp6 drive gatep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn1 drive gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn2 drive gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn3 drive gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn4 drive gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn5 drive gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn6 drive gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Miller compensation, 1 pF a side
-xccp gatep out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xccn gaten out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xccp gatep drive sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xccn gaten drive sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * power-down clamps
 xoffib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,9 +105,10 @@ xoffcasn casn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xoffgn gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wake delay
-* A bias copy charges 1 pF, so the output gates are released about 4 us after the bias arrives.
+* A bias copy charges 2.2 pF, so CE is driven about 8 us after release at ss_cold and 5 us at ff_hot, once
+* the CTIA holds WE and its bias has settled.
 xreadysrc ready biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xreadycap ready vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xreadycap ready vssa sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
 xoffready ready pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long first inverter limits crowbar current on the slow ramp
 xinvn readyb ready vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,14 +116,16 @@ xinvp readyb ready vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=
 xbufn enable readyb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbufp enable readyb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold output gates on their replicas until ready
-* Tying the gates to the replica diodes keeps both output devices at quiescent current while the
-* first stage wakes, so CE is driven without a step. Clamping them to the rails instead lets the
-* floating pair share the two gate charges on release and turns both devices hard on.
-xtiepn gatep readyb stackp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtiepp gatep enable stackp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtienn gaten readyb stackn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtienp gaten enable stackn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* follower on its own output until ready, then output to CE and input to RE
+* CE floats until then, so neither amplifier's wake moves charge through the cell, and the first stage
+* has settled in closed loop when it takes over. Tied to their replicas instead, the output gates let
+* the open first stage rail, and the release pushed about 40 pC through the double layer.
+xswon drive enable out vssa sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswop drive readyb out vdda sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswin inn enable sense vssa sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswip inn readyb sense vdda sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswfn drive readyb sense vssa sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswfp drive enable sense vdda sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 * tail and folding nodes
@@ -135,5 +138,5 @@ cwire_casn casn vssa 2f
 cwire_gatep gatep vssa 3f
 cwire_gaten gaten vssa 3f
 * output route to the pin
-cwire_out out vssa 5f
+cwire_out drive vssa 5f
 .ends sadie_ca

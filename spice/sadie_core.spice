@@ -27,10 +27,12 @@ xcint18 we out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcint19 we out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcint20 we out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* hold switch across the capacitor
-* The switch carries the cell current in hold, so it is wider than a minimum device.
-xhn we hold out vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xhp we holdb out vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* hold switch across the capacitor, LVT so that it conducts across the whole VWES range at ss_cold
+* A standard-threshold pair of 1.5 um measured 42 kohm at VWES = 1.0 V and ss_cold, so Cint kept the
+* 0.17 V that the wake left on it for tens of microseconds and the CTIA pushed about 25 pC into the
+* double layer while it recovered.
+xhn we hold out vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhp we holdb out vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * steered reference pair and its trim mirror
 xtrim vdda vssa iref t0 t1 t2 t3 t4 itrim ib_trim pd pdb sadie_trim

@@ -6,20 +6,38 @@
 
 * bias diode, 250 nA at gm/ID 15, and its NMOS copies
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-* into the fold bias diode, two units, so that its unit fits the widest width bin
+* into the fold bias diode, two units for each of its four stacks
 xmpgen1 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 xmpgen2 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen3 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen4 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen5 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen6 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen7 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen8 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * into the PMOS cascode bias, half a unit
 xmcpgen vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=8.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * into the PMOS class-AB bias stack
 xmclassgen classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 
-* fold bias diode, one unit of the folding sources (500 nA, two 20 um devices in series), cascoded so that
-* it sees their source-drain voltage
-* Without the cascode the diode ran about 8% above the folding sources' current density.
+* fold bias diode, four units of the folding sources (500 nA each, two 20 um devices in series), cascoded
+* so that it sees their source-drain voltage
+* Without the cascode the diode ran about 8% above the folding sources' current density. One unit alone
+* left the 26 pF bias node settling with a 20 us time constant after the start-up, and the CTIA's offset
+* followed it for 60 us while the cell was held. Each stack repeats the unit, so that the four share its
+* width bin.
 xmpdiode1 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdiode2 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpdcas vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdcas1 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdiode3 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiode4 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdcas2 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdiode5 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiode6 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdcas3 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdiode7 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiode8 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdcas4 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
 * small PMOS reference of its own for the NMOS cascode bias and the NMOS class-AB stack
 * On the fold bias, which settles within 4 us of release at ss_cold, the class-AB stack lagged the
@@ -131,15 +149,21 @@ xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 * tens of microseconds. Until the sense device carries more than the sink, kick stays low, kickn high, and
 * the NMOS pulls the bias node down. kick is held low in power-down, so the pull-down acts from the first
 * nanosecond after release.
-* sense device about a fifth of a fold unit's W/L; a sink of 0.59/7 um let go 75 mV above the bias level
-* at tt, and the diode took 40 us for the rest while both loops held the cell
+* sense device about a fifth of a fold unit's W/L, released near the bias level
+* A sink of 0.59/5.5 um let go at 1.8 times the unit's current, and the bias node fell 40% below its level
+* at ss_cold. At 0.59/14 um it lets go within 3% of the level at every corner, and the four-unit diode
+* does the rest within 5 us.
 xmsense kick vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=5.50 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=14.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 xmkickinv kickn kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkicksink kickn ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * An NMOS pull-down keeps its drive down to the bias level. The former LVT PMOS with its source on the
-* bias node faded near 0.57 V at tt and left the rest to the diode.
-xmkick vbp kickn kickd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias node faded near 0.57 V at tt and left the rest to the diode. It is 4 um long, so that the node
+* does not overshoot in the inverters' delay.
+xmkick vbp kickn kickd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The PMOS cascode bias starts with the fold bias. Charged from VDDA by its 125 nA sink alone, it starved
+* the diode's cascode for 4 us, and the bias node fell 0.2 V below its level.
+xmvcpkick vcp kickn kickd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * opens the pull-down in power-down
 xmkicken kickd pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

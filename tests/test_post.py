@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_missing_run_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for bench in ("sequence_first", "sequence"):
+    for bench in ("sequence_first", "sequence", "density_wake"):
         print(f"post {bench} in an empty run folder")
         assert post.main([bench]) == 1
     assert "missing" in capsys.readouterr().err

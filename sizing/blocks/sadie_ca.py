@@ -10,7 +10,13 @@ SWITCH = (0.42, 0.15)
 SLOW_INVERTER = (0.42, 2.0)
 SHIFT = (0.42, 16.0)
 SWITCHES = ["xoffib", "xoffbp", "xoffcp", "xoffcl", "xoffcn", "xoffgp", "xoffgn", "xoffready", "xoffcasn",
-            "xbufn", "xbufp", "xtiepn", "xtiepp", "xtienn", "xtienp"]
+            "xbufn", "xbufp"]
+# follower switches of the wake: LVT so that they conduct across the whole set-voltage range, the output
+# switch wider because it carries the cell current in series with the counter electrode
+WAKE_OUTPUT_N = (4.0, 0.15)
+WAKE_OUTPUT_P = (4.0, 0.35)
+WAKE_SENSE_N = (1.0, 0.15)
+WAKE_SENSE_P = (1.0, 0.35)
 
 
 def snap(width):
@@ -78,9 +84,15 @@ def size(tables):
     fingers(sizes, "xstackp", 2, float_p, 1.0)
     fingers(sizes, "xstackn", 2, float_n, 1.0)
 
-    # power-down clamps, wake delay logic and gate ties
+    # power-down clamps and wake delay logic
     for name in SWITCHES:
         sizes[name] = SWITCH
+
+    # wake follower switches
+    sizes["xswon"] = WAKE_OUTPUT_N
+    sizes["xswop"] = WAKE_OUTPUT_P
+    for name, size in (("xswin", WAKE_SENSE_N), ("xswip", WAKE_SENSE_P), ("xswfn", WAKE_SENSE_N), ("xswfp", WAKE_SENSE_P)):
+        sizes[name] = size
     for name in ["xinvn", "xinvp"]:
         sizes[name] = SLOW_INVERTER
     return sizes

@@ -18,9 +18,11 @@ import numpy as np
 MISMATCH = Path(__file__).resolve().parent.parent / "mismatch.toml"
 
 IB = 250e-9
-# The fold bias diode carries two copies of ib, so that a unit in the widest width bin sets a folding
-# source of 3.75 uA at 60 um.
+# Each unit of the fold bias diode carries two copies of ib, so that a unit in the widest width bin sets a
+# folding source of 3.75 uA at 60 um. The diode has four units, whose gm settles the 26 pF bias node within
+# about 5 us of the start-up.
 UNIT_CURRENT = 2 * IB
+DIODE_UNITS = 4
 TAIL_UNITS = 5
 FOLD_UNITS = 7.5
 PAIR_CURRENT = TAIL_UNITS * UNIT_CURRENT / 2
@@ -51,8 +53,9 @@ UNIT_WIDTH = 7.5            # widest width bin, as the folding sources
 # NMOS unit of the bias diode and its copies
 NMOS_MIRROR = ("nfet_01v8", 4.0, 15)
 NMOS_HALF = (0.59, 8.0)     # half-current leg of the PMOS cascode bias
-# The fold start-up sink sets where the pull-down lets go: 0.59/7 um let go 75 mV above the bias level at tt.
-SENSE_SINK = (0.59, 5.5)
+# The fold start-up sink sets where the pull-down lets go: 0.59/5.5 um let go at 1.8 times the unit's
+# current and left the bias node 40% low at ss_cold, 0.59/14 um lets go within 3% of the level.
+SENSE_SINK = (0.59, 14.0)
 
 # small PMOS legs on the fold bias whose current sets no ratio
 PMOS_LEG = (1.0, 6.5)
@@ -86,7 +89,10 @@ MILLER_P = 52.0
 MILLER_N = 40.0
 
 # start-up of the fold bias: an NMOS pull-down behind an inverter, so that it keeps its drive down to the level
-KICK = (0.42, 1.0)
+# The pull-down is long, so that the node does not overshoot in the inverters' delay.
+KICK = (0.42, 4.0)
+# The PMOS cascode bias is pulled down with the fold bias, so that the diode's cascode conducts.
+CASCODE_KICK = (0.42, 1.0)
 KICK_ENABLE = (1.0, 0.5)
 KICK_INVERTER = (0.42, 0.5)
 
@@ -146,8 +152,9 @@ def size(tables):
     for stage in range(1, FOLD_SERIES + 1):
         for name in ("xmsrcl", "xmsrcr"):
             sizes[f"{name}{stage}"] = fold
-        for name in ("xmpdiode", "xmtailsrc"):
-            sizes[f"{name}{stage}"] = unit_p
+        sizes[f"xmtailsrc{stage}"] = unit_p
+    for index in range(1, DIODE_UNITS * FOLD_SERIES + 1):
+        sizes[f"xmpdiode{index}"] = unit_p
 
     # load mirror, long devices in series a side
     load_length = LOAD_SERIES * LOAD_LENGTH
@@ -175,7 +182,7 @@ def size(tables):
     # NMOS unit of ib and its copies
     device, length, gmid = NMOS_MIRROR
     unit_n = (round(typical.width_for(device, length, gmid, IB), 2), length)
-    for name in ("xmbias", "xmpgen1", "xmpgen2", "xmclassgen"):
+    for name in ["xmbias", "xmclassgen"] + [f"xmpgen{index}" for index in range(1, 2 * DIODE_UNITS + 1)]:
         sizes[name] = unit_n
     sizes["xmcpgen"] = NMOS_HALF
     sizes["xmsensesink"] = SENSE_SINK
@@ -191,7 +198,7 @@ def size(tables):
         sizes[name] = PMOS_LEG
 
     # cascodes, their bias replicas and the diode's cascode
-    for name in ("xmcpdiode", "xmpdcas", "xmtailcas"):
+    for name in ["xmcpdiode", "xmtailcas"] + [f"xmpdcas{index}" for index in range(1, DIODE_UNITS + 1)]:
         sizes[name] = PMOS_CASCODE
     device, length, gmid = NMOS_CASCODE
     sizes["xmcndiode"] = (round(typical.width_for(device, length, gmid, IB), 2), length)
@@ -221,6 +228,7 @@ def size(tables):
 
     # start-up, clamps and power-down
     sizes["xmkick"] = KICK
+    sizes["xmvcpkick"] = CASCODE_KICK
     sizes["xmkicken"] = KICK_ENABLE
     sizes["xmkickinv"] = KICK_INVERTER
     sizes["xmkicksink"] = unit_n

@@ -202,6 +202,24 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 *First attempt, not kept.* Output NMOS and its replica four times narrower (4.40/1 and 0.88/1 µm, the same quiescent current) lifted gaten from 0.507 to 0.581 V at that point and put the right NMOS cascode back in saturation by 26 mV, but WE still sat 0.8 mV (explicit operating point) and 1.1 mV (the AC analysis' own) from VWES, with the right PMOS cascode carrying 34 nA more than the left and the pair unbalanced by 31 nA to match, and the WE-open error at tt, 70 °C and 1.9 V rose from 13 to 34 µV (`signoff sim targets/crossings.toml ctia_loop_open --corner ss_rc_low,ss_1v7_70c,ff_1v7_70c,tt_0c --samples 0 -j 6` on a copy of a269d54, schematic). The headroom of the right cascode is therefore not the whole of it; the branch currents at that point were not traced further.
 
+## Wake over the cell range
+
+**The wake missed with 100 nF and at E = 0.** With the double layer at the set potential at release, the wake left 341 nA of recharge at the end of hold at ss_cold with 100 nF, E = 0 and +500 nA, 71 nA at tt and 63 nA at ff_hot, and 154 nA at ss_cold with 10 nF, E = 0 and −500 nA, where E rang at about 8 kHz (extracted core). The rows had run only 10 nF and 1 µF at E = +0.5 V. Three things moved charge through the double layer. The control amplifier drove CE from release with its gates tied to replicas that were still settling, so it dragged the floating cell 0.2 V down and back. The CTIA's output stage was released while its first stage was unbalanced and drove the cell 0.5 V up while the control amplifier held it, and when the control amplifier's gates were released at 4.5 µs E swung −16 mV. Through all of it Cint kept up to 0.17 V, because the standard-threshold hold switch measured 42 kΩ at VWES = 1.0 V and ss_cold, and the CTIA's output then crept back for 60 µs with WE up to 3 mV low. The charge into a 100 nF double layer returns with RΩ·Cdl = 100 µs, the length of the hold, so it is the worst case.
+
+**The fix.** The hold switch is an LVT pair, 10/0.15 and 10/0.35 µm, which conducts across the whole VWES range. The control amplifier wakes as a follower on its own output, with CE open and its input off RE, and switches to CE and RE once its ready ramp trips, about 8 µs after release at ss_cold and 5 µs at ff_hot. While CE is open no current can flow through the cell, so the two amplifiers' wake transients move only its common mode, and the first stage takes over CE in closed loop. The CTIA's fold bias must then be settled, because any drift of it after that moves the CTIA's offset and charges the double layer (+0.65 mV of E for 20 µs at ss_cold with the old bias). Its diode is four units, its start-up lets go within 3 % of the level (sink 0.59/14 µm, a 4 µm pull-down), and the PMOS cascode bias is pulled down with the fold bias, since on its 125 nA leg it starved the diode's cascode for 4 µs and left the fold bias 0.2 V low. An earlier pull-down of that bias (`xmkickcp`) was taken out because the CTIA's release then overcharged the 1 µF double layer while the control amplifier held the cell, which CE no longer does. With these, 14 of the 18 cases of the wake row are met (`wake`, extracted core).
+
+**What is left.** At ss_cold with 100 nF and ±500 nA the end of hold reads +22 nA, from the faradaic current that flows round the double layer while CE is open (about 4 pC in 8 µs) and from the 15 µs that both loops take to carry the faradaic current once CE is driven. At ff_hot with 1 µF it reads −21 and −27 nA, from the front end's systematic E offset in hold at 500 nA (−24 µV at E = +0.5 V, −31 µV at E = 0), which the old wake's charge had happened to cancel. The ready ramp comes earliest at ff_hot and latest at ss_cold, the opposite of where the fold bias settles last. A ready that waits for the CTIA's own bias, and a systematic offset within the 5 µV budget, are the next steps.
+
+**Attempts that were not kept.** Each figure is the end-of-hold recharge with the extracted core, in a 200 µs copy of the wake deck, ss_cold, tt and ff_hot at 100 nF, E = 0 and +500 nA unless stated.
+- The LVT hold switch alone: 67, 29 and 65 nA, and −2 nA for the ringing 10 nF case. It is kept as part of the fix.
+- The control amplifier's follower wake with the old CTIA and the old 4.5 µs ready: −180, −107 and +43 nA. The CTIA's own start-up then ran into a held cell.
+- The same with a ready at 8.5 µs: −74, −101 and −79 nA. E then followed the CTIA's fold bias, which reached 0.20 V against its 0.354 V level at 4 µs.
+- The CTIA's output gates tied to its replicas until a run signal 2 µs after release, its output held at VWES until then (schematic core): 26, 7.5 and 67 nA. The tied output still moved the cell 0.5 V, and at ff_hot the control amplifier's ready came before the CTIA had settled.
+- A twelve-unit fold bias diode: the start-up then pulled the bias node to 0.25 V and it took 15 µs to return.
+- A ready at about 6 µs at ss_cold and 3.3 µs at ff_hot with the final CTIA: 23, 8.5 and −34 nA, because the fold bias was still moving at ff_hot.
+
+**The control-loop deck lost an operating point.** With the follower wake, every stepping method failed at ss, 1.9 V, 0 °C, 10 nF diffusion and −500 nA when the direct Newton attempt was skipped (`noopiter`). From that attempt's last iterate true gmin stepping solves, so the deck no longer skips it, and every margin is unchanged.
+
 ## Bias, trim and reference
 
 **3 µA in power-down.** A start-up stack with its gates on `pd` left its inner nodes floating 0.26 V above VDDA. The stack gates are on VSSA and a separate `pd`-gated switch is in series.
