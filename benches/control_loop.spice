@@ -51,13 +51,14 @@ save v(re) v(re_sense) i(vprobe) v(we) v(vwes) v(amp_out)
 foreach current -500 0 500
   alterparam icell_na = $current
   reset
-  * Options set here, since a reset drops those set before it. keepopinfo keeps the AC analysis' own
-  * operating point as a plot, which the check reads, so a case solves two operating points, one an
-  * injection, and not three. Sparse 1.3 stays: with KLU, true gmin stepping failed here at ff, 1.7 V
-  * and 70 C, where it solves with Sparse. The direct Newton attempt stays too: skipped with noopiter,
-  * every stepping method failed at ss, 1.9 V, 0 C and -500 nA with the follower wake of the control
-  * amplifier, and from its last iterate true gmin stepping solves.
-  option keepopinfo
+  * Options set here, since a reset drops those set before it. noopiter skips the direct Newton
+  * attempt, which fails on every operating point here before gmin stepping. keepopinfo keeps the AC
+  * analysis' own operating point as a plot, which the check reads, so a case solves two operating
+  * points, one an injection, and not three. Sparse 1.3 stays: with KLU, true gmin stepping
+  * failed here at ff, 1.7 V and 70 C, where it solves with Sparse. rshunt puts 1 pS on every node:
+  * without it every stepping method failed at ss, 1.9 V and 0 C, singular at a level shifter's
+  * latch node, once the control amplifier gained its follower wake.
+  option noopiter keepopinfo rshunt=1e12
   foreach hold 1 0
     if $hold = 1
       set modename = hold

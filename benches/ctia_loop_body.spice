@@ -53,8 +53,10 @@ foreach case $cases
   * attempt, which fails on every operating point here before gmin stepping. keepopinfo keeps the AC
   * analysis' own operating point as a plot, which the check reads, so a case solves two operating
   * points, one an injection, and not three. Sparse 1.3 stays: with KLU, true gmin stepping
-  * failed here at ff, 1.7 V and 70 C, where it solves with Sparse.
-  option noopiter keepopinfo
+  * failed here at ff, 1.7 V and 70 C, where it solves with Sparse. rshunt puts 1 pS on every node:
+  * without it every stepping method failed at ss, 1.9 V and 0 C, singular at a level shifter's
+  * latch node, once the control amplifier gained its follower wake.
+  option noopiter keepopinfo rshunt=1e12
   foreach mode 1 0
     if $mode = 1
       set mode_name = hold

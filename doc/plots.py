@@ -18,10 +18,10 @@ DOC = Path(__file__).resolve().parent
 
 
 def wake(out):
-    """Cycle means of E after power-down release, tt, both double layers"""
+    """Cycle means of E after power-down release, tt, E = +0.5 V, three double layers"""
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for cdl in ("10n", "1u"):
-        path = Path(out) / "spec" / "wake" / f"tt_cdl_{cdl}" / "wake.raw"
+    for cdl in ("10n", "100n", "1u"):
+        path = Path(out) / "spec" / "wake" / f"tt_cdl_{cdl}_e_0.5" / "wake.raw"
         print(f"reading {path}", flush=True)
         traces = raw.read(path, ["time", "v(we)", "v(re)", "v(clk_ref)", "v(pd_drv)"])
         time = traces["time"]

@@ -6,15 +6,9 @@
 
 * bias diode, 250 nA at gm/ID 15, and its NMOS copies
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-* into the fold bias diode, two units for each of its four stacks
+* into the fold bias diode, two units for its first stack; the other stacks' copies are at the end
 xmpgen1 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 xmpgen2 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmpgen3 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmpgen4 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmpgen5 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmpgen6 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmpgen7 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmpgen8 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * into the PMOS cascode bias, half a unit
 xmcpgen vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=8.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * into the PMOS class-AB bias stack
@@ -29,15 +23,6 @@ xmclassgen classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 a
 xmpdiode1 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdiode2 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdcas1 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
-xmpdiode3 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpdiode4 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpdcas2 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
-xmpdiode5 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpdiode6 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpdcas3 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
-xmpdiode7 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpdiode8 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpdcas4 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
 * small PMOS reference of its own for the NMOS cascode bias and the NMOS class-AB stack
 * On the fold bias, which settles within 4 us of release at ss_cold, the class-AB stack lagged the
@@ -197,4 +182,22 @@ xpdclassn classn kickn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218
 xpdclassp classp kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdgatep gatep kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdgaten gaten kickn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the fold bias diode's other three stacks and their ib copies
+* They come last, so that the mismatch draws of the matched devices above stay those of the one-stack
+* diode, against which the offset rows were judged.
+xmpgen3 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen4 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen5 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen6 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen7 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpgen8 vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpdiode3 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiode4 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdcas2 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdiode5 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiode6 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdcas3 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdiode7 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiode8 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdcas4 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 .ends sadie_ctia_amp

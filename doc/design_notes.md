@@ -218,7 +218,9 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 - A twelve-unit fold bias diode: the start-up then pulled the bias node to 0.25 V and it took 15 µs to return.
 - A ready at about 6 µs at ss_cold and 3.3 µs at ff_hot with the final CTIA: 23, 8.5 and −34 nA, because the fold bias was still moving at ff_hot.
 
-**The control-loop deck lost an operating point.** With the follower wake, every stepping method failed at ss, 1.9 V, 0 °C, 10 nF diffusion and −500 nA when the direct Newton attempt was skipped (`noopiter`). From that attempt's last iterate true gmin stepping solves, so the deck no longer skips it, and every margin is unchanged.
+**The loop decks lost operating points.** With the follower wake every stepping method failed in the control-loop deck at ss, 1.9 V, 0 °C, 10 nF diffusion and −500 nA, and in the CTIA loop deck at ss, 1.7 and 1.9 V, 0 °C with 1 µF, singular at a level shifter's latch node. Dropping `noopiter` solved the first and lost a second case in the CTIA deck. Both decks now set `rshunt=1e12`, 1 pS on every node, and solve every case; the margins moved by at most 0.003°.
+
+**The CTIA's offset row depends on the draw.** Inserting the three extra fold bias diode units and six ib copies in the middle of the subcircuit changed the mismatch draws of every device after them, and `ctia_offset_sigma` read 0.439 mV against 0.38 mV (seed 1) and 0.349 mV (seed 2), against 0.340 and 0.293 mV before. With the same units appended at the end of the subcircuit, so that the matched devices keep their draws, it reads 0.339 and 0.299 mV, so the circuit change does not move the offset. The spread between draws of the same design (0.29 to 0.44 mV over three sets of 30 samples) shows that the row's margin is thin, and the units stay at the end.
 
 ## Bias, trim and reference
 
