@@ -19,7 +19,7 @@ vwe we 0 1.0
 xcell ce re we randles cdl=10n diffusion=0 icell=0 e=0
 
 * amplifier and its pin loads
-xca vdda 0 vres re ce ib pd pdb sadie_ca
+xca vdda 0 vres re ce ib pd pdb 0 sadie_ca
 cwire_re re 0 30f
 cwire_ce ce 0 50f
 

@@ -13,7 +13,7 @@ vwes_src wes_src 0 {vwes}
 rwes wes_src vwes 1k
 
 * amplifier
-xamp vdda 0 vwes we out ib pd pdb sadie_ctia_amp
+xamp vdda 0 vwes we out ib pd pdb starting sadie_ctia_amp
 
 * DC feedback with the output parked at the edge of its range
 * The output sits 0.3 V beyond VWES at either end of the sweep (0.45 V at 0.75 V, 1.55 V at 1.25 V) and carries

@@ -20,7 +20,7 @@ rwes wes_src vwes 1k
 cwes vwes 0 1p
 
 * amplifier
-xamp vdda 0 vwes we out ib pd pdb sadie_ctia_amp
+xamp vdda 0 vwes we out ib pd pdb starting sadie_ctia_amp
 
 * integrating capacitor, 20 units as in sadie_core, shorted by the hold switch
 xcint01 we out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

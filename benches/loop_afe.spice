@@ -13,10 +13,12 @@ xlvl vdda vssa vdd vss vss hold_in vss bit bitb pd pdb hold holdb clk bit_out sa
 
 * bias and control amplifier
 xbias vdda vssa pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
-xca vdda vssa vres re_sense ce ib_ca pd pdb sadie_ca
+* The control amplifier's wait input sits at VSSA, where the CTIA's kickn (ctia_starting) holds it in
+* operation, so that the operating point does not rest on the CTIA's start-up comparator.
+xca vdda vssa vres re_sense ce ib_ca pd pdb vssa sadie_ca
 
 * integrator with its capacitor and hold switch on the probe's far side
-xamp vdda vssa vwes we amp_out ib_ctia pd pdb sadie_ctia_amp
+xamp vdda vssa vwes we amp_out ib_ctia pd pdb ctia_starting sadie_ctia_amp
 xcint01 we cint_out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcint02 we cint_out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcint03 we cint_out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -42,10 +42,10 @@ xlvl vdda 0 vdd 0 pd_in hold_in clk_in cmp_bit cmp_bitb pd pdb hold holdb clk bi
 
 * bias and control amplifier, control loop closed at re
 xbias vdda 0 pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
-xca vdda 0 vres re ce ib_ca pd pdb sadie_ca
+xca vdda 0 vres re ce ib_ca pd pdb ctia_starting sadie_ca
 
 * integrator with Cint and the hold switch behind the branch meter
-xamp vdda 0 vwes we out ib_ctia pd pdb sadie_ctia_amp
+xamp vdda 0 vwes we out ib_ctia pd pdb ctia_starting sadie_ctia_amp
 vbranch we branch 0
 hbranch ibranch 0 vbranch 1
 xcint01 branch out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

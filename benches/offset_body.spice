@@ -35,4 +35,4 @@ xsource vdda vddb iref iref_source
 * inject a known current into we to measure Cint
 iknown 0 we pwl(0 0 {known_on} 0 {known_on + 100n} 10n {known_off} 10n {known_off + 100n} 0)
 
-xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref sadie_core
+xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref starting sadie_core

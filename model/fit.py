@@ -198,7 +198,7 @@ xsource vdda vddb iref_pin iref_source
 viref iref_pin iref 0
 xbias vdda 0 pd pdb ib_ca ib_ctia ib_trim ib_ref sadie_bias
 xload_ca ib_ca ib_ca 0 0 sky130_fd_pr__nfet_01v8 w=0.91 l=4 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref sadie_core
+xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref starting sadie_core
 
 .control
 set num_threads=1
@@ -242,7 +242,7 @@ xsource vdda vddb iref iref_source
 iknown we_known 0 {known}
 vknown we we_known 0
 
-xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref sadie_core
+xcore vdda 0 we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref starting sadie_core
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * SADIE control amplifier
-.subckt sadie_ca vdda vssa inp inn out ib pd pdb
+.subckt sadie_ca vdda vssa inp inn out ib pd pdb wait
 
 * bias diode and NMOS copies of ib
 * unit 250 nA at gm/ID 17, L = 4 for matching; the tail is six units
@@ -25,7 +25,7 @@ xstacknsrc classn biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.310
 * The cascodes sit in their own wells, because body effect on a standard PMOS leaves no room at 1.7 V.
 xcasdrop cascmid cascmid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.87 l=1.00 ad=0.2523 as=0.2523 pd=2.32 ps=2.32
 * same density as the cascodes
-xcasbias cascp cascp cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1.00 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xcasbias cascp cascp cascmid cascmid sky130_fd_pr__pfet_01v8_lvt w=2.69 l=2.00 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
 
 * input pair
 * 750 nA each at gm/ID 24.5, 136 um2 each for offset; LVT for 0.75 V common mode at ss_cold
@@ -43,8 +43,11 @@ xtopp3 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=
 xtopp4 foldp biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 
 * folded cascodes, 250 nA at gm/ID 14
-xcasn mirror cascp foldn foldn sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1.00 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-xcasp gatep cascp foldp foldp sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1.00 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+* 2 um long: their drains differ by up to 0.37 V (mirror against gatep at ff_hot), and at 1 um the fold
+* nodes followed by 6 mV, which gave a systematic offset of +21, +11 and -18 uV at ff_hot, tt and ss_cold
+* against -13, +3 and -11 uV now (alone, 250 nA bias, no load current).
+xcasn mirror cascp foldn foldn sky130_fd_pr__pfet_01v8_lvt w=2.69 l=2.00 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
+xcasp gatep cascp foldp foldp sky130_fd_pr__pfet_01v8_lvt w=2.69 l=2.00 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
 
 * mirror load, 250 nA at gm/ID 10 and L = 8 for offset
 xloadn loadn mirror vssa vssa sky130_fd_pr__nfet_01v8 w=0.44 l=8.00 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
@@ -105,10 +108,13 @@ xoffcasn casn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xoffgn gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wake delay
-* A bias copy charges 2.2 pF, so CE is driven about 8 us after release at ss_cold and 5 us at ff_hot, once
-* the CTIA holds WE and its bias has settled.
+* A bias copy charges 1.2 pF once the CTIA's fold bias has started (wait low), so CE is driven about 6.9 us
+* after release at ss_cold, 5.7 us at tt and 4.6 us at ff_hot, 2.5 to 4 us after wait falls, once the CTIA
+* holds WE. On a timer of its own from release the ramp came 8.5 us after release at ss_cold and 5 us at
+* ff_hot, the opposite of where the CTIA settles last, and the faradaic current drained the 100 nF double
+* layer for 3.5 us longer than needed at ss_cold.
 xreadysrc ready biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
-xreadycap ready vssa sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
+xreadycap ready vssa sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
 xoffready ready pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long first inverter limits crowbar current on the slow ramp
 xinvn readyb ready vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,4 +145,6 @@ cwire_gatep gatep vssa 3f
 cwire_gaten gaten vssa 3f
 * output route to the pin
 cwire_out drive vssa 5f
+* holds the ready ramp at zero while the CTIA's fold bias starts
+xreadywait ready wait vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sadie_ca

@@ -1,8 +1,9 @@
 * SADIE core: CTIA, integrating capacitor, hold switch, reference pair and trim
-.subckt sadie_core vdda vssa we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref
+.subckt sadie_core vdda vssa we vwes out iref t0 t1 t2 t3 t4 bit bitb hold holdb pd pdb ib_ctia ib_trim ib_ref starting
 
 * integrating amplifier
-xamp vdda vssa vwes we out ib_ctia pd pdb sadie_ctia_amp
+* starting: high in power-down and while the CTIA's fold bias starts, for the control amplifier's ready
+xamp vdda vssa vwes we out ib_ctia pd pdb starting sadie_ctia_amp
 
 * integrating capacitor, 20 units of 2.0 pF
 * The top plate sits on we, so the bottom plate's substrate capacitance loads the amplifier output instead.

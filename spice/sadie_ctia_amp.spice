@@ -2,7 +2,7 @@
 * Folded cascode with an LVT NMOS pair and a Monticelli class-AB output, whose floating pair keeps both
 * output devices conducting, so the output sinks and sources many times its quiescent current without
 * cutting off. Sizes from sizing/blocks/sadie_ctia_amp.py.
-.subckt sadie_ctia_amp vdda vssa inp inn out ib pd pdb
+.subckt sadie_ctia_amp vdda vssa inp inn out ib pd pdb kickn
 
 * bias diode, 250 nA at gm/ID 15, and its NMOS copies
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
@@ -133,14 +133,19 @@ xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 * The fold bias node carries about 26 pF of gate, which its 500 nA diode alone pulls down from VDDA in
 * tens of microseconds. Until the sense device carries more than the sink, kick stays low, kickn high, and
 * the NMOS pulls the bias node down. kick is held low in power-down, so the pull-down acts from the first
-* nanosecond after release.
-* sense device about a fifth of a fold unit's W/L, released near the bias level
-* A sink of 0.59/5.5 um let go at 1.8 times the unit's current, and the bias node fell 40% below its level
-* at ss_cold. At 0.59/14 um it lets go within 3% of the level at every corner, and the four-unit diode
-* does the rest within 5 us.
-xmsense kick vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=14.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xmkickinv kickn kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nanosecond after release. kickn is a port: the control amplifier does not start its ready ramp until
+* kickn falls, since the CTIA holds WE only about 2.5 us after that at every corner.
+* sense: three stacks of two 0.42/10 um units in series against three 0.59/16 um sinks (the units after the
+* first stack are at the end of the subcircuit). It trips 3 to 9% above the level (schematic core), and in
+* the drawn core, where kick carries about 100 fF of wire, the inverter's delay takes the node 11 to 67 mV
+* below its level before the pull-down lets go. One 0.42/10 um unit against a 0.59/14 um sink tripped
+* about 30% above the level in the schematic, where the bias then crept down for 10 us while WE swung
+* 0.5 V, and the drawn core's delay alone brought it near the level.
+xmsense kick vbp sensemid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=16.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* inverter: a long PMOS against two sink units (the second at the end), so that kickn falls once kick passes
+* about 1 V rather than near VDDA
+xmkickinv kickn kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkicksink kickn ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * An NMOS pull-down keeps its drive down to the bias level. The former LVT PMOS with its source on the
 * bias node faded near 0.57 V at tt and left the rest to the diode. It is 4 um long, so that the node
@@ -200,4 +205,13 @@ xmpdcas3 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0
 xmpdiode7 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdiode8 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdcas4 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+* start-up sense stacks and sinks after the first, and the inverter's second sink unit
+xmsense2 sensemid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsense3 kick vbp sensemid3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsense4 sensemid3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsense5 kick vbp sensemid5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsense6 sensemid5 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensesink2 kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=16.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmsensesink3 kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=16.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmkicksink2 kickn ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 .ends sadie_ctia_amp

@@ -9,7 +9,7 @@ WMIN = 0.42
 SWITCH = (0.42, 0.15)
 SLOW_INVERTER = (0.42, 2.0)
 SHIFT = (0.42, 16.0)
-SWITCHES = ["xoffib", "xoffbp", "xoffcp", "xoffcl", "xoffcn", "xoffgp", "xoffgn", "xoffready", "xoffcasn",
+SWITCHES = ["xoffib", "xoffbp", "xoffcp", "xoffcl", "xoffcn", "xoffgp", "xoffgn", "xoffready", "xreadywait", "xoffcasn",
             "xbufn", "xbufp"]
 # follower switches of the wake: LVT so that they conduct across the whole set-voltage range, the output
 # switch wider because it carries the cell current in series with the counter electrode
@@ -52,9 +52,10 @@ def size(tables):
     fingers(sizes, "xtopp", round(TOP / IB), unit_p, 8.0)
 
     # PMOS cascodes and their bias stack
-    cascode = snap(tt.width_for("pfet_01v8_lvt", 1.0, 14, FOLD))
+    # 2 um long, so that the fold nodes do not follow the 0.37 V between the cascodes' drains
+    cascode = snap(tt.width_for("pfet_01v8_lvt", 2.0, 14, FOLD))
     for name in ["xcasn", "xcasp", "xcasbias"]:
-        sizes[name] = (cascode, 1.0)
+        sizes[name] = (cascode, 2.0)
     sizes["xcasdrop"] = (snap(tt.width_for("pfet_01v8_lvt", 1.0, 13, IB)), 1.0)
 
     # NMOS mirror load, low gm/ID for offset

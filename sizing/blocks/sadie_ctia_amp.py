@@ -53,9 +53,11 @@ UNIT_WIDTH = 7.5            # widest width bin, as the folding sources
 # NMOS unit of the bias diode and its copies
 NMOS_MIRROR = ("nfet_01v8", 4.0, 15)
 NMOS_HALF = (0.59, 8.0)     # half-current leg of the PMOS cascode bias
-# The fold start-up sink sets where the pull-down lets go: 0.59/5.5 um let go at 1.8 times the unit's
-# current and left the bias node 40% low at ss_cold, 0.59/14 um lets go within 3% of the level.
-SENSE_SINK = (0.59, 14.0)
+# The fold start-up compares three sense stacks, each two 0.42/10 um units in series, with three 0.59/16 um
+# sinks, so that it trips 3 to 9% above the level (schematic core) with enough current to switch fast. One
+# 0.42/10 um unit against a 0.59/14 um sink let go up to 30% above the level when the node fell fast.
+SENSE_SINK = (0.59, 16.0)
+SENSE_STACKS = 3
 
 # small PMOS legs on the fold bias whose current sets no ratio
 PMOS_LEG = (1.0, 6.5)
@@ -94,7 +96,9 @@ KICK = (0.42, 4.0)
 # The PMOS cascode bias is pulled down with the fold bias, so that the diode's cascode conducts.
 CASCODE_KICK = (0.42, 1.0)
 KICK_ENABLE = (1.0, 0.5)
-KICK_INVERTER = (0.42, 0.5)
+# The inverter's PMOS is long and its sink two units, so that it switches once kick passes about 1 V
+# rather than near VDDA.
+KICK_INVERTER = (0.42, 4.0)
 
 # start-up of the load mirror: an LVT follower, let go by a sense device about 2.4 times a load unit's
 # W/L at a tenth of its current, so that it lets go near 0.7 V at tt
@@ -185,7 +189,8 @@ def size(tables):
     for name in ["xmbias", "xmclassgen"] + [f"xmpgen{index}" for index in range(1, 2 * DIODE_UNITS + 1)]:
         sizes[name] = unit_n
     sizes["xmcpgen"] = NMOS_HALF
-    sizes["xmsensesink"] = SENSE_SINK
+    for index in range(1, SENSE_STACKS + 1):
+        sizes["xmsensesink" if index == 1 else f"xmsensesink{index}"] = SENSE_SINK
 
     # tail, fed from the fold bias through its own unit so that tail and fold keep their ratio
     sizes["xmtaildiode"] = TAIL_DIODE
@@ -193,7 +198,8 @@ def size(tables):
 
     # small legs, the class-AB and NMOS cascode ones on a small reference of their own
     sizes["xmfgen"] = unit_n
-    sizes["xmsense"] = SENSE
+    for index in range(1, 2 * SENSE_STACKS + 1):
+        sizes["xmsense" if index == 1 else f"xmsense{index}"] = SENSE
     for name in ("xmfdiode", "xmcngen", "xmclasssrc", "xmmirrorsrc"):
         sizes[name] = PMOS_LEG
 
@@ -232,6 +238,7 @@ def size(tables):
     sizes["xmkicken"] = KICK_ENABLE
     sizes["xmkickinv"] = KICK_INVERTER
     sizes["xmkicksink"] = unit_n
+    sizes["xmkicksink2"] = unit_n
     sizes["xmmirrorsense"] = MIRROR_SENSE
     sizes["xmmirrorkick"] = MIRROR_KICK
     sizes["xmclampl"] = CLAMP

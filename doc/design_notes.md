@@ -206,11 +206,25 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 **The wake missed with 100 nF and at E = 0.** With the double layer at the set potential at release, the wake left 341 nA of recharge at the end of hold at ss_cold with 100 nF, E = 0 and +500 nA, 71 nA at tt and 63 nA at ff_hot, and 154 nA at ss_cold with 10 nF, E = 0 and −500 nA, where E rang at about 8 kHz (extracted core). The rows had run only 10 nF and 1 µF at E = +0.5 V. Three things moved charge through the double layer. The control amplifier drove CE from release with its gates tied to replicas that were still settling, so it dragged the floating cell 0.2 V down and back. The CTIA's output stage was released while its first stage was unbalanced and drove the cell 0.5 V up while the control amplifier held it, and when the control amplifier's gates were released at 4.5 µs E swung −16 mV. Through all of it Cint kept up to 0.17 V, because the standard-threshold hold switch measured 42 kΩ at VWES = 1.0 V and ss_cold, and the CTIA's output then crept back for 60 µs with WE up to 3 mV low. The charge into a 100 nF double layer returns with RΩ·Cdl = 100 µs, the length of the hold, so it is the worst case.
 
-**The fix.** The hold switch is an LVT pair, 10/0.15 and 10/0.35 µm, which conducts across the whole VWES range. The control amplifier wakes as a follower on its own output, with CE open and its input off RE, and switches to CE and RE once its ready ramp trips, about 8 µs after release at ss_cold and 5 µs at ff_hot. While CE is open no current can flow through the cell, so the two amplifiers' wake transients move only its common mode, and the first stage takes over CE in closed loop. The CTIA's fold bias must then be settled, because any drift of it after that moves the CTIA's offset and charges the double layer (+0.65 mV of E for 20 µs at ss_cold with the old bias). Its diode is four units, its start-up lets go within 3 % of the level (sink 0.59/14 µm, a 4 µm pull-down), and the PMOS cascode bias is pulled down with the fold bias, since on its 125 nA leg it starved the diode's cascode for 4 µs and left the fold bias 0.2 V low. An earlier pull-down of that bias (`xmkickcp`) was taken out because the CTIA's release then overcharged the 1 µF double layer while the control amplifier held the cell, which CE no longer does. With these, 14 of the 18 cases of the wake row are met (`wake`, extracted core).
+**The fix.** The hold switch is an LVT pair, 10/0.15 and 10/0.35 µm, which conducts across the whole VWES range. The control amplifier wakes as a follower on its own output, with CE open and its input off RE, and switches to CE and RE once its ready ramp trips, about 8 µs after release at ss_cold and 5 µs at ff_hot. While CE is open no current can flow through the cell, so the two amplifiers' wake transients move only its common mode, and the first stage takes over CE in closed loop. The CTIA's fold bias must then be settled, because any drift of it after that moves the CTIA's offset and charges the double layer (+0.65 mV of E for 20 µs at ss_cold with the old bias). Its diode is four units, its start-up lets go near the level (see the race below), and the PMOS cascode bias is pulled down with the fold bias, since on its 125 nA leg it starved the diode's cascode for 4 µs and left the fold bias 0.2 V low. An earlier pull-down of that bias (`xmkickcp`) was taken out because the CTIA's release then overcharged the 1 µF double layer while the control amplifier held the cell, which CE no longer does. With these, 14 of the 18 cases of the wake row are met (`wake`, extracted core).
 
-**What is left.** At ss_cold with 100 nF and ±500 nA the end of hold reads +22 nA, from the faradaic current that flows round the double layer while CE is open (about 4 pC in 8 µs) and from the 15 µs that both loops take to carry the faradaic current once CE is driven. At ff_hot with 1 µF it reads −21 and −27 nA, from the front end's systematic E offset in hold at 500 nA (−24 µV at E = +0.5 V, −31 µV at E = 0), which the old wake's charge had happened to cancel. The ready ramp comes earliest at ff_hot and latest at ss_cold, the opposite of where the fold bias settles last. A ready that waits for the CTIA's own bias, and a systematic offset within the 5 µV budget, are the next steps.
+**The fold bias start-up tripped on a race.** Its sense device, one 0.42/10 µm unit against a 0.59/14 µm sink, tripped at about 70 % of the level's current, some 0.1 V above the level, and only the inverter's delay carried the node down to the level before the pull-down let go. In the schematic core, whose kick node carries no wire, it let go about 30 % above the level at ss_cold and tt, the bias then crept down for 10 µs, and WE swung 0.5 V before the control amplifier took over CE (14 µs copy of the wake deck, ss_cold, tt and ff_hot, 100 nF, E = 0, +500 nA). The extracted core met the row only because about 100 fF of wire on kick delayed the inverter by about 1 µs. The sense is now three stacks of two 0.42/10 µm units against three 0.59/16 µm sinks, which trip 3 to 9 % above the level with three times the current, and the inverter's PMOS is 0.42/4 µm against two sink units, so that kickn falls once kick passes about 1 V rather than near VDDA. The schematic core now lets go 3 to 9 % above the level, and WE settles within 6 µs at all three corners instead of swinging until the take-over. The drawn core still lets go below the level, by 28, 56 and 73 mV at ss_cold, tt and ff_hot against 14, 49 and 70 mV before, because kick still carries about 117 fF of wire, and its wake figures moved little (below). The sense stacks have a row of their own, and the core is 515.9 × 357.5 µm.
 
-**Attempts that were not kept.** Each figure is the end-of-hold recharge with the extracted core, in a 200 µs copy of the wake deck, ss_cold, tt and ff_hot at 100 nF, E = 0 and +500 nA unless stated.
+**The control amplifier's systematic offset.** At ff_hot the front end held E −26 and −32 µV off at +500 nA (E = +0.5 V and 0), which alone left −22 and −27 nA at the end of hold with 1 µF. Most of it was the control amplifier's +22 µV: its LVT PMOS cascodes, 1 µm long, let the fold nodes follow the 0.37 V between their drains (mirror against gatep) by 6 mV. Alone with a 250 nA bias and no load current it read +21, +11 and −18 µV at ff_hot, tt and ss_cold, and with 2.69/2 µm cascodes −13, +3 and −11 µV. In the wake row's hold at +500 nA, E now reads +1.0 and +8.4 µV at ff_hot, −5.6 and −3.1 µV at tt and −16.6 and −13.8 µV at ss_cold (E = 0 and +0.5 V, `hold_e_offset_uv` of `wake`, extracted core), and the control loop's worst margins moved from 52.7° to 52.0° and from 49.0° to 48.3° over the supply and temperature ends. Over the whole range the offset is still outside the 5 µV budget: in the hold-offset deck with E and the current set (extracted core), E reads +1 to +32 µV at ff_hot, −17 to −5 µV at ss_cold and −6 to +6 µV at tt over ±500 nA at E = 0 and +0.5 V, against −32 to +1, −13 to +1 and −14 to −1 µV before, and −10 to +20 µV at ff_hot at E = −0.5 V. The span at ff_hot is the current dependence, about −33 µV per µA, most of it the CTIA's (about −25 µV per µA).
+
+**The ready waits for the CTIA.** The control amplifier's ready ramp ran on a timer of its own from release, 8.5 µs at ss_cold and 5 µs at ff_hot, while the CTIA holds WE about 2.5 to 4 µs after its fold bias start-up lets go at every corner. At ss_cold CE was left open 2 µs longer than needed, and the faradaic current drained the double layer meanwhile, which with 100 nF left +18.2 and +18.8 nA at the end of hold (E = 0 and +0.5 V). The CTIA's `kickn` is now a port of the core (`starting`), high in power-down and while the fold bias starts, and it holds the control amplifier's ready capacitor at zero through `xreadywait`. The capacitor is 24 µm a side instead of 33.2, so CE is driven 8.9, 6.2 and 5.1 µs after release at ss_cold, tt and ff_hot (`ce_driven_us` of `wake`, which waits for half the cell's current). The loop decks tie the amplifier's wait input to VSSA, where `kickn` sits in operation, because with the two connected the CTIA loop deck found no operating point at tt with a 10 nF kinetic cell. Every case of the wake row is met, with 11.9 nA at worst at ss_cold with 100 nF and −11.3 nA at ss_cold with 1 µF, and every case of the displaced wake (`signoff sim signoff/sadie.toml wake wake_displaced -j 4`, extracted core).
+
+**What is left.** Beyond the row's cases (+500 nA only), a 200 µs copy of the wake deck with the extracted core read, before the ready waited for the CTIA, −26.5 nA at ss_cold with 100 nF at −500 nA and +22.4 nA at ff_hot with 1 µF, −500 nA and E = +0.5 V, and with a prototype of the waiting ready (the same capacitor, the port added to the extracted netlist by hand) −25.6 and +22.2 nA. At ss_cold with 100 nF about 20 nA is the wake's own charge, of the current's sign, and about −5 nA comes from E's offset of −17 µV. The charge is the faradaic current that flows round the double layer while CE is open, and the control loop's settling to the faradaic current once CE is driven, with a time constant of about 5 µs at ss_cold (2.3 pC): the control amplifier's output stage drives the cell at an estimated gain of about 0.24 (about 37 µS into about 6.5 kΩ), so the first stage must move the output gates four times as far as CE moves, and more output current buys speed at the cost of the control loop's margin (attempt 5 below). At ff_hot E's offset follows the CTIA's current dependence and its NMOS cascode above loadr, which has 0.1 V at ff_hot's 303 nA of bias, the same cause as `crossings_ctia_headroom`. A CTIA with room for that cascode, and a control loop that settles faster within its margin, are the next steps.
+
+**Attempts on the 100 nF wake at ss_cold and on E's offset, not kept.** Each figure is the end-of-hold recharge in a 200 µs copy of the wake deck with the extracted core, at +500 nA and E = 0 (and E = +0.5 V where two are given), before the ready waited for the CTIA unless stated.
+1. The start-up sense as two 0.42/10 µm units against one 0.59/16 µm sink, with the old inverter: the schematic core was clean, but the extracted core's inverter delay took the fold bias 0.17 V below its level at ff_hot, where 100 nF read −28.1 nA. ss_cold with 100 nF read +2.3 and +3.9 nA only because the charge of that undershoot cancelled the drain.
+2. Three such sense stacks and sinks with the old inverter: 107 mV below the level at ff_hot; ss_cold 100 nF +10.8 and +11.8 nA, ff_hot 100 nF −14.2 and −10.5 nA.
+3. The ready ramp on a 27 µm capacitor instead of 33.2 µm, still timed from release, about 6 µs after it at ss_cold: ss_cold 100 nF +16.7 and +17.4 nA, but ff_hot 100 nF −119 and −113 nA, because CE was taken over before the CTIA held WE. Timed from the CTIA's start-up instead, a 24 µm capacitor is kept (above). In the prototype it drove CE at ff_hot while WE was still 4.6 mV off, so a 21.3 µm one, which gave 14.0 nA at ss_cold, was not taken.
+4. The control amplifier's output switch three times as wide: ss_cold 100 nF +18.5 and +19.8 nA, so the switch does not set the settling.
+5. Twelve output units a side instead of six: ss_cold 100 nF +16.0 and +16.4 nA, but the control loop's margin fell to 49.2° and to 45.7° over the supply and temperature ends, against 45° (`signoff sim signoff/sadie.toml control_loop ctia_loop ctia_loop_open -j 7`, extracted core). Nine units a side: +16.2 and +16.7 nA, with 50.2° and 46.1°.
+6. The CTIA's fold nodes 75 mV lower (its PMOS cascode bias shift 24 µm long instead of 16) and its NMOS cascodes 20.5/4 µm with a 1.16/4 µm replica: alone it read −5 µV at ss_cold instead of −21 µV and a third of the current dependence, but at ff_hot with 303 nA of bias the NMOS cascode above loadr kept 0.1 V and the offset at 0 nA went from 0 to −19 µV. ff_hot 1 µF read −17.8 and −12.9 nA, ff_hot 100 nF −23.7 nA, ss_cold 100 nF +19.8 and +20.1 nA.
+
+**Earlier attempts that were not kept.** Each figure is the end-of-hold recharge with the extracted core, in a 200 µs copy of the wake deck, ss_cold, tt and ff_hot at 100 nF, E = 0 and +500 nA unless stated.
 - The LVT hold switch alone: 67, 29 and 65 nA, and −2 nA for the ringing 10 nF case. It is kept as part of the fix.
 - The control amplifier's follower wake with the old CTIA and the old 4.5 µs ready: −180, −107 and +43 nA. The CTIA's own start-up then ran into a held cell.
 - The same with a ready at 8.5 µs: −74, −101 and −79 nA. E then followed the CTIA's fold bias, which reached 0.20 V against its 0.354 V level at 4 µs.
