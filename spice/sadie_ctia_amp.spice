@@ -2,7 +2,7 @@
 * Folded cascode with an LVT NMOS pair and a Monticelli class-AB output, whose floating pair keeps both
 * output devices conducting, so the output sinks and sources many times its quiescent current without
 * cutting off. Sizes from sizing/blocks/sadie_ctia_amp.py.
-.subckt sadie_ctia_amp vdda vssa inp inn out ib pd pdb kickn
+.subckt sadie_ctia_amp vdda vssa inp inn out ib pd pdb starting
 
 * bias diode, 250 nA at gm/ID 15, and its NMOS copies
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
@@ -133,8 +133,8 @@ xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 * The fold bias node carries about 26 pF of gate, which its 500 nA diode alone pulls down from VDDA in
 * tens of microseconds. Until the sense device carries more than the sink, kick stays low, kickn high, and
 * the NMOS pulls the bias node down. kick is held low in power-down, so the pull-down acts from the first
-* nanosecond after release. kickn is a port: the control amplifier does not start its ready ramp until
-* kickn falls, since the CTIA holds WE only about 2.5 us after that at every corner.
+* nanosecond after release. starting, a buffered copy of kickn, is a port: the control amplifier does not
+* start its ready ramp until it falls, since the CTIA holds WE about 2.5 to 4 us after that at every corner.
 * sense: three stacks of two 0.42/10 um units in series against three 0.59/16 um sinks (the units after the
 * first stack are at the end of the subcircuit). It trips 3 to 9% above the level (schematic core), and in
 * the drawn core, where kick carries about 100 fF of wire, the inverter's delay takes the node 11 to 67 mV
@@ -214,4 +214,11 @@ xmsense6 sensemid5 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.121
 xmsensesink2 kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=16.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 xmsensesink3 kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=16.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 xmkicksink2 kickn ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* buffer of kickn for the starting port, so that the port's wire does not slow the pull-down's release:
+* with kickn itself on the port, its 135 fF of wire took the fold bias 42 mV below its level at ss_cold
+* instead of 28 mV, and the CTIA's settling moved 0.9 pC through a 100 nF double layer after CE was driven
+xmstartbn kickb kickn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmstartbp kickb kickn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmstartn starting kickb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmstartp starting kickb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sadie_ctia_amp

@@ -99,6 +99,8 @@ KICK_ENABLE = (1.0, 0.5)
 # The inverter's PMOS is long and its sink two units, so that it switches once kick passes about 1 V
 # rather than near VDDA.
 KICK_INVERTER = (0.42, 4.0)
+# two minimum inverters buffer kickn onto the starting port, so that the port's wire stays off kickn
+START_BUFFER = (0.42, 0.15)
 
 # start-up of the load mirror: an LVT follower, let go by a sense device about 2.4 times a load unit's
 # W/L at a tenth of its current, so that it lets go near 0.7 V at tt
@@ -237,6 +239,8 @@ def size(tables):
     sizes["xmvcpkick"] = CASCODE_KICK
     sizes["xmkicken"] = KICK_ENABLE
     sizes["xmkickinv"] = KICK_INVERTER
+    for name in ("xmstartbn", "xmstartbp", "xmstartn", "xmstartp"):
+        sizes[name] = START_BUFFER
     sizes["xmkicksink"] = unit_n
     sizes["xmkicksink2"] = unit_n
     sizes["xmmirrorsense"] = MIRROR_SENSE
