@@ -241,12 +241,12 @@ are missed.
    * - D2
      - The binding wake missed at ss_cold with 1 µF and the displaced wake at tt; the bench drained the double layer for 10 µs before release.
      - high
-     - In part. The wake benches release 10 ns into the run with the double layer at the set potential, and print when WE and CE first carry half of the cell's current for a microsecond, the wake charge and E in the last hold cycle. See W1 for the row over the cell range. E holds 10 to 31 µV off the set potential in hold against the plan's 5 µV, and the displaced wake misses at 1 µF (listed).
+     - In part. The wake benches release 10 ns into the run with the double layer at the set potential, and print when WE and CE first carry half of the cell's current for a microsecond, the wake charge and E in the last hold cycle. See W1 for the row over the cell range. E holds −17 to +8 µV off the set potential in hold at +500 nA against the plan's 5 µV (listed), and the displaced wake is met at every corner.
      - ``wake`` and ``wake_displaced`` at every corner (extracted core); ``make couplings``.
    * - W1
      - Wake at 100 nF and E = 0: up to 341 nA of recharge at the end of hold against 18 nA.
      - high
-     - LVT hold switch, CE open until the control amplifier's follower takes over, faster fold bias. 14 of 18 cases met; ss_cold 100 nF ±500 nA and ff_hot 1 µF still miss (listed).
+     - LVT hold switch; CE open until the control amplifier's follower takes over once the CTIA's fold bias has started; start-up that trips near its level. 18 of 18 cases met; −500 nA beyond the row still misses (listed).
      - ``wake`` (18 cases), ``density_from_sleep``.
    * - L2
      - The wake bench drained the double layer for 10 µs before release, which the specification does not ask for.

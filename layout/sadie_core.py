@@ -476,9 +476,16 @@ class Row:
 
 # Spines
 
+# Ports whose spines are placed after every other spine, wherever a column is free from the bottom edge to
+# their highest row, so that adding one does not move the spines of the others. The CTIA's starting port
+# in the first column after ib_ref moved most spines and the routing's couplings, and the core's offset
+# current at tt went from -0.02 to -1.17 nA (offset_short deck without mismatch, extracted core).
+LATE_PORTS = {"starting"}
+
+
 def port_columns(ports):
     columns, column = {}, 1
-    for net in ports:
+    for net in [net for net in ports if net not in LATE_PORTS]:
         wide = net in RAIL.values()
         columns[net] = (column, wide)
         column += 3 if wide else 2
@@ -511,10 +518,11 @@ def assign_spines(rows, ports, extra):
         take(column, -1, max(rows_of.get(net, {0})), wide)
         spines[net] = column * SPINE_PITCH + (SPINE_PITCH / 2 if wide else 0)
 
-    # place the other spines near the median of their terminals
-    for net in sorted(set(wanted) - set(ports)):
+    # place the other spines near the median of their terminals, the late ports last from the bottom edge
+    late = [net for net in ports if net in LATE_PORTS]
+    for net in sorted(set(wanted) - set(ports)) + late:
         found = rows_of[net]
-        low, high = min(found), max(found)
+        low, high = (-1 if net in late else min(found)), max(found)
         xs = [x for index in found for n, x, _, _, _ in rows[index].terminals if n == net]
         target = int(round(sorted(xs)[len(xs) // 2] / SPINE_PITCH))
         for step in range(0, 1000):

@@ -214,6 +214,8 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 **The ready waits for the CTIA.** The control amplifier's ready ramp ran on a timer of its own from release, 8.5 µs at ss_cold and 5 µs at ff_hot, while the CTIA holds WE about 2.5 to 4 µs after its fold bias start-up lets go at every corner. At ss_cold CE was left open 2 µs longer than needed, and the faradaic current drained the double layer meanwhile, which with 100 nF left +18.2 and +18.8 nA at the end of hold (E = 0 and +0.5 V). The CTIA's `kickn`, buffered by two minimum inverters, is now a port of the core (`starting`), high in power-down and while the fold bias starts, and it holds the control amplifier's ready capacitor at zero through `xreadywait`. Unbuffered, the port's 135 fF of wire slowed `kickn`, the fold bias fell 42 mV below its level at ss_cold instead of 28 mV, and the CTIA's settling after CE was driven moved about 0.9 pC through a 100 nF double layer, of the same sign at either current: +11.1 and −29.5 nA at ±500 nA at ss_cold with 100 nF, against +14.7 and −25.5 nA with the buffer (200 µs copy of the wake deck, extracted core). The capacitor is 24 µm a side instead of 33.2, so CE is driven 8.9, 6.2 and 5.1 µs after release at ss_cold, tt and ff_hot (`ce_driven_us` of `wake`, which waits for half the cell's current). The loop decks tie the amplifier's wait input to VSSA, where `kickn` sits in operation, because with the two connected the CTIA loop deck found no operating point at tt with a 10 nF kinetic cell. Every case of the wake row is met, with 11.9 nA at worst at ss_cold with 100 nF and −11.3 nA at ss_cold with 1 µF, and every case of the displaced wake (`signoff sim signoff/sadie.toml wake wake_displaced -j 4`, extracted core).
 
+**A new core port moved the routing and the offset current.** With `starting` taking the first pin column after `ib_ref`, the layout script moved most other spines, and the core alone read an offset current of −1.23 nA at ff_hot (`offset`) and −2.65 nA at 3σ over 10 samples at tt (`offset_short`, mean −1.6 nA), against 0.11 and −0.97 nA before (clean-clone `.ci/run` at 77b7d6d, extracted core). Without mismatch the tt figure went from −0.02 to −1.17 nA; taking the new 24 fF between the steering gates `gnwe` and `gndump` out of the netlist brought back only 0.13 nA of it, and the port's own couplings none, so the cause lies in the many moved spines and was not traced further. The port's spine is now placed after all the others, from the bottom edge wherever a column is free, so that the other spines keep their places, and the tt figure reads −0.02 nA again. With that drawing `offset` reads 0.11 nA at ff_hot, but `reference_offset_current` reads −2.03 nA at 3σ over its 10 samples (σ 0.63 nA, mean −0.15 nA) and −1.87 nA over 30 (σ 0.60 nA), against σ 0.28 nA over 10 samples of the drawing at 5c23436 (`signoff sim signoff/sadie.toml offset_short`, extracted core). The reference pair is unchanged, but each redrawing reorders the extracted netlist and with it every device's mismatch draw, so the two drawings are judged on different samples; why this drawing's spread is twice the last one's was not traced, and the row is listed.
+
 **What is left.** Beyond the row's cases (+500 nA only), a 200 µs copy of the wake deck with the extracted core read, before the ready waited for the CTIA, −26.5 nA at ss_cold with 100 nF at −500 nA and +22.4 nA at ff_hot with 1 µF, −500 nA and E = +0.5 V, and with a prototype of the waiting ready (the same capacitor, the port added to the extracted netlist by hand) −25.6 and +22.2 nA. At ss_cold with 100 nF about 20 nA is the wake's own charge, of the current's sign, and about −5 nA comes from E's offset of −17 µV. The charge is the faradaic current that flows round the double layer while CE is open, and the control loop's settling to the faradaic current once CE is driven, with a time constant of about 5 µs at ss_cold (2.3 pC): the control amplifier's output stage drives the cell at an estimated gain of about 0.24 (about 37 µS into about 6.5 kΩ), so the first stage must move the output gates four times as far as CE moves, and more output current buys speed at the cost of the control loop's margin (attempt 5 below). At ff_hot E's offset follows the CTIA's current dependence and its NMOS cascode above loadr, which has 0.1 V at ff_hot's 303 nA of bias, the same cause as `crossings_ctia_headroom`. A CTIA with room for that cascode, and a control loop that settles faster within its margin, are the next steps.
 
 **Attempts on the 100 nF wake at ss_cold and on E's offset, not kept.** Each figure is the end-of-hold recharge in a 200 µs copy of the wake deck with the extracted core, at +500 nA and E = 0 (and E = +0.5 V where two are given), before the ready waited for the CTIA unless stated.
