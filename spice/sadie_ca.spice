@@ -108,9 +108,9 @@ xoffcasn casn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xoffgn gaten pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wake delay
-* A bias copy charges 1.2 pF once the CTIA's fold bias has started (wait low), so CE is driven about 6.9 us
-* after release at ss_cold, 5.7 us at tt and 4.6 us at ff_hot, 2.5 to 4 us after wait falls, once the CTIA
-* holds WE. On a timer of its own from release the ramp came 8.5 us after release at ss_cold and 5 us at
+* A bias copy charges 1.2 pF once the CTIA's fold bias has started (wait low), so the ready trips about
+* 6.9 us after release at ss_cold, 5.7 us at tt and 4.6 us at ff_hot, 2.5 to 4 us after wait falls, once
+* the CTIA holds WE. On a timer of its own from release the ramp came 8.5 us after release at ss_cold and 5 us at
 * ff_hot, the opposite of where the CTIA settles last, and the faradaic current drained the 100 nF double
 * layer for 3.5 us longer than needed at ss_cold.
 xreadysrc ready biasp vdda vdda sky130_fd_pr__pfet_01v8 w=1.07 l=8.00 ad=0.3103 as=0.3103 pd=2.72 ps=2.72

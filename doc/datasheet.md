@@ -33,12 +33,12 @@ The macro sleeps with the bias, both amplifiers, the reference pair and the comp
 | Step | CLK edges | What happens |
 |---|---|---|
 | Request | 2 to 3 | START is synchronised and its rising edge taken |
-| Wake | 1 | `pd` falls; the bias, the amplifiers and the reference start, and CE stays open until the control amplifier, which wakes as a follower on its own output, takes it over 5 to 13 µs later |
+| Wake | 1 | `pd` falls; the bias, the amplifiers and the reference start, and CE stays open until the control amplifier, which wakes as a follower on its own output, takes it over once the CTIA's fold bias has started, about 4.6 to 6.9 µs later |
 | Settle | SETTLE (at least 12) | `hold` is high, the hold switch shorts Cint and the CTIA buffers VWES onto WE |
 | Count | WINDOW | `hold` falls, the comparator is clocked on every CLK edge and each decision is counted one edge later |
 | Finish | 1 | READY rises, `pd` and `hold` rise, COUNT holds its value |
 
-SETTLE values below 12 are raised to 12. A SETTLE of 12 lets the cell settle after a short sleep with a double layer of 10 nF at every corner, and from 100 nF to 1 µF except at ±500 nA with 100 nF at ss_cold and with 1 µF at ff_hot, where the wake itself leaves 21 to 27 nA of recharge at the end of hold even with no sleep (see the wake-up row below). After a long sleep the double layer has lost charge to the faradaic current, and that charge flows back through RΩ·Cdl into the count unless the settling wait covers it. The table gives the SETTLE that keeps this error within 0.2% of full scale for a 200-cycle count at 500 nA. It is computed from the cell model by `python3 -m sadie.settle_wait`. Its figures cover only the charge that the cell loses while asleep, not the charge that the wake itself moves.
+SETTLE values below 12 are raised to 12. A SETTLE of 12 lets the cell settle after a short sleep with a double layer of 10 nF at every corner, and from 100 nF to 1 µF at +500 nA. At −500 nA the wake itself leaves −24.9 nA of recharge at the end of hold with 100 nF at ss_cold and +22.1 nA with 1 µF at ff_hot and E = +0.5 V, even with no sleep (see the wake-up row below). After a long sleep the double layer has lost charge to the faradaic current, and that charge flows back through RΩ·Cdl into the count unless the settling wait covers it. The table gives the SETTLE that keeps this error within 0.2% of full scale for a 200-cycle count at 500 nA. It is computed from the cell model by `python3 -m sadie.settle_wait`. Its figures cover only the charge that the cell loses while asleep, not the charge that the wake itself moves.
 
 | Cdl | 1 ms sleep | 10 ms sleep | 100 ms sleep | 1 s sleep |
 |---|---|---|---|---|
@@ -46,33 +46,33 @@ SETTLE values below 12 are raised to 12. A SETTLE of 12 lets the cell settle aft
 | 100 nF | 47 | 70 | 93 | 116 |
 | 1 µF | 451 | 681 | 911 | 1141 |
 
-While `hold` is high the cycle means of E stay within about 0.03 mV of the set potential at tt, and they end the hold 11 to 14 µV below it. Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve), and with 10 nF E ramps back by about 0.5 mV between packets.
+While `hold` is high the cycle means of E stay within about 0.03 mV of the set potential at tt, and they end the hold 3 to 6 µV below it (`hold_e_offset_uv` of `wake` at tt). Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve), and with 10 nF E ramps back by about 0.5 mV between packets.
 
 ![Cycle means of E after power-down release at tt](wake_tt.png)
 
-The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of `signoff run` at commit ec90d38 with the core extracted.
+The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the clean-clone `.ci/run` at commit 99991e8 with the core extracted.
 
 ## Electrical characteristics
 
-Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the committed trim code 15. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the sign-off run of `signoff/sadie.toml`. The benches marked (x) hold the extracted core, the others the schematic.
+Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the committed trim code 15. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the sign-off run of `signoff/sadie.toml` in the clean-clone `.ci/run` at commit 99991e8. The benches marked (x) hold the extracted core, the others the schematic.
 
 | Parameter | Condition | Value | Limit | Bench, corner |
 |---|---|---|---|---|
-| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.052 mV | ≤ 2 mV | `potential` (x), ff_hot |
+| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.055 mV | ≤ 2 mV | `potential` (x), ff_hot |
 | Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF, converting from a settled hold, without a wake | 0.17 % of full scale | ≤ 1.5 % | `density` (x), ff_hot |
 | Input offset current | 100 cycles at zero input, Cint measured in the run | 0.11 nA | ≤ 2 nA | `offset` (x), ff_hot |
-| Wake-up to the first valid bit | E = 0 and +0.5 V, +500 nA, Cdl = 10 nF, 100 nF and 1 µF, released with the double layer at the set potential | 130 µs in 14 of 18 cases; no valid bit at ss_cold with 100 nF (+21.8 and +22.2 nA of recharge at the end of hold against 18 nA) and at ff_hot with 1 µF (−26.6 and −21.0 nA), unmet. In a 200 µs copy of the deck, 10 nF at E = 0 and −500 nA reads 0.0 nA and 100 nF at E = −0.5 V and −500 nA −21.8 nA at ss_cold | ≤ 200 µs | `wake` (x), every corner |
-| Power-down current of VDDA | CLK running, IREF source counted | 20.9 nA | ≤ 50 nA | `sleep` (x), ff_hot |
-| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 22.5 µA | ≤ 30 µA | `supply` (x), tt |
-| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 52.7° | ≥ 45° | `control_loop`, ff_hot |
-| CTIA loop phase margin | same cases | 49.9° | ≥ 45° | `ctia_loop`, ss_cold |
+| Wake-up to the first valid bit | E = 0 and +0.5 V, +500 nA, Cdl = 10 nF, 100 nF and 1 µF, released with the double layer at the set potential | 130 µs in all 18 cases, with +15.6 nA of recharge at the end of hold at worst (ss_cold, 100 nF) against 18 nA. In a 200 µs copy of the deck at ss_cold, 10 nF at E = 0 and −500 nA reads 0.0 nA, but 100 nF at E = 0 and −500 nA reads −24.9 nA, and at ff_hot 1 µF at E = +0.5 V and −500 nA +22.1 nA, beyond 18 nA | ≤ 200 µs | `wake` (x), every corner |
+| Power-down current of VDDA | CLK running, IREF source counted | 22.8 nA | ≤ 50 nA | `sleep` (x), ff_hot |
+| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 22.6 µA | ≤ 30 µA | `supply` (x), tt |
+| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 52.0° | ≥ 45° | `control_loop`, ff_hot |
+| CTIA loop phase margin | same cases | 49.8° | ≥ 45° | `ctia_loop`, ss_cold |
 | CTIA loop phase margin with WE open | hold and integrate, VWES 0.75 to 1.25 V, also at 1.7 and 1.9 V and 0 and 70 °C of each corner | 50.2° | ≥ 45° (own row) | `ctia_loop_open`, ff, 1.7 V, 70 °C |
 | Bias start-up | after `pd` release and after a 1 ms supply ramp | 0.48 µs | ≤ 100 µs | `bias_start`, ss_cold |
-| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 0.67 % of full scale | ≤ 1.5 % | `system` (x), ff_hot |
-| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 130 µs with 10 nF, and with 1 µF at tt and ss_cold; no valid bit at ff_hot with 1 µF (−20.4 nA of recharge at the end of hold against 18 nA), unmet | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
+| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 1.17 % of full scale (169 of 200) | ≤ 1.5 % | `system` (x), ff_hot |
+| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 130 µs at every corner | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
 | Conversion from sleep | E = 0, 0 nA, Cdl = 150 nF, SETTLE = 12, 200 cycles counted from `pd` release | 0.50 % of full scale (101 of 200) | ≤ 1.5 % (own row) | `density_wake` (x), ss_cold |
 | Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale (first), 0.46 % (second) | ≤ 1.5 % | `sequence_first` and `sequence` (x), tt |
-| Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |
+| Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.26 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |
 | CTIA input-pair headroom | VWES 0.75 to 1.25 V | 775 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
 | Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.075 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |
 | Source current at E = +0.5 V against E = 0 | | 0.067 % | ≤ 0.1 % (own row) | `ref_compliance`, ss_cold |
@@ -87,17 +87,17 @@ Each figure comes from fixed-seed mismatch samples at tt in the same run.
 
 | Parameter | Value | Limit | Bench |
 |---|---|---|---|
-| Untrimmed potential offset of the whole front end in hold, 3σ of 30 samples | 3.13 mV, unmet | ≤ 2 mV (own row) | `hold_offset` (x) |
+| Untrimmed potential offset of the whole front end in hold, 3σ of 30 samples | 3.24 mV, unmet | ≤ 2 mV (own row) | `hold_offset` (x) |
 | CTIA offset, σ of 30 samples | 0.339 mV | ≤ 0.38 mV (own row) | `ctia_offset` |
-| Control-amplifier offset, σ of 30 samples | 1.25 mV | ≤ 1.5 mV (stretch) | `ca_offset` |
-| Offset current, (source − sink)/2, 3σ of 10 samples | 0.97 nA | ≤ 2 nA (own row) | `offset_short` (x) |
-| Untrimmed potential offset of the whole front end, σ of 30 samples | 1.00 mV (mean 0.14 mV) | | `hold_offset` (x) |
-| Offset current, σ of 10 samples | 0.28 nA (mean −0.12 nA) | | `offset_short` (x) |
+| Control-amplifier offset, σ of 30 samples | 1.26 mV | ≤ 1.5 mV (stretch) | `ca_offset` |
+| Offset current, (source − sink)/2, 3σ of 10 samples | −2.03 nA, unmet (listed) | ≤ 2 nA (own row) | `offset_short` (x) |
+| Untrimmed potential offset of the whole front end, σ of 30 samples | 1.00 mV (mean 0.14 mV), at 5c23436 with other draws | | `hold_offset` (x) |
+| Offset current, σ of 10 samples | 0.63 nA (mean −0.15 nA) | | `offset_short` (x) |
 | Trim residual at each sample's own code, worst of 30 | 0.24 % | ≤ 0.3 % (own row) | `trim_reach` |
 
-The core's area is 187,330 µm² (524.0 × 357.5 µm), as `signoff` reports it for the drawn layout.
+The core's area is 185,890 µm² (520.0 × 357.5 µm), as `signoff` reports it for the drawn layout.
 
-With a 1 µF cell that starts 0.6 V off its set point the front end gives a valid first bit at 130 µs at tt and ss_cold, but at ff_hot it leaves 20.4 nA of recharge current at the end of hold against the 18 nA that a valid first bit allows, from the front end's systematic E offset in hold there. That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF you should allow a longer SETTLE than the table gives.
+With a 1 µF cell that starts 0.6 V off its set point the front end gives a valid first bit at 130 µs at every corner, with at most 8.1 nA of recharge at the end of hold (ss_cold). That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF a longer SETTLE than the table gives keeps it out of the count.
 
 ## Noise and dynamic range
 

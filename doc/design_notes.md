@@ -212,7 +212,7 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 **The control amplifier's systematic offset.** At ff_hot the front end held E −26 and −32 µV off at +500 nA (E = +0.5 V and 0), which alone left −22 and −27 nA at the end of hold with 1 µF. Most of it was the control amplifier's +22 µV: its LVT PMOS cascodes, 1 µm long, let the fold nodes follow the 0.37 V between their drains (mirror against gatep) by 6 mV. Alone with a 250 nA bias and no load current it read +21, +11 and −18 µV at ff_hot, tt and ss_cold, and with 2.69/2 µm cascodes −13, +3 and −11 µV. In the wake row's hold at +500 nA, E now reads +1.0 and +8.4 µV at ff_hot, −5.6 and −3.1 µV at tt and −16.6 and −13.8 µV at ss_cold (E = 0 and +0.5 V, `hold_e_offset_uv` of `wake`, extracted core), and the control loop's worst margins moved from 52.7° to 52.0° and from 49.0° to 48.3° over the supply and temperature ends. Over the whole range the offset is still outside the 5 µV budget: in the hold-offset deck with E and the current set (extracted core), E reads +1 to +32 µV at ff_hot, −17 to −5 µV at ss_cold and −6 to +6 µV at tt over ±500 nA at E = 0 and +0.5 V, against −32 to +1, −13 to +1 and −14 to −1 µV before, and −10 to +20 µV at ff_hot at E = −0.5 V. The span at ff_hot is the current dependence, about −33 µV per µA, most of it the CTIA's (about −25 µV per µA).
 
-**The ready waits for the CTIA.** The control amplifier's ready ramp ran on a timer of its own from release, 8.5 µs at ss_cold and 5 µs at ff_hot, while the CTIA holds WE about 2.5 to 4 µs after its fold bias start-up lets go at every corner. At ss_cold CE was left open 2 µs longer than needed, and the faradaic current drained the double layer meanwhile, which with 100 nF left +18.2 and +18.8 nA at the end of hold (E = 0 and +0.5 V). The CTIA's `kickn`, buffered by two minimum inverters, is now a port of the core (`starting`), high in power-down and while the fold bias starts, and it holds the control amplifier's ready capacitor at zero through `xreadywait`. Unbuffered, the port's 135 fF of wire slowed `kickn`, the fold bias fell 42 mV below its level at ss_cold instead of 28 mV, and the CTIA's settling after CE was driven moved about 0.9 pC through a 100 nF double layer, of the same sign at either current: +11.1 and −29.5 nA at ±500 nA at ss_cold with 100 nF, against +14.7 and −25.5 nA with the buffer (200 µs copy of the wake deck, extracted core). The capacitor is 24 µm a side instead of 33.2, so CE is driven 8.9, 6.2 and 5.1 µs after release at ss_cold, tt and ff_hot (`ce_driven_us` of `wake`, which waits for half the cell's current). The loop decks tie the amplifier's wait input to VSSA, where `kickn` sits in operation, because with the two connected the CTIA loop deck found no operating point at tt with a 10 nF kinetic cell. Every case of the wake row is met, with 11.9 nA at worst at ss_cold with 100 nF and −11.3 nA at ss_cold with 1 µF, and every case of the displaced wake (`signoff sim signoff/sadie.toml wake wake_displaced -j 4`, extracted core).
+**The ready waits for the CTIA.** The control amplifier's ready ramp ran on a timer of its own from release, 8.5 µs at ss_cold and 5 µs at ff_hot, while the CTIA holds WE about 2.5 to 4 µs after its fold bias start-up lets go at every corner. At ss_cold CE was left open 2 µs longer than needed, and the faradaic current drained the double layer meanwhile, which with 100 nF left +18.2 and +18.8 nA at the end of hold (E = 0 and +0.5 V). The CTIA's `kickn`, buffered by two minimum inverters, is now a port of the core (`starting`), high in power-down and while the fold bias starts, and it holds the control amplifier's ready capacitor at zero through `xreadywait`. Unbuffered, the port's 135 fF of wire slowed `kickn`, the fold bias fell 42 mV below its level at ss_cold instead of 28 mV, and the CTIA's settling after CE was driven moved about 0.9 pC through a 100 nF double layer, of the same sign at either current: +11.1 and −29.5 nA at ±500 nA at ss_cold with 100 nF, against +14.7 and −25.5 nA with the buffer (200 µs copy of the wake deck, extracted core). The capacitor is 24 µm a side instead of 33.2, so the ready trips about 6.9, 5.7 and 4.6 µs after release at ss_cold, tt and ff_hot, and CE carries half the cell's current 8.4 to 10.3, 6.2 to 6.4 and 5.2 to 5.5 µs after it (`ce_driven_us` of `wake`). The loop decks tie the amplifier's wait input to VSSA, where `kickn` sits in operation, because with the two connected the CTIA loop deck found no operating point at tt with a 10 nF kinetic cell. Every case of the wake row is met, with +15.6 nA at worst at ss_cold with 100 nF and −10.4 nA at ss_cold with 1 µF, and every case of the displaced wake (clean-clone `.ci/run` at 99991e8, extracted core).
 
 **A new core port moved the routing and the offset current.** With `starting` taking the first pin column after `ib_ref`, the layout script moved most other spines, and the core alone read an offset current of −1.23 nA at ff_hot (`offset`) and −2.65 nA at 3σ over 10 samples at tt (`offset_short`, mean −1.6 nA), against 0.11 and −0.97 nA before (clean-clone `.ci/run` at 77b7d6d, extracted core). Without mismatch the tt figure went from −0.02 to −1.17 nA; taking the new 24 fF between the steering gates `gnwe` and `gndump` out of the netlist brought back only 0.13 nA of it, and the port's own couplings none, so the cause lies in the many moved spines and was not traced further. The port's spine is now placed after all the others, from the bottom edge wherever a column is free, so that the other spines keep their places, and the tt figure reads −0.02 nA again. With that drawing `offset` reads 0.11 nA at ff_hot, but `reference_offset_current` reads −2.03 nA at 3σ over its 10 samples (σ 0.63 nA, mean −0.15 nA) and −1.87 nA over 30 (σ 0.60 nA), against σ 0.28 nA over 10 samples of the drawing at 5c23436 (`signoff sim signoff/sadie.toml offset_short`, extracted core). The reference pair is unchanged, but each redrawing reorders the extracted netlist and with it every device's mismatch draw, so the two drawings are judged on different samples; why this drawing's spread is twice the last one's was not traced, and the row is listed.
 
