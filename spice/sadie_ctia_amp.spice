@@ -137,8 +137,8 @@ xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 * start its ready ramp until it falls, since the CTIA holds WE about 2.5 to 4 us after that at every corner.
 * sense: three stacks of two 0.42/10 um units in series against three 0.59/16 um sinks (the units after the
 * first stack are at the end of the subcircuit). It trips 3 to 9% above the level (schematic core), and in
-* the drawn core, where kick carries about 100 fF of wire, the inverter's delay takes the node 11 to 67 mV
-* below its level before the pull-down lets go. One 0.42/10 um unit against a 0.59/14 um sink tripped
+* the drawn core, where kick carries about 117 fF of wire, the inverter's delay takes the node 28 to 74 mV
+* below its level before the pull-down lets go (ss_cold to ff_hot). One 0.42/10 um unit against a 0.59/14 um sink tripped
 * about 30% above the level in the schematic, where the bias then crept down for 10 us while WE swung
 * 0.5 V, and the drawn core's delay alone brought it near the level.
 xmsense kick vbp sensemid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,8 +9,8 @@ WMIN = 0.42
 SWITCH = (0.42, 0.15)
 SLOW_INVERTER = (0.42, 2.0)
 SHIFT = (0.42, 16.0)
-SWITCHES = ["xoffib", "xoffbp", "xoffcp", "xoffcl", "xoffcn", "xoffgp", "xoffgn", "xoffready", "xreadywait", "xoffcasn",
-            "xbufn", "xbufp"]
+SWITCHES = ["xoffib", "xoffbp", "xoffcp", "xoffcl", "xoffcn", "xoffgp", "xoffgn", "xoffready", "xreadywait",
+            "xoffcasn", "xbufn", "xbufp"]
 # follower switches of the wake: LVT so that they conduct across the whole set-voltage range, the output
 # switch wider because it carries the cell current in series with the counter electrode
 WAKE_OUTPUT_N = (4.0, 0.15)

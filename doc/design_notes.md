@@ -208,7 +208,7 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 **The fix.** The hold switch is an LVT pair, 10/0.15 and 10/0.35 µm, which conducts across the whole VWES range. The control amplifier wakes as a follower on its own output, with CE open and its input off RE, and switches to CE and RE once its ready ramp trips, about 8 µs after release at ss_cold and 5 µs at ff_hot. While CE is open no current can flow through the cell, so the two amplifiers' wake transients move only its common mode, and the first stage takes over CE in closed loop. The CTIA's fold bias must then be settled, because any drift of it after that moves the CTIA's offset and charges the double layer (+0.65 mV of E for 20 µs at ss_cold with the old bias). Its diode is four units, its start-up lets go near the level (see the race below), and the PMOS cascode bias is pulled down with the fold bias, since on its 125 nA leg it starved the diode's cascode for 4 µs and left the fold bias 0.2 V low. An earlier pull-down of that bias (`xmkickcp`) was taken out because the CTIA's release then overcharged the 1 µF double layer while the control amplifier held the cell, which CE no longer does. With these, 14 of the 18 cases of the wake row are met (`wake`, extracted core).
 
-**The fold bias start-up tripped on a race.** Its sense device, one 0.42/10 µm unit against a 0.59/14 µm sink, tripped at about 70 % of the level's current, some 0.1 V above the level, and only the inverter's delay carried the node down to the level before the pull-down let go. In the schematic core, whose kick node carries no wire, it let go about 30 % above the level at ss_cold and tt, the bias then crept down for 10 µs, and WE swung 0.5 V before the control amplifier took over CE (14 µs copy of the wake deck, ss_cold, tt and ff_hot, 100 nF, E = 0, +500 nA). The extracted core met the row only because about 100 fF of wire on kick delayed the inverter by about 1 µs. The sense is now three stacks of two 0.42/10 µm units against three 0.59/16 µm sinks, which trip 3 to 9 % above the level with three times the current, and the inverter's PMOS is 0.42/4 µm against two sink units, so that kickn falls once kick passes about 1 V rather than near VDDA. The schematic core now lets go 3 to 9 % above the level, and WE settles within 6 µs at all three corners instead of swinging until the take-over. The drawn core still lets go below the level, by 28, 56 and 73 mV at ss_cold, tt and ff_hot against 14, 49 and 70 mV before, because kick still carries about 117 fF of wire, and its wake figures moved little (below). The sense stacks have a row of their own, and the core is 515.9 × 358.7 µm.
+**The fold bias start-up tripped on a race.** Its sense device, one 0.42/10 µm unit against a 0.59/14 µm sink, tripped at about 70 % of the level's current, some 0.1 V above the level, and only the inverter's delay carried the node down to the level before the pull-down let go. In the schematic core, whose kick node carries no wire, it let go about 30 % above the level at ss_cold and tt, the bias then crept down for 10 µs, and WE swung 0.5 V before the control amplifier took over CE (14 µs copy of the wake deck, ss_cold, tt and ff_hot, 100 nF, E = 0, +500 nA). The extracted core met the row only because about 100 fF of wire on kick delayed the inverter by about 1 µs. The sense is now three stacks of two 0.42/10 µm units against three 0.59/16 µm sinks, which trip 3 to 9 % above the level with three times the current, and the inverter's PMOS is 0.42/4 µm against two sink units, so that kickn falls once kick passes about 1 V rather than near VDDA. The schematic core now lets go 3 to 9 % above the level, and WE settles within 6 µs at all three corners instead of swinging until the take-over. The drawn core still lets go below the level, by 28, 56 and 74 mV at ss_cold, tt and ff_hot in the drawing of 99991e8 against 14, 49 and 70 mV before, because kick still carries about 117 fF of wire, and its wake figures moved little (below). The sense stacks have a row of their own, and the core is 515.9 × 358.7 µm.
 
 **The control amplifier's systematic offset.** At ff_hot the front end held E −26 and −32 µV off at +500 nA (E = +0.5 V and 0), which alone left −22 and −27 nA at the end of hold with 1 µF. Most of it was the control amplifier's +22 µV: its LVT PMOS cascodes, 1 µm long, let the fold nodes follow the 0.37 V between their drains (mirror against gatep) by 6 mV. Alone with a 250 nA bias and no load current it read +21, +11 and −18 µV at ff_hot, tt and ss_cold, and with 2.69/2 µm cascodes −13, +3 and −11 µV. In the wake row's hold at +500 nA, E now reads +1.0 and +8.4 µV at ff_hot, −5.6 and −3.1 µV at tt and −16.6 and −13.8 µV at ss_cold (E = 0 and +0.5 V, `hold_e_offset_uv` of `wake`, extracted core), and the control loop's worst margins moved from 52.7° to 52.0° and from 49.0° to 48.3° over the supply and temperature ends. Over the whole range the offset is still outside the 5 µV budget: in the hold-offset deck with E and the current set (extracted core), E reads +1 to +32 µV at ff_hot, −17 to −5 µV at ss_cold and −6 to +6 µV at tt over ±500 nA at E = 0 and +0.5 V, against −32 to +1, −13 to +1 and −14 to −1 µV before, and −10 to +20 µV at ff_hot at E = −0.5 V. The span at ff_hot is the current dependence, about −33 µV per µA, most of it the CTIA's (about −25 µV per µA).
 
