@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sadie_seq.vvp build/cosim/sadie_seq_settle118.vvp build/cosim/sadie_seq_settle681.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset seq-bench flow crossings sequence-1u mismatch-wake layout layout-plot sequence-state linearity trim-spread couplings
+.PHONY: all build tables mismatch cosim test signoff check conversion trim sizes reset seq-bench flow crossings sequence-1u mismatch-wake wake-settle layout layout-plot sequence-state linearity trim-spread couplings
 
 all: build
 
@@ -71,6 +71,19 @@ sequence-1u: cosim
 
 mismatch-wake: build
 	signoff sim targets/records.toml wake_own_hold --corner ss_cold --samples 5 -j 5 --out build/mismatch_wake
+
+# the shortest SETTLE that gives a valid first bit from the part's own hold, 10 nF to 1 uF, +-500 nA,
+# E = -0.5, 0 and +0.5 V, at each corner's own supply and temperature, and at 1.9 V and 70 C
+WAKE_SETTLE_AT := --at cdl=10n,100n,1u --at i=-500n,500n --at e=-0.5,0,0.5
+# signoff sim exits non-zero when wake_recharge_hot misses, so each run's status is left to the summary,
+# which fails on any run folder without its settle lines
+wake-settle: build
+	-signoff sim $(CONFIG) wake_hot --corner ss_cold --at vdd=1.7 --at vdd_dig=1.7 --at temp=0 $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/ss_cold
+	-signoff sim $(CONFIG) wake_hot --corner tt --at vdd=1.8 --at vdd_dig=1.8 --at temp=27 $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/tt
+	-signoff sim $(CONFIG) wake_hot --corner ff_hot $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/ff_hot
+	-signoff sim $(CONFIG) wake_hot --corner ss_cold $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/ss_1v9_70c
+	-signoff sim $(CONFIG) wake_hot --corner tt $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/tt_1v9_70c
+	$(PYTHON) -m sadie.wake_settle build/wake_settle
 
 # core layout from the block netlists, written to build/layout
 layout:

@@ -248,6 +248,16 @@ are missed.
      - high
      - LVT hold switch; CE open until the control amplifier's follower takes over once the CTIA's fold bias has started; start-up that trips near its level. 18 of 18 cases met; −500 nA beyond the row still misses (listed).
      - ``wake`` (18 cases), ``density_from_sleep``.
+   * - W2
+     - Own-hold wake, ss, 1.9 V, 70 °C, 100 nF, −500 nA: −20.3 nA at SETTLE 19.
+     - medium
+     - Open: start-up repairs met it but broke the +500 nA wake row or worsened ``wake_range``.
+     - ``wake_recharge_hot``.
+   * - W3
+     - The datasheet gave SETTLE 12 for 100 nF after a short sleep.
+     - low
+     - SETTLE 15 from the own hold point, every corner.
+     - ``make wake-settle``.
    * - L2
      - The wake bench drained the double layer for 10 µs before release, which the specification does not ask for.
      - medium

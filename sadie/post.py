@@ -120,6 +120,13 @@ def first_driven(time, current, target, release, hold=1e-6, step=10e-9):
 
 
 def wake():
+    traces, means, edges, release, hold_fall, hold_we, hold_far = wake_hold_end()
+    time_to_valid = settle.wake_time(means, edges[:-1], hold_fall, traces["v(eset)"][0], release, hold_we, hold_far)
+    say("time_us", 1e6 * time_to_valid)
+
+
+def wake_hold_end():
+    """Figures of a wake run up to the end of hold, and what the wake time is found from"""
     names = ["time", "v(we)", "v(re)", "v(clk_ref)", "v(pd_drv)", "v(hold_drv)", "v(eset)",
              "i(v.xb.xcell.vfar)", "i(v.xb.vwe)", "v(ce)"]
     traces = raw.read(run_dir() / "wake.raw", names)
@@ -152,8 +159,15 @@ def wake():
     say("wake_charge_pc", 1e12 * charge)
     hold_e = density.window_mean(time, cell, last_hold[0], last_hold[1])
     say("hold_e_offset_uv", 1e6 * (hold_e - traces["v(eset)"][0]))
-    time_to_valid = settle.wake_time(means, edges[:-1], hold_fall, traces["v(eset)"][0], release, hold_we, hold_far)
-    say("time_us", 1e6 * time_to_valid)
+    # the double layer's recharge in the last hold cycle, which a valid first bit holds within 18 nA,
+    # and in each earlier whole hold cycle from the twelfth on: the last hold cycle of a shorter SETTLE
+    say("hold_recharge_na", 1e9 * (hold_we - hold_far))
+    hold_edges = edges[edges <= hold_fall]
+    for settle_cycles in range(12, int(round((hold_fall - release) / PERIOD)) + 1):
+        end = hold_edges[np.argmin(np.abs(hold_edges - release - settle_cycles * PERIOD))]
+        recharge = density.window_mean(time, traces["i(v.xb.vwe)"] - far, end - PERIOD, end)
+        print(f"settle {settle_cycles:3d} recharge_na {1e9 * recharge:9.3f}")
+    return traces, means, edges, release, hold_fall, hold_we, hold_far
 
 
 def sequencer_windows(traces):
@@ -234,6 +248,7 @@ BENCHES = {
     "supply": supply,
     "sleep": sleep,
     "wake": wake,
+    "wake_hold_end": wake_hold_end,
     "system": lambda: conversion("system.raw", 1),
     "sequence": lambda: conversion("sequence.raw", 1),
     "sequence_first": first_conversion,

@@ -32,7 +32,7 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 | Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.055 mV | ff_hot | `potential` | extracted |
 | Ones-density error, 200 cycles, −250, 0, +250 nA, converting from a settled hold, without a wake | ≤ 1.5 % | 0.17 % | ff_hot, +250 nA | `density` | extracted |
 | Input offset current, 100 cycles | ≤ 2 nA | 0.11 nA | ff_hot | `offset` | extracted |
-| Wake-up to the first valid bit, 10 nF, 100 nF and 1 µF, E = 0 and +0.5 V, +500 nA | ≤ 200 µs | 130 µs in all 18 cases, released with the double layer at the set potential; the end of hold carries +15.6 nA of recharge at worst (ss_cold, 100 nF, E = +0.5 V) against 18 nA. CE carries half the cell's current 5.2 to 10.3 µs after release, and E holds −17 to +8 µV off in hold | every corner | `wake` | extracted |
+| Wake-up to the first valid bit, 10 nF, 100 nF and 1 µF, E = 0 and +0.5 V, +500 nA, SETTLE 12 | ≤ 200 µs | 130 µs in all 18 cases, released with the double layer at the set potential; the end of hold carries +15.6 nA of recharge at worst (ss_cold, 100 nF, E = +0.5 V) against 18 nA. CE carries half the cell's current 5.2 to 10.3 µs after release, and E holds −17 to +8 µV off in hold. From the part's own hold point, SETTLE 15 gives a valid first bit from 10 nF to 1 µF at ±500 nA at every corner, at 160 µs (`make wake-settle`) | every corner | `wake` | extracted |
 | Power-down current of VDDA | ≤ 50 nA | 22.8 nA | ff_hot | `sleep` | extracted |
 | Active supply current | ≤ 30 µA | 22.6 µA | tt, −500 nA | `supply` | extracted |
 | Control-loop phase margin | ≥ 45° | 52.0° | ff_hot, 10 nF | `control_loop` | schematic |
@@ -48,6 +48,7 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 | Source current at E = +0.5 V against E = 0 (own row) | ≤ 0.1 % | 0.067 % | ss_cold | `ref_compliance` | schematic |
 | CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 775 mV (ss_cold), 105 dB (ff_hot) | | `ctia_headroom` | schematic |
 | Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at every corner with 10 nF and 1 µF | every corner | `wake_displaced` | extracted |
+| Wake-up from the part's own hold at 1.9 V and 70 °C, 100 nF, E = 0, −500 nA, hold falling 19 cycles after release (own row) | recharge within ±18 nA | −20.3 nA at ss, missed and listed; −16.9 nA at tt | ss and tt at 1.9 V, 70 °C | `wake_hot` | extracted |
 | Ones density of 200 cycles counted from sleep with SETTLE = 12, E = 0, 0 nA, 150 nF (own row) | ≤ 1.5 % | 0.50 % (101 of 200) | ss_cold | `density_wake` | extracted |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
 | Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
@@ -128,13 +129,14 @@ make check
 | `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.md` (`CROSSING_GROUPS=blocks` runs one group, `python3 -m sadie.crossings --table` rewrites the table from the runs in `build/crossings`) |
 | `make sequence-1u` | two conversions at 1 µF with a 10 ms sleep and SETTLE = 681 |
 | `make mismatch-wake` | the 1 µF wake at ss_cold on 5 mismatch samples, each cell started where its own hold leaves it |
+| `make wake-settle` | the wake from the part's own hold at 10 nF, 100 nF and 1 µF, ±500 nA and E = −0.5, 0 and +0.5 V, at each corner and at ss and tt with 1.9 V and 70 °C, and the shortest SETTLE whose first bit is valid in every case of each |
 | `make seq-bench` | the sequencer's self-checking testbench around the real-number model in Icarus |
 | `make linearity` | the model's density error over −500 to +500 nA at tt, fitted and with the noise estimate, into `doc/linearity.md` and `doc/linearity.png` |
 | `make trim-spread` | the model's density error at code 16 and at each part's own code over 30 mismatch samples, each fitted from its own block runs, into `doc/trim_spread.md` and `doc/trim_spread.png` |
 | `make couplings` | the core extracted, and the largest capacitance from a switched net onto each bias, fold and output-gate node |
 | `make sequence-state` | the cell state that `sequence` starts from, from `sequence_first` at tt; a test fails when the front end has changed since |
 
-`make crossings`, `make sequence-1u`, `make mismatch-wake` and `make trim-spread` are too long for CI. Their configurations live in `targets/`, because CI runs every configuration in `signoff/`.
+`make crossings`, `make sequence-1u`, `make mismatch-wake`, `make wake-settle` and `make trim-spread` are too long for CI. Their configurations live in `targets/`, because CI runs every configuration in `signoff/`.
 
 ## Layout of the project
 

@@ -38,7 +38,7 @@ The macro sleeps with the bias, both amplifiers, the reference pair and the comp
 | Count | WINDOW | `hold` falls, the comparator is clocked on every CLK edge and each decision is counted one edge later |
 | Finish | 1 | READY rises, `pd` and `hold` rise, COUNT holds its value |
 
-SETTLE values below 12 are raised to 12. A SETTLE of 12 lets the cell settle after a short sleep with a double layer of 10 nF at every corner, and from 100 nF to 1 µF at +500 nA. At −500 nA the wake itself leaves −24.9 nA of recharge at the end of hold with 100 nF at ss_cold and +22.1 nA with 1 µF at ff_hot and E = +0.5 V, even with no sleep (see the wake-up row below). After a long sleep the double layer has lost charge to the faradaic current, and that charge flows back through RΩ·Cdl into the count unless the settling wait covers it. The table gives the SETTLE that keeps this error within 0.2% of full scale for a 200-cycle count at 500 nA. It is computed from the cell model by `python3 -m sadie.settle_wait`. Its figures cover only the charge that the cell loses while asleep, not the charge that the wake itself moves.
+SETTLE values below 12 are raised to 12. After a short sleep the double layer sits where the front end's own hold left it, and from there a SETTLE of 12 lets a double layer of 10 nF settle at every corner. From that point, SETTLE 15 gives a valid first bit from 100 nF to 1 µF at ±500 nA and E from −0.5 to +0.5 V at every corner, 160 µs after release, with at most 17.4 nA of recharge at the end of hold against 18 nA (15.7 nA with SETTLE 16, at 170 µs). At 1.9 V and 70 °C typical transistors need SETTLE 19 (200 µs), and with slow transistors no SETTLE up to 19 does with 100 nF at −500 nA (−21.1 nA at SETTLE 19, listed; `make wake-settle`, extracted core). Released with the double layer exactly at the set potential, as in the wake-up row below, SETTLE 12 leaves −24.9 nA of recharge at −500 nA with 100 nF at ss_cold, and with 1 µF at ff_hot and E = +0.5 V +22.7 nA, still +21.2 nA at SETTLE 19, since E holds +31.7 µV off in hold there (listed). After a long sleep the double layer has lost charge to the faradaic current, and that charge flows back through RΩ·Cdl into the count unless the settling wait covers it. The table gives the SETTLE that keeps this error within 0.2% of full scale for a 200-cycle count at 500 nA. It is computed from the cell model by `python3 -m sadie.settle_wait`. Its figures cover only the charge that the cell loses while asleep, not the charge that the wake itself moves.
 
 | Cdl | 1 ms sleep | 10 ms sleep | 100 ms sleep | 1 s sleep |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the commi
 | Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.055 mV | ≤ 2 mV | `potential` (x), ff_hot |
 | Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF, converting from a settled hold, without a wake | 0.17 % of full scale | ≤ 1.5 % | `density` (x), ff_hot |
 | Input offset current | 100 cycles at zero input, Cint measured in the run | 0.11 nA | ≤ 2 nA | `offset` (x), ff_hot |
-| Wake-up to the first valid bit | E = 0 and +0.5 V, +500 nA, Cdl = 10 nF, 100 nF and 1 µF, released with the double layer at the set potential | 130 µs in all 18 cases, with +15.6 nA of recharge at the end of hold at worst (ss_cold, 100 nF) against 18 nA. In a 200 µs copy of the deck at ss_cold, 10 nF at E = 0 and −500 nA reads 0.0 nA, but 100 nF at E = 0 and −500 nA reads −24.9 nA, and at ff_hot 1 µF at E = +0.5 V and −500 nA +22.1 nA, beyond 18 nA | ≤ 200 µs | `wake` (x), every corner |
+| Wake-up to the first valid bit | E = 0 and +0.5 V, +500 nA, Cdl = 10 nF, 100 nF and 1 µF, released with the double layer at the set potential, SETTLE 12 | 130 µs in all 18 cases, with +15.6 nA of recharge at the end of hold at worst (ss_cold, 100 nF) against 18 nA. In copies of the deck at −500 nA, 100 nF at ss_cold and E = 0 reads −24.9 nA, and 1 µF at ff_hot and E = +0.5 V +22.7 nA, beyond 18 nA. From the part's own hold point, SETTLE 15 gives a valid first bit from 10 nF to 1 µF at ±500 nA at every corner, 160 µs after release (`make wake-settle`) | ≤ 200 µs | `wake` (x), every corner |
 | Power-down current of VDDA | CLK running, IREF source counted | 22.8 nA | ≤ 50 nA | `sleep` (x), ff_hot |
 | Active supply current of VDDA | converting at ±500 nA, IREF source counted | 22.6 µA | ≤ 30 µA | `supply` (x), tt |
 | Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 52.0° | ≥ 45° | `control_loop`, ff_hot |
@@ -70,6 +70,7 @@ Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the commi
 | Bias start-up | after `pd` release and after a 1 ms supply ramp | 0.48 µs | ≤ 100 µs | `bias_start`, ss_cold |
 | Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 1.17 % of full scale (169 of 200) | ≤ 1.5 % | `system` (x), ff_hot |
 | Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 130 µs at every corner | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
+| Wake-up at 1.9 V and 70 °C from the part's own hold | 100 nF, E = 0, −500 nA, hold falling 19 cycles after release | −20.3 nA of recharge at the end of hold at ss, missed and listed; −16.9 nA at tt | within ±18 nA (own row) | `wake_hot` (x), ss and tt at 1.9 V, 70 °C |
 | Conversion from sleep | E = 0, 0 nA, Cdl = 150 nF, SETTLE = 12, 200 cycles counted from `pd` release | 0.50 % of full scale (101 of 200) | ≤ 1.5 % (own row) | `density_wake` (x), ss_cold |
 | Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale (first), 0.46 % (second) | ≤ 1.5 % | `sequence_first` and `sequence` (x), tt |
 | Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.26 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |

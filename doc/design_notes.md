@@ -20,6 +20,8 @@ Each entry is a design failure met on the schematic, with its cause and the fix 
 
 **The whole front end took 2.8 s of CPU per clock cycle.** The step was capped at 10 ns. With a 100 ns cap, ngspice still resolves each decision at the clock's breakpoints, the integrator output agrees to 0.1 mV and the bit stream of a 45-cycle run matches but for one pair of neighbouring bits. A cycle now takes about 0.65 s.
 
+**The fold bias diode's inner nodes leave the rails in the start-up.** While the start-up pulls the CTIA's fold bias down, the nodes between the diode's and the tail source's two 8/20 µm PMOS in series (`pdtop`, `pdmid`, `tailtop`, `tailmid`) fall to between −7 and −10 V for about 300 ns in the schematic core at every crossing of ss, tt and ff with 1.7 and 1.9 V and 0 and 70 °C, and to −0.9 V in the drawn core at ss, 1.9 V and 70 °C, about 1 to 2 µs after release. It persists with trapezoidal integration and with a 5 ns step cap, so it is not the integration step; it looks like the model's quasi-static channel charge on nodes that carry only junction capacitance, and was not traced further. The start-up's timing in those few hundred nanoseconds is therefore not to be read as that of the silicon.
+
 ## Comparator
 
 **The latch stayed metastable in transient.** A fast StrongARM (time constant near 0.1 ns) at 10 ns steps settled on the latch's middle equilibrium, because the implicit integrator damps the unstable mode when the step is much longer than its time constant. The tail is now a long, starved device and the regenerative pair is 1 µm long, so regeneration takes a few nanoseconds and the step control follows it.
@@ -225,6 +227,14 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 4. The control amplifier's output switch three times as wide: ss_cold 100 nF +18.5 and +19.8 nA, so the switch does not set the settling.
 5. Twelve output units a side instead of six: ss_cold 100 nF +16.0 and +16.4 nA, but the control loop's margin fell to 49.2° and to 45.7° over the supply and temperature ends, against 45° (`signoff sim signoff/sadie.toml control_loop ctia_loop ctia_loop_open -j 7`, extracted core). Nine units a side: +16.2 and +16.7 nA, with 50.2° and 46.1°.
 6. The CTIA's fold nodes 75 mV lower (its PMOS cascode bias shift 24 µm long instead of 16) and its NMOS cascodes 20.5/4 µm with a 1.16/4 µm replica: alone it read −5 µV at ss_cold instead of −21 µV and a third of the current dependence, but at ff_hot with 303 nA of bias the NMOS cascode above loadr kept 0.1 V and the offset at 0 nA went from 0 to −19 µV. ff_hot 1 µF read −17.8 and −12.9 nA, ff_hot 100 nF −23.7 nA, ss_cold 100 nF +19.8 and +20.1 nA.
+
+**The wake at slow transistors, 1.9 V and 70 °C, −500 nA (row `wake_recharge_hot`, unmet).** From the front end's own hold point with 100 nF, E = 0 and −500 nA, and `hold` falling 19 cycles after release, the end of hold carries −20.3 nA at ss with the ss corner's passives, 1.9 V and 70 °C, and −16.9 nA at tt there (`wake_hot`, extracted core), against 18 nA, so no SETTLE up to 19 gives a valid first bit there. The cause is the fold bias start-up: at ss, 1.9 V and 70 °C it lets go 98 mV below its level (the old PMOS-input inverter switches near VDDA − |VTP|, highest at 1.9 V and 70 °C, and kick carries 117 fF of wire), the release of the output stage and the cascode bias on the same edge takes the fold nodes down from VDDA and couples a further 20 to 30 mV into the bias through the folding sources, and the bias then returns with the diode's 3 µs time constant (26 pF on about 9 µS). WE follows that return after the control amplifier has driven CE: 1.1 mV off at 8 µs with 14.5 mV of bias still to go, and 0.7 mV at 10 µs with 8 mV. A static shift of the bias by 14 mV moved E in hold by only 3 µV (proto, below), so it is the rate of the return that WE follows. The same start-up also moves charge at the other corners, and there it works against the charge the faradaic current drains while CE is open: the wake row at +500 nA and the `wake_range` figures lean on it. Each attempt below met this row, and each was left out because it broke the wake row or worsened a `wake_range` figure by over a tenth. Figures marked proto come from the schematic core with the drawn core's wire capacitance added on the start-up nets (kick 117 fF, kickn 46 fF); that flow reads the present circuit within 1 nA of the drawn core (ff_hot 1 µF, E = +0.5 V, −500 nA: +23.1 against +22.7 nA; ss_cold 100 nF, E = 0, −500 nA: −25.4 against −25.0 nA). Each wake-row figure is the recharge in a 140 µs copy of the wake deck at SETTLE 12.
+1. A latched comparator in place of the sense stacks: a 5.5/5 µm PMOS on the bias against ten 0.59/4 µm units of the diode's NMOS copies (about 5 µA while it runs, none once latched), a CMOS inverter with a 2/0.5 µm NMOS, and an early trip of the same kind at 2.5/5 µm against one unit that releases the output stage 75 to 150 mV above the level. Drawn in two facing rows, kick carried 63 fF. The bias let go between 16 mV below and 20 mV above its level at every crossing of ss, tt and ff with 1.7 and 1.9 V and 0 and 70 °C, and this row read −7.2 to +5.3 nA there (extracted core). But the cascode bias, still released with kickn, lifted the fold nodes by up to 1 V after the trip and with them the bias 8 to 20 mV above its level, and the wake row at +500 nA with 100 nF read +20.4, +22.2 and +31.2 nA at ss_cold, tt and ff_hot (extracted core, `wake`), and ff_hot with 1 µF, E = +0.5 V and −500 nA +30.5 nA against +22.7 nA. Released on the early trip as well, the cascode bias left the CTIA ringing at about 27 MHz with CE open until it reached its level (proto, ff, 1.9 V, 0 °C).
+2. As 1, with the cascode bias held at VSSA in power-down and its stack cut by a 2/0.5 µm PMOS, so that it is at its level before the early trip, and a 4.5/5 µm comparator: the bias was within 8 mV of its level 4 µs after release at ss_cold, tt and ff_hot, and this row read −2.5 to −12.2 nA (proto). The wake row read +18.4 nA at ff_hot with 100 nF and E = +0.5 V, and ff_hot with 1 µF, E = +0.5 V and −500 nA +28.0 nA against +23.1 nA (proto).
+3. As 2 at 4.25/5 µm: the wake row met (+14.7 nA at worst) and this row read −4.5 to −13.8 nA, but with −500 nA ss_cold with 100 nF read −28.7 nA against −25.4 nA and ff_hot with 1 µF +27.0 nA against +23.1 nA (proto). With the control amplifier's ready capacitor at 21.5 µm instead of 24 µm, so that its ready comes a fifth sooner, and a 4.75/5 µm comparator, ss_cold with 100 nF read +11.6 and −22.6 nA at ±500 nA, but ff_hot with 100 nF +22.7 nA at +500 nA and ff_hot with 1 µF +29.5 nA at −500 nA (proto). Sinks of fourteen 0.42/4 µm units put the comparator's trip 31 to 40 mV above the level at every crossing (schematic, DC), against 38 to 58 mV with 0.59 µm units; with them, a 5.5/5 µm comparator and the 21.5 µm capacitor, ff_hot read +24.4 nA with 100 nF at +500 nA and +29.9 nA with 1 µF at −500 nA (proto).
+4. The present circuit with only the output stage released by the early trip of 1: this row read −16.3 nA at worst, and ss_cold with 100 nF and −500 nA −19.7 nA, but the wake row read +19.7 nA at ss_cold with 100 nF and +500 nA (proto).
+
+Two things stand in the way, and both are listed causes of `wake_range`. At ff_hot, E's offset in hold with −500 nA and E = +0.5 V is +31.7 µV (extracted core), which alone leaves about 28 nA at the end of hold with 1 µF; the present start-up's undershoot takes about 5 pC out of the double layer and brings it to +22.7 nA, and any start-up that holds the bias at its level gives those nanoamperes back. At ss_cold with 100 nF, the faradaic drain while CE is open and the control loop's settling after it leave ±18.5 nA at ±500 nA at SETTLE 12 with a clean bias (proto), so the +500 nA row needs either the start-up's charge or CE driven sooner. The repair of this row therefore waits for a smaller current dependence of E at ff_hot and a faster take-over of CE.
 
 **Earlier attempts that were not kept.** Each figure is the end-of-hold recharge with the extracted core, in a 200 µs copy of the wake deck, ss_cold, tt and ff_hot at 100 nF, E = 0 and +500 nA unless stated.
 - The LVT hold switch alone: 67, 29 and 65 nA, and −2 nA for the ringing 10 nF case. It is kept as part of the fix.
