@@ -25,7 +25,7 @@ The ones density is D = (1 + I/600 nA)/2, where I is the anodic current flowing 
 
 ## Results
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit 99991e8 (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit 194f675 (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Bench | Core |
 |---|---|---|---|---|---|
@@ -155,21 +155,22 @@ make check
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 99991e8) took 3,510 s of wall time on 8 cores with nothing else running, with 353.3 minutes summed over the runs of `signoff/sadie.toml` and 3.2 over those of `signoff/sadie_core.toml`, for 7,733 simulated clock cycles; it ended with SIGNOFF OPEN for `sadie` (32 of 34 rows met, the two misses listed, 4 of 4 faults caught) and SIGNOFF PASS for `sadie_core`. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`, and `model` (784 s) and `density` (697 s) run over 10 minutes. The table below is from the run at c722941 (233.3 and 2.5 summed run-minutes) and was not remade; since then the locked wake row runs 18 cases and `density_from_sleep` was added (`wake` 54.6 and `wake_displaced` 17.6 summed run-minutes at 99991e8).
+The last `.ci/run` on a clean clone with an empty HOME (commit 194f675) took 3,190 s of wall time on 8 cores with nothing else running, with 323.4 minutes summed over the runs of `signoff/sadie.toml` and 3.2 over those of `signoff/sadie_core.toml`, for 7,815 simulated clock cycles; it ended with SIGNOFF OPEN for `sadie` (32 of 35 rows met, the three misses listed, 4 of 4 faults caught) and SIGNOFF PASS for `sadie_core`. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`, and `density` (762 s) runs over 10 minutes. The table below is from that run, as `.ci/run` prints it, with benches grouped.
 
 The earlier `.ci/run` on a clean clone with an empty HOME (commit c722941, the same decks and figures as 24a913c) took 41 minutes of wall time on 8 cores with nothing else running, with 233.3 minutes summed over the runs of `signoff/sadie.toml` and 2.5 over those of `signoff/sadie_core.toml`, for 6,859 simulated clock cycles. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`; no run is over 10 minutes (`density` 568 s at most). The figure follows the machine's load as much as the decks: the run at 24a913c, with the same decks, took 305.9 minutes and had three runs over 10 minutes (`density` 829 s, `sequence` 695 s, `model` 608 s), and the clean-clone run at a14bfca, where every transient deck ran KLU, took 172.9 minutes. KLU was taken out again because it moved `density` counts by up to two (design notes). Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, which an `option trtol` cannot undo, so `system` and `sequence_first` `set xtrtol=20` (`sequence` keeps 7, at which its count stays). The samples of `reference_offset_current` come from a 16-cycle run of the core alone (`offset_short`), `hold_offset` steps at 1 µs, `potential` at a 250 ns cap, and the trim sweeps skip the direct Newton attempt that fails on every operating point. The loop decks alter the mode and the injections in place, so a case takes one reset a swept value and two operating points, the one of each AC analysis, read from the first one's own plot.
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|
-| `density` | 9 | 1,957 | 71.3 min | 568 s |
-| `potential` | 18 | 855 | 34.7 min | 135 s |
-| `model` (fit and 200 cycles of the front end) | 3 | | 23.3 min | 497 s |
-| `system` | 3 | 996 | 20.0 min | 415 s |
-| `sequence_first`, `sequence` | 2 | 448 | 14.6 min | 555 s |
-| `wake`, `wake_displaced` | 12 | 660 | 23.8 min | 141 s |
-| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 19.1 min | 68 s |
-| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 5.8 min | 177 s |
-| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 8.8 min | 15 s |
-| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 8.6 min | 110 s |
-| Sequencer flow, reset test and self-checking testbench | 3 | | 3.5 min | 209 s |
-| Core configuration (`offset` on the extracted core) | 1 | 126 | 2.5 min | 153 s |
+| `density` | 9 | 1,957 | 94.7 min | 762 s |
+| `potential` | 18 | 855 | 51.8 min | 205 s |
+| `model` (fit and 200 cycles of the front end) | 3 | | 26.0 min | 539 s |
+| `system` | 3 | 996 | 22.1 min | 468 s |
+| `sequence_first`, `sequence` | 2 | 448 | 15.7 min | 596 s |
+| `wake`, `wake_displaced`, `wake_hot` | 26 | 1,402 | 58.5 min | 199 s |
+| `density_wake` | 1 | 214 | 7.8 min | 467 s |
+| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 17.9 min | 29 s |
+| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 7.1 min | 235 s |
+| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 9.4 min | 14 s |
+| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 9.0 min | 114 s |
+| Sequencer flow, reset test and self-checking testbench | 3 | | 3.6 min | 215 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 3.2 min | 195 s |

@@ -54,7 +54,7 @@ The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff 
 
 ## Electrical characteristics
 
-Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the committed trim code 15. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the sign-off run of `signoff/sadie.toml` in the clean-clone `.ci/run` at commit 99991e8. The benches marked (x) hold the extracted core, the others the schematic.
+Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the committed trim code 15. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the sign-off run of `signoff/sadie.toml` in the clean-clone `.ci/run` at commit 194f675. The benches marked (x) hold the extracted core, the others the schematic.
 
 | Parameter | Condition | Value | Limit | Bench, corner |
 |---|---|---|---|---|
