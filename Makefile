@@ -76,14 +76,14 @@ mismatch-wake: build
 # E = -0.5, 0 and +0.5 V, at each corner's own supply and temperature, and at 1.9 V and 70 C
 WAKE_SETTLE_AT := --at cdl=10n,100n,1u --at i=-500n,500n --at e=-0.5,0,0.5
 # signoff sim exits non-zero when wake_recharge_hot misses, so each run's status is left to the summary,
-# which fails on any run folder without its settle lines
+# which fails unless each folder holds all 18 runs, each with its settle lines
 wake-settle: build
 	-signoff sim $(CONFIG) wake_hot --corner ss_cold --at vdd=1.7 --at vdd_dig=1.7 --at temp=0 $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/ss_cold
 	-signoff sim $(CONFIG) wake_hot --corner tt --at vdd=1.8 --at vdd_dig=1.8 --at temp=27 $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/tt
 	-signoff sim $(CONFIG) wake_hot --corner ff_hot $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/ff_hot
 	-signoff sim $(CONFIG) wake_hot --corner ss_cold $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/ss_1v9_70c
 	-signoff sim $(CONFIG) wake_hot --corner tt $(WAKE_SETTLE_AT) -j 6 --out build/wake_settle/tt_1v9_70c
-	$(PYTHON) -m sadie.wake_settle build/wake_settle
+	$(PYTHON) -m sadie.wake_settle build/wake_settle 18 ss_cold tt ff_hot ss_1v9_70c tt_1v9_70c
 
 # core layout from the block netlists, written to build/layout
 layout:
