@@ -1,9 +1,8 @@
 * SADIE wake-up with the cell where the part's own hold leaves it
 * With asleep = 0 the part is held awake to find its own offsets. With asleep = 1 it wakes at 10 ns, hold
 * falls settle cycles later, as the sequencer's SETTLE does it, and the comparator is clocked after that.
-* The run ends at tstop; the wake_hot bench sets settle and tstop through its row.
-.param e=0.5 i=500n rct=1meg rw=10k drift=0 asleep=0 settle=12 tstop=550.01u cdl=1u
-.csparam tstop={tstop}
+* The wake_hot bench sets settle through its row.
+.param e=0.5 i=500n rct=1meg rw=10k drift=0 asleep=0 settle=12 cdl=1u
 .include $ROOT/benches/randles.spice
 .include $ROOT/benches/iref_source.spice
 .include $ROOT/benches/harness.spice
@@ -28,7 +27,6 @@ xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} c
 
 .control
 set num_threads=1
-set wake_stop = $&tstop
 save v(we) v(re) v(xb.vwes) v(xb.vres) v(clk_ref) v(pd_drv) v(hold_drv) v(eset) i(v.xb.xcell.vfar) i(v.xb.vwe)
 option method=gear
 
@@ -53,7 +51,7 @@ alterparam asleep = 1
 reset
 save v(we) v(re) v(clk_ref) v(pd_drv) v(hold_drv) v(eset) i(v.xb.xcell.vfar) i(v.xb.vwe) v(ce)
 option method=gear
-tran 10n $wake_stop 0 100n
+tran 10n 550.01u 0 100n
 write wake.raw
 .endc
 .end
