@@ -8,8 +8,8 @@
 
 * The two conversions of a duty cycle run as two benches, because their 448 cycles took 1,176 s in
 * one run with every core busy, twice the 10 minutes a run may take. The 200-cycle window and the
-* sequencer's SETTLE floor of 12 leave nothing to shorten. This bench resumes the sleep that sequence_first ends 85 us into, with
-* t = 0 at 2260 us of that run, and its START at 30 us gives the same 140 us of sleep as one run.
+* sequencer's SETTLE floor of 13 leave nothing to shorten. This bench resumes the sleep that sequence_first ends 85 us into, with
+* t = 0 at 2270 us of that run, and its START at 30 us gives the same 140 us of sleep as one run.
 * The front end starts from its power-down operating point and the sequencer from reset, as at
 * the end of a sleep, where START clears COUNT and READY.
 

@@ -11,11 +11,12 @@
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd_dig}
 
-* release at 10 ns, hold falls 12 cycles later as the sequencer does it, comparator clocked after that
+* release at 10 ns, hold falls 13 cycles later as the sequencer does it at its SETTLE floor, comparator
+* clocked after that
 vclkref clk_ref 0 pulse(0 {vdd_dig} 10n 5n 5n 5u 10u)
 vpd pd_drv 0 pwl(0 {vdd_dig} 10n {vdd_dig} 15n 0)
-vhold hold_drv 0 pwl(0 {vdd_dig} 120.01u {vdd_dig} 120.015u 0)
-vclk clk_drv 0 pulse(0 {vdd_dig} 130.01u 5n 5n 5u 10u)
+vhold hold_drv 0 pwl(0 {vdd_dig} 130.01u {vdd_dig} 130.015u 0)
+vclk clk_drv 0 pulse(0 {vdd_dig} 140.01u 5n 5n 5u 10u)
 vset eset 0 {e}
 
 xb vdda vdd pd_drv hold_drv clk_drv bit_out we re ce afe_bench e={e} icell={i} cdl={cell_cdl} code={trim_code}

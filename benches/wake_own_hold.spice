@@ -2,7 +2,7 @@
 * With asleep = 0 the part is held awake to find its own offsets. With asleep = 1 it wakes at 10 ns, hold
 * falls settle cycles later, as the sequencer's SETTLE does it, and the comparator is clocked after that.
 * The wake_hot bench sets settle through its row.
-.param e=0.5 i=500n rct=1meg rw=10k drift=0 asleep=0 settle=12 cdl=1u
+.param e=0.5 i=500n rct=1meg rw=10k drift=0 asleep=0 settle=13 cdl=1u
 .include $ROOT/benches/randles.spice
 .include $ROOT/benches/iref_source.spice
 .include $ROOT/benches/harness.spice

@@ -56,7 +56,7 @@ and the item stands in ``signoff/pending``.
      - SETTLE = 0 counts unsettled cycles.
      - medium
      - The sequencer raises SETTLE to its floor.
-     - ``wake`` at ss_cold with hold falling after the floor of 12 cycles; the sequencer bench case with SETTLE = 0 comes with the bench (later, listed).
+     - ``wake`` at ss_cold with hold falling after the floor of 13 cycles; the sequencer bench case with SETTLE = 0 comes with the bench (later, listed).
    * - R9
      - A diffusion cell started with its ladder at zero carries 4.8 times the stated current.
      - medium
@@ -251,7 +251,7 @@ are missed.
    * - W2
      - Own-hold wake, ss, 1.9 V, 70 °C, 100 nF, −500 nA: −20.3 nA at SETTLE 19.
      - medium
-     - Open: start-up repairs met it but broke the +500 nA wake row or worsened ``wake_range``.
+     - Met: the CTIA's output branch keeps E off the cell current, the fold bias diode's gm is doubled, and SETTLE's floor is 13; −14.2 nA at ss, −12.5 nA at tt.
      - ``wake_recharge_hot``.
    * - W3
      - The datasheet gave SETTLE 12 for 100 nF after a short sleep.

@@ -1,7 +1,7 @@
 // SADIE conversion sequencer
 
 module sadie_seq #(
-  parameter int SETTLE_MIN = 12
+  parameter int SETTLE_MIN = 13
 ) (
   input  logic        clk,
   input  logic        rst_n,

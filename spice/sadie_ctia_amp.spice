@@ -19,7 +19,8 @@ xmclassgen classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 a
 * Without the cascode the diode ran about 8% above the folding sources' current density. One unit alone
 * left the 26 pF bias node settling with a 20 us time constant after the start-up, and the CTIA's offset
 * followed it for 60 us while the cell was held. Each stack repeats the unit, so that the four share its
-* width bin.
+* width bin. Four stacks of quarter-area units at the unit's W/L, at the end of the subcircuit, double the
+* diode's current and gm.
 xmpdiode1 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdiode2 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdcas1 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
@@ -34,9 +35,13 @@ xmfdiode vbpf vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.
 xmcngen vcn vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclasssrc classn vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascode bias: the long device runs in triode and holds the fold nodes about 0.2 V below VDDA at
-* 2.5 uA a cascode, which leaves the upper folding device of each stack at the edge of saturation
-xmcpshift cpmid vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS cascode bias: the long device (16 um here and 8 um appended at the end, since the kit's models end
+* at 20 um) runs in triode and holds the fold nodes 0.27 to 0.32 V below VDDA at the three corners, where
+* each folding stack saturates: its lower device has 31 to 78 mV beyond its saturation voltage at six
+* operating points of ss, tt and ff within 1.7 to 1.9 V and 0 to 70 C (CTIA alone). At 16 um the fold nodes sat 0.24 V below VDDA at ff_hot, the lower
+* device was 61 mV inside triode, and with the output branch's resistance that low E moved by -16 uV per
+* uA of cell current there (the CTIA alone, in hold).
+xmcpshift cpmid vcp cptop vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * replica of a cascode
 xmcpdiode vcp vcp cpmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
@@ -106,19 +111,21 @@ xmfloatn3 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0
 xmfloatn4 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfloatn5 gatep classn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* class-AB bias stacks: output replicas in the widest width bin with the output devices, and one unit
-* of the floating devices at 250 nA
+* class-AB bias stacks: output replicas at a fifth of each output device's width, and one unit of the
+* floating devices at 250 nA (the PMOS replica in the widest width bin with its output device)
 xmreplp stackp stackp vdda vdda sky130_fd_pr__pfet_01v8 w=7.00 l=0.50 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmstackp classp classp stackp stackp sky130_fd_pr__pfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstackn classn classn stackn vssa sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=3.50 l=1.00 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmrepln stackn stackn vssa vssa sky130_fd_pr__nfet_01v8 w=1.00 l=1.00 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output devices, five replicas wide, 1.4 uA quiescent at tt
-* The NMOS is a standard-threshold device, a quarter of the PMOS's W/L, so that its gate sits high enough
-* for the NMOS cascode above loadr. At 35/0.5 um its gate sat 73 mV above loadr at ff_hot, the cascode ran
-* in triode, and E held about -85 uV in hold.
+* The NMOS is a standard-threshold device, a fourteenth of the PMOS's W/L, so that its gate sits high
+* enough for the NMOS cascode above loadr. At 35/0.5 um its gate sat 73 mV above loadr at ff_hot and E
+* held about -85 uV in hold; at 17.5/1 um the cascode still had 110 mV against its 94 mV saturation
+* voltage at ff_hot, and with the triode folding sources E moved by -16 uV per uA of cell current. At
+* 5/1 um it has 167 mV there.
 xmoutp out gatep vdda vdda sky130_fd_pr__pfet_01v8 w=35.00 l=0.50 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=17.50 l=1.00 ad=5.075 as=5.075 pd=35.58 ps=35.58
+xmoutn out gaten vssa vssa sky130_fd_pr__nfet_01v8 w=5.00 l=1.00 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascoded-Miller compensation, 5.6 pF on foldr and 3.3 pF on loadr
 * The cascodes pass each capacitor's current into gatep and gaten, so there is no feedforward path to the
@@ -130,17 +137,18 @@ xccp foldr out sky130_fd_pr__cap_mim_m3_1 w=52.0 l=52.0
 xccn loadr out sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 
 * start-up of the fold bias
-* The fold bias node carries about 26 pF of gate, which its 500 nA diode alone pulls down from VDDA in
+* The fold bias node carries about 26 pF of gate, which its 1 uA diode alone pulls down from VDDA in
 * tens of microseconds. Until the sense device carries more than the sink, kick stays low, kickn high, and
 * the NMOS pulls the bias node down. kick is held low in power-down, so the pull-down acts from the first
 * nanosecond after release. starting, a buffered copy of kickn, is a port: the control amplifier does not
 * start its ready ramp until it falls, since the CTIA holds WE about 2.5 to 4 us after that at every corner.
 * sense: three stacks of two 0.42/10 um units in series against three 0.59/16 um sinks (the units after the
 * first stack are at the end of the subcircuit). It trips 3 to 9% above the level (schematic core), and in
-* the drawn core, where kick carries about 117 fF of wire, the inverter's delay takes the node 28 to 74 mV
-* below its level before the pull-down lets go (ss_cold to ff_hot). One 0.42/10 um unit against a 0.59/14 um sink tripped
-* about 30% above the level in the schematic, where the bias then crept down for 10 us while WE swung
-* 0.5 V, and the drawn core's delay alone brought it near the level.
+* the drawn core, where kick carries about 86 fF of wire, the inverter's delay takes the node 23 to 71 mV
+* below its level before the pull-down lets go (ss, tt and ff at 0 and 70 C, 1.7 and 1.9 V); the diode,
+* with the small stacks at the end, brings it back with a time constant of about 1.4 us. One 0.42/10 um
+* unit against a 0.59/14 um sink tripped about 30% above the level in the schematic, where the bias then
+* crept down for 10 us while WE swung 0.5 V, and the drawn core's delay alone brought it near the level.
 xmsense kick vbp sensemid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsensesink kick ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=16.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * inverter: a long PMOS against two sink units (the second at the end), so that kickn falls once kick passes
@@ -221,4 +229,34 @@ xmstartbn kickb kickn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmstartbp kickb kickn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartn starting kickb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartp starting kickb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second part of the PMOS cascode bias's shift device, appended so that the matched devices keep their
+* mismatch draws
+xmcpshift2 cptop vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* four more diode stacks of quarter-area units at the same W/L, each with its two ib copies
+* With the four full stacks alone the 26 pF bias node settled with a time constant of about 3 us after
+* the start-up let go, and WE followed the settling after the control amplifier had taken CE (0.85 mV at
+* 7 us and 0.6 mV at 8 us at ss_cold), which charged a 100 nF double layer at either current. These
+* stacks double the diode's gm for a twentieth more gate area, so the bias is within 2 mV of its level
+* 7 us after release at ss_cold (drawn core). At 4/10 um the folding sources run 5% below their current
+* with the full stacks alone; at 2/5 um, 12% below.
+xmpds1a pds1t vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpds1b pds1m vbp pds1t vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdscas1 vbp vcp pds1m vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdsgen1a vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpdsgen1b vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpds2a pds2t vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpds2b pds2m vbp pds2t vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdscas2 vbp vcp pds2m vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdsgen2a vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpdsgen2b vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpds3a pds3t vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpds3b pds3m vbp pds3t vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdscas3 vbp vcp pds3m vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdsgen3a vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpdsgen3b vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpds4a pds4t vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpds4b pds4m vbp pds4t vdda sky130_fd_pr__pfet_01v8 w=4.00 l=10.00 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdscas4 vbp vcp pds4m vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xmpdsgen4a vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xmpdsgen4b vbp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 .ends sadie_ctia_amp

@@ -7,7 +7,7 @@ module sadie_seq_bench;
   localparam realtime DECISION_DELAY = 20.0;
   localparam real     I_REF = 600e-9;
   localparam real     C_INT = 40e-12;
-  localparam int      SETTLE_FLOOR = 12;
+  localparam int      SETTLE_FLOOR = 13;
   localparam int      READY_MARGIN = 64;
   localparam int      SLEEP_CLOCKS = 20;
 
@@ -269,7 +269,7 @@ module sadie_seq_bench;
     int ones;
 
     currents = '{-500e-9, -250e-9, 0.0, 137e-9, 250e-9, 500e-9};
-    settles  = '{0, 11, 12, 13, 1141};
+    settles  = '{0, 12, 13, 14, 1141};
     phases   = '{0.1, 0.5, 0.9};
     $timeformat(-6, 2, " us", 0);
     void'($value$plusargs("seed=%d", seed));

@@ -63,6 +63,9 @@ SENSE_STACKS = 3
 PMOS_LEG = (1.0, 6.5)
 SENSE = (0.42, 10.0)
 
+# small diode stacks: a quarter of a unit's area at its W/L, 4/10 um in two; 2/5 um ran 12% low in current
+SMALL_DIODE = (4.0, 10.0)
+
 # cascodes and their replicas
 # The folding cascodes carry the Miller capacitors' current, and their 1/gm is the nulling resistance,
 # so together they need at least three times the pair's gm: gm/ID 16 and 20 at 2.5 uA give about 90 uS.
@@ -70,7 +73,11 @@ PMOS_CASCODE = (1.84, 2.0)
 NMOS_CASCODE = ("nfet_01v8", 2.0, 18)
 FOLD_CASCODE_P = ("pfet_01v8", 2.0, 16)
 FOLD_CASCODE_N = ("nfet_01v8", 2.0, 20)
+# The PMOS shift device is 24 um long, in two parts (the kit's models end at 20 um), so that the fold
+# nodes sit low enough for both folding devices of each stack to saturate at ff_hot, where at 16 um they
+# ran in triode.
 PMOS_SHIFT = (0.42, 16.0)
+PMOS_SHIFT_2 = (0.42, 8.0)
 NMOS_SHIFT = (0.42, 16.0)
 
 # tail mirror: wide and short, so that it starts within a microsecond of the fold bias
@@ -79,8 +86,9 @@ TAIL_DIODE = (14.0, 0.5)
 # class-AB output: replicas in the widest width bin with the output devices, floating pair in the 1 to 3 um bin
 # Each floating device carries half the 2.5 uA branch, so it is five units of the stack device at 250 nA.
 REPLICA = (7.0, 0.5)
-# The NMOS side is a quarter of the W/L, which lifts gaten clear of the NMOS cascode's source at ff_hot.
-REPLICA_N = (3.5, 1.0)
+# The NMOS side is a fourteenth of the W/L, which lifts gaten clear of the NMOS cascode's source at
+# ff_hot: at a quarter the cascode still ran at the edge of triode there.
+REPLICA_N = (1.0, 1.0)
 OUTPUT_RATIO = 5
 STACK = (2.0, 1.0)
 FLOATING_UNITS = 5
@@ -161,6 +169,11 @@ def size(tables):
         sizes[f"xmtailsrc{stage}"] = unit_p
     for index in range(1, DIODE_UNITS * FOLD_SERIES + 1):
         sizes[f"xmpdiode{index}"] = unit_p
+    # as many small stacks again at the same W/L, which double the diode's gm for a twentieth more gate
+    # area on the bias node, so that it settles within a microsecond or two of the start-up
+    for index in range(1, DIODE_UNITS + 1):
+        sizes[f"xmpds{index}a"] = SMALL_DIODE
+        sizes[f"xmpds{index}b"] = SMALL_DIODE
 
     # load mirror, long devices in series a side
     load_length = LOAD_SERIES * LOAD_LENGTH
@@ -190,6 +203,10 @@ def size(tables):
     unit_n = (round(typical.width_for(device, length, gmid, IB), 2), length)
     for name in ["xmbias", "xmclassgen"] + [f"xmpgen{index}" for index in range(1, 2 * DIODE_UNITS + 1)]:
         sizes[name] = unit_n
+    for index in range(1, DIODE_UNITS + 1):
+        sizes[f"xmpdsgen{index}a"] = unit_n
+        sizes[f"xmpdsgen{index}b"] = unit_n
+        sizes[f"xmpdscas{index}"] = PMOS_CASCODE
     sizes["xmcpgen"] = NMOS_HALF
     for index in range(1, SENSE_STACKS + 1):
         sizes["xmsensesink" if index == 1 else f"xmsensesink{index}"] = SENSE_SINK
@@ -216,6 +233,7 @@ def size(tables):
         for name in names:
             sizes[name] = cascode
     sizes["xmcpshift"] = PMOS_SHIFT
+    sizes["xmcpshift2"] = PMOS_SHIFT_2
     sizes["xmcnshift1"] = NMOS_SHIFT
     sizes["xmcnshift2"] = NMOS_SHIFT
 

@@ -204,6 +204,8 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 *First attempt, not kept.* Output NMOS and its replica four times narrower (4.40/1 and 0.88/1 µm, the same quiescent current) lifted gaten from 0.507 to 0.581 V at that point and put the right NMOS cascode back in saturation by 26 mV, but WE still sat 0.8 mV (explicit operating point) and 1.1 mV (the AC analysis' own) from VWES, with the right PMOS cascode carrying 34 nA more than the left and the pair unbalanced by 31 nA to match, and the WE-open error at tt, 70 °C and 1.9 V rose from 13 to 34 µV (`signoff sim targets/crossings.toml ctia_loop_open --corner ss_rc_low,ss_1v7_70c,ff_1v7_70c,tt_0c --samples 0 -j 6` on a copy of a269d54, schematic). The headroom of the right cascode is therefore not the whole of it; the branch currents at that point were not traced further.
 
+**The output branch's resistance set E's current dependence.** In hold the CTIA's output carries the cell current, and over ±500 nA its output gates move by about 20 mV (gatep) and 10 mV (gaten). The first stage's resistance at those nodes was low for a folded cascode: at ff_hot both folding devices of each stack ran in triode (the lower one 61 mV inside it, the fold nodes 0.24 V below VDDA) and the NMOS cascode above loadr had 110 mV against its 94 mV saturation voltage, so the CTIA alone moved by −16.5 µV per µA of output current there, and its offset spread from −68.2 to +30.0 µV over ss, tt and ff at 0 and 70 °C, 1.7 and 1.9 V, VWES 0.75 and 1.25 V and ±500 nA (24 operating points of the schematic CTIA in hold, 303 nA of bias at ff, 250 nA at tt, 230 nA at ss). The PMOS cascode bias's shift device is now 24 µm long (16 µm and 8 µm in series, since the kit's models end at 20 µm; at 0.42/20 µm the ss model stops on its parameter check), which puts the fold nodes 0.27 to 0.32 V below VDDA and the lower folding device of each stack 31 to 78 mV beyond its saturation voltage at six operating points of ss, tt and ff within the ranges; and the output NMOS is 5/1 µm with a 1/1 µm replica instead of 17.5/1 and 3.5/1 µm, which lifts gaten and gives the NMOS cascode 167 mV at ff_hot. Over the same 24 points the CTIA alone now reads −18.2 to +0.7 µV and −3.6 to −0.8 µV per µA, against −24.2 to −4.9 µV per µA. Either change alone fell short: the output NMOS alone (5/1 µm, or 17.5/4 µm) cut the current dependence at ff_hot to −10 µV per µA but moved the offset at zero current from +7.9 to +29 and +38 µV, since the triode NMOS cascode had partly cancelled the PMOS side's share; the shift alone left the NMOS cascode in triode (attempt 6 of the wake notes below). The quiescent output current is 1.11, 1.33 and 1.71 µA at ss_cold, tt and ff_hot, against 0.96, 1.24 and 1.73 µA. `ctia_offset_sigma` reads 0.328 mV over its 30 samples (`signoff sim signoff/sadie.toml ctia_offset --corner tt`, extracted core), and the loop rows are given in the wake notes below. At ss_rc_low, where the NMOS cascode above loadr had run out of headroom (above), WE now sits within 10 µV of VWES at 70 °C and 1.7 V, and the three loop benches write margins at every sweep point: 52.9° with WE open, 62.2° with 1 µF and 49.9° in the control loop with 10 nF of diffusion (`signoff sim targets/crossings.toml ctia_loop_open ctia_loop control_loop --corner ss_rc_low --samples 0`, schematic).
+
 ## Wake over the cell range
 
 **The wake missed with 100 nF and at E = 0.** With the double layer at the set potential at release, the wake left 341 nA of recharge at the end of hold at ss_cold with 100 nF, E = 0 and +500 nA, 71 nA at tt and 63 nA at ff_hot, and 154 nA at ss_cold with 10 nF, E = 0 and −500 nA, where E rang at about 8 kHz (extracted core). The rows had run only 10 nF and 1 µF at E = +0.5 V. Three things moved charge through the double layer. The control amplifier drove CE from release with its gates tied to replicas that were still settling, so it dragged the floating cell 0.2 V down and back. The CTIA's output stage was released while its first stage was unbalanced and drove the cell 0.5 V up while the control amplifier held it, and when the control amplifier's gates were released at 4.5 µs E swung −16 mV. Through all of it Cint kept up to 0.17 V, because the standard-threshold hold switch measured 42 kΩ at VWES = 1.0 V and ss_cold, and the CTIA's output then crept back for 60 µs with WE up to 3 mV low. The charge into a 100 nF double layer returns with RΩ·Cdl = 100 µs, the length of the hold, so it is the worst case.
@@ -218,7 +220,7 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 
 **A new core port moved the routing and the offset current.** With `starting` taking the first pin column after `ib_ref`, the layout script moved most other spines, and the core alone read an offset current of −1.23 nA at ff_hot (`offset`) and −2.65 nA at 3σ over 10 samples at tt (`offset_short`, mean −1.6 nA), against 0.11 and −0.97 nA before (clean-clone `.ci/run` at 77b7d6d, extracted core). Without mismatch the tt figure went from −0.02 to −1.17 nA; taking the new 24 fF between the steering gates `gnwe` and `gndump` out of the netlist brought back only 0.13 nA of it, and the port's own couplings none, so the cause lies in the many moved spines and was not traced further. The port's spine is now placed after all the others, from the bottom edge wherever a column is free, so that the other spines keep their places, and the tt figure reads −0.02 nA again. With that drawing `offset` reads 0.11 nA at ff_hot, but `reference_offset_current` reads −2.03 nA at 3σ over its 10 samples (σ 0.63 nA, mean −0.15 nA) and −1.87 nA over 30 (σ 0.60 nA), against σ 0.28 nA over 10 samples of the drawing at 5c23436 (`signoff sim signoff/sadie.toml offset_short`, extracted core). The reference pair is unchanged, but each redrawing reorders the extracted netlist and with it every device's mismatch draw, so the two drawings are judged on different samples; why this drawing's spread is twice the last one's was not traced, and the row is listed.
 
-**What is left.** Beyond the row's cases (+500 nA only), a 200 µs copy of the wake deck with the extracted core read, before the ready waited for the CTIA, −26.5 nA at ss_cold with 100 nF at −500 nA and +22.4 nA at ff_hot with 1 µF, −500 nA and E = +0.5 V, and with a prototype of the waiting ready (the same capacitor, the port added to the extracted netlist by hand) −25.6 and +22.2 nA. At ss_cold with 100 nF about 20 nA is the wake's own charge, of the current's sign, and about −5 nA comes from E's offset of −17 µV. The charge is the faradaic current that flows round the double layer while CE is open, and the control loop's settling to the faradaic current once CE is driven, with a time constant of about 5 µs at ss_cold (2.3 pC): the control amplifier's output stage drives the cell at an estimated gain of about 0.24 (about 37 µS into about 6.5 kΩ), so the first stage must move the output gates four times as far as CE moves, and more output current buys speed at the cost of the control loop's margin (attempt 5 below). At ff_hot E's offset follows the CTIA's current dependence and its NMOS cascode above loadr, which has 0.1 V at ff_hot's 303 nA of bias, the same cause as `crossings_ctia_headroom`. A CTIA with room for that cascode, and a control loop that settles faster within its margin, are the next steps.
+**What is left.** Beyond the row's cases (+500 nA only), the wake at −500 nA with the double layer at the set potential still leaves more than 18 nA at the end of hold with 100 nF: −20.8 nA at ss_cold (E = 0, SETTLE 13), and over the ends of the supply and temperature ranges −17.8 to −28.6 nA at ss and tt and −11.8 to −19.1 nA at ff, the worst at ss, 70 °C and 1.9 V, while +500 nA reads −0.7 to +16.2 nA there (copies of the wake deck, extracted core; listed as `wake_range`). At ss and 70 °C the drawing of e05b9c9 read −37.3 and −39.0 nA at SETTLE 12 (1.7 and 1.9 V), against −30.8 and −31.7 nA now. Most of it is the faradaic current that flows round the double layer while CE is open (the ready trips 6.4 to 6.7 µs after release at ss and 4.3 to 4.6 µs at ff), and the control loop's settling to the faradaic current once CE is driven, with a time constant of about 4 µs at ss_cold: the control amplifier's output stage drives the cell at an estimated gain of about 0.24 (about 37 µS into about 6.5 kΩ), so the first stage must move the output gates four times as far as CE moves, and more output current buys speed at the cost of the control loop's margin (attempt 5 below, and nine units in the attempts on the way to the repair). At 70 °C a charge of the same sign at either current adds about 10 nA at ss (+7.3 and −27.7 nA at ±500 nA, 1.7 V). A CE take-over within the architecture's 5 µs and a control loop that settles faster within its margin are the next steps.
 
 **Attempts on the 100 nF wake at ss_cold and on E's offset, not kept.** Each figure is the end-of-hold recharge in a 200 µs copy of the wake deck with the extracted core, at +500 nA and E = 0 (and E = +0.5 V where two are given), before the ready waited for the CTIA unless stated.
 1. The start-up sense as two 0.42/10 µm units against one 0.59/16 µm sink, with the old inverter: the schematic core was clean, but the extracted core's inverter delay took the fold bias 0.17 V below its level at ff_hot, where 100 nF read −28.1 nA. ss_cold with 100 nF read +2.3 and +3.9 nA only because the charge of that undershoot cancelled the drain.
@@ -228,13 +230,22 @@ At tt the WE-open margin rose with the nulling conductance up to a point: 71 kΩ
 5. Twelve output units a side instead of six: ss_cold 100 nF +16.0 and +16.4 nA, but the control loop's margin fell to 49.2° and to 45.7° over the supply and temperature ends, against 45° (`signoff sim signoff/sadie.toml control_loop ctia_loop ctia_loop_open -j 7`, extracted core). Nine units a side: +16.2 and +16.7 nA, with 50.2° and 46.1°.
 6. The CTIA's fold nodes 75 mV lower (its PMOS cascode bias shift 24 µm long instead of 16) and its NMOS cascodes 20.5/4 µm with a 1.16/4 µm replica: alone it read −5 µV at ss_cold instead of −21 µV and a third of the current dependence, but at ff_hot with 303 nA of bias the NMOS cascode above loadr kept 0.1 V and the offset at 0 nA went from 0 to −19 µV. ff_hot 1 µF read −17.8 and −12.9 nA, ff_hot 100 nF −23.7 nA, ss_cold 100 nF +19.8 and +20.1 nA.
 
-**The wake at slow transistors, 1.9 V and 70 °C, −500 nA (row `wake_recharge_hot`, unmet).** From the front end's own hold point with 100 nF, E = 0 and −500 nA, and `hold` falling 19 cycles after release, the end of hold carries −20.3 nA at ss with the ss corner's passives, 1.9 V and 70 °C, and −16.9 nA at tt there (`wake_hot`, extracted core), against 18 nA, so no SETTLE up to 19 gives a valid first bit there. The cause is the fold bias start-up: at ss, 1.9 V and 70 °C it lets go 98 mV below its level (the old PMOS-input inverter switches near VDDA − |VTP|, highest at 1.9 V and 70 °C, and kick carries 117 fF of wire), the release of the output stage and the cascode bias on the same edge takes the fold nodes down from VDDA and couples a further 20 to 30 mV into the bias through the folding sources, and the bias then returns with the diode's 3 µs time constant (26 pF on about 9 µS). WE follows that return after the control amplifier has driven CE: 1.1 mV off at 8 µs with 14.5 mV of bias still to go, and 0.7 mV at 10 µs with 8 mV. A static shift of the bias by 14 mV moved E in hold by only 3 µV (proto, below), so it is the rate of the return that WE follows. The same start-up also moves charge at the other corners, and there it works against the charge the faradaic current drains while CE is open: the wake row at +500 nA and the `wake_range` figures lean on it. Each attempt below met this row, and each was left out because it broke the wake row or worsened a `wake_range` figure by over a tenth. Figures marked proto come from the schematic core with the drawn core's wire capacitance added on the start-up nets (kick 117 fF, kickn 46 fF); that flow reads the present circuit within 1 nA of the drawn core (ff_hot 1 µF, E = +0.5 V, −500 nA: +23.1 against +22.7 nA; ss_cold 100 nF, E = 0, −500 nA: −25.4 against −25.0 nA). Each wake-row figure is the recharge in a 140 µs copy of the wake deck at SETTLE 12.
+**The wake at slow transistors, 1.9 V and 70 °C, −500 nA (row `wake_recharge_hot`).** From the front end's own hold point with 100 nF, E = 0 and −500 nA, and `hold` falling 19 cycles after release, the end of hold carried −20.3 nA at ss with the ss corner's passives, 1.9 V and 70 °C, and −16.9 nA at tt there (`wake_hot`, extracted core, clean-clone `.ci/run` at e05b9c9), against 18 nA, so no SETTLE up to 19 gave a valid first bit there. The cause was the fold bias start-up: at ss, 1.9 V and 70 °C it lets go 98 mV below its level (the old PMOS-input inverter switches near VDDA − |VTP|, highest at 1.9 V and 70 °C, and kick carries 117 fF of wire), the release of the output stage and the cascode bias on the same edge takes the fold nodes down from VDDA and couples a further 20 to 30 mV into the bias through the folding sources, and the bias then returns with the diode's 3 µs time constant (26 pF on about 9 µS). WE follows that return after the control amplifier has driven CE: 1.1 mV off at 8 µs with 14.5 mV of bias still to go, and 0.7 mV at 10 µs with 8 mV. A static shift of the bias by 14 mV moved E in hold by only 3 µV (proto, below), so it is the rate of the return that WE follows. The same start-up also moves charge at the other corners, and there it works against the charge the faradaic current drains while CE is open: the wake row at +500 nA and the `wake_range` figures lean on it. Each of attempts 1 to 4 below met this row, and each was left out because it broke the wake row or worsened a `wake_range` figure by over a tenth; attempt 5 is kept. Figures marked proto come from the schematic core with the drawn core's wire capacitance added on the start-up nets (kick 117 fF, kickn 46 fF); that flow reads the present circuit within 1 nA of the drawn core (ff_hot 1 µF, E = +0.5 V, −500 nA: +23.1 against +22.7 nA; ss_cold 100 nF, E = 0, −500 nA: −25.4 against −25.0 nA). Each wake-row figure is the recharge in a 140 µs copy of the wake deck at SETTLE 12.
 1. A latched comparator in place of the sense stacks: a 5.5/5 µm PMOS on the bias against ten 0.59/4 µm units of the diode's NMOS copies (about 5 µA while it runs, none once latched), a CMOS inverter with a 2/0.5 µm NMOS, and an early trip of the same kind at 2.5/5 µm against one unit that releases the output stage 75 to 150 mV above the level. Drawn in two facing rows, kick carried 63 fF. The bias let go between 16 mV below and 20 mV above its level at every crossing of ss, tt and ff with 1.7 and 1.9 V and 0 and 70 °C, and this row read −7.2 to +5.3 nA there (extracted core). But the cascode bias, still released with kickn, lifted the fold nodes by up to 1 V after the trip and with them the bias 8 to 20 mV above its level, and the wake row at +500 nA with 100 nF read +20.4, +22.2 and +31.2 nA at ss_cold, tt and ff_hot (extracted core, `wake`), and ff_hot with 1 µF, E = +0.5 V and −500 nA +30.5 nA against +22.7 nA. Released on the early trip as well, the cascode bias left the CTIA ringing at about 27 MHz with CE open until it reached its level (proto, ff, 1.9 V, 0 °C).
 2. As 1, with the cascode bias held at VSSA in power-down and its stack cut by a 2/0.5 µm PMOS, so that it is at its level before the early trip, and a 4.5/5 µm comparator: the bias was within 8 mV of its level 4 µs after release at ss_cold, tt and ff_hot, and this row read −2.5 to −12.2 nA (proto). The wake row read +18.4 nA at ff_hot with 100 nF and E = +0.5 V, and ff_hot with 1 µF, E = +0.5 V and −500 nA +28.0 nA against +23.1 nA (proto).
 3. As 2 at 4.25/5 µm: the wake row met (+14.7 nA at worst) and this row read −4.5 to −13.8 nA, but with −500 nA ss_cold with 100 nF read −28.7 nA against −25.4 nA and ff_hot with 1 µF +27.0 nA against +23.1 nA (proto). With the control amplifier's ready capacitor at 21.5 µm instead of 24 µm, so that its ready comes a fifth sooner, and a 4.75/5 µm comparator, ss_cold with 100 nF read +11.6 and −22.6 nA at ±500 nA, but ff_hot with 100 nF +22.7 nA at +500 nA and ff_hot with 1 µF +29.5 nA at −500 nA (proto). Sinks of fourteen 0.42/4 µm units put the comparator's trip 31 to 40 mV above the level at every crossing (schematic, DC), against 38 to 58 mV with 0.59 µm units; with them, a 5.5/5 µm comparator and the 21.5 µm capacitor, ff_hot read +24.4 nA with 100 nF at +500 nA and +29.9 nA with 1 µF at −500 nA (proto).
 4. The present circuit with only the output stage released by the early trip of 1: this row read −16.3 nA at worst, and ss_cold with 100 nF and −500 nA −19.7 nA, but the wake row read +19.7 nA at ss_cold with 100 nF and +500 nA (proto).
 
-Two things stand in the way, and both are listed causes of `wake_range`. At ff_hot, E's offset in hold with −500 nA and E = +0.5 V is +31.7 µV (extracted core), which alone leaves about 28 nA at the end of hold with 1 µF; the present start-up's undershoot takes about 5 pC out of the double layer and brings it to +22.7 nA, and any start-up that holds the bias at its level gives those nanoamperes back. At ss_cold with 100 nF, the faradaic drain while CE is open and the control loop's settling after it leave ±18.5 nA at ±500 nA at SETTLE 12 with a clean bias (proto), so the +500 nA row needs either the start-up's charge or CE driven sooner. The repair of this row therefore waits for a smaller current dependence of E at ff_hot and a faster take-over of CE.
+Two things stood in the way of 1 to 4, both listed causes of `wake_range`. At ff_hot, E's offset in hold with −500 nA and E = +0.5 V was +31.7 µV (extracted core), which alone leaves about 28 nA at the end of hold with 1 µF; the start-up's undershoot took about 5 pC out of the double layer and brought it to +22.7 nA, and any start-up that held the bias at its level gave those nanoamperes back. At ss_cold with 100 nF, the faradaic drain while CE is open and the control loop's settling after it leave ±18.5 nA at ±500 nA at SETTLE 12 with a clean bias (proto), so the +500 nA row needed either the start-up's charge or CE driven sooner.
+
+5. Kept: E's current dependence cut at the CTIA, the fold bias diode's gm doubled, and the sequencer's SETTLE floor raised from 12 to 13. The CTIA's output NMOS is 5/1 µm with a 1/1 µm replica and its PMOS cascode bias shift 24 µm long (CTIA amplifier, above): in the wake row's hold E now reads −9.3 to +5.2 µV at +500 nA over the three corners, and at ff_hot with 1 µF, E = +0.5 V and −500 nA +14.1 µV against +31.7 µV. Four more diode stacks of 4/10 µm units (the unit's W/L at a quarter of its area, 2 µA at tt) double the diode's gm for a twentieth more gate area on the 26 pF bias node, so the bias returns from the start-up's undershoot with a time constant of about 1.4 µs instead of 3 µs. In 40 µs copies of the wake deck at ss, tt and ff at 0 and 70 °C and 1.7 and 1.9 V (100 nF, E = 0, +500 nA, extracted core), the bias sits 0.9 to 8.1 mV below its level when the control amplifier's ready trips and within 1.3 mV 2 µs later, against 21.8 mV below to 6.2 mV above and up to 12.2 mV 2 µs later with the drawing of e05b9c9, and WE sits within 0.24 mV of VWES 3 µs after the ready, against 0.69 mV. It is not yet at its level at the ready: the start-up still lets go 23 to 71 mV below it (20.7 to 98.3 mV before), WE is 0.5 to 2.6 mV from VWES at the ready at eleven of the twelve points, and at ff, 70 °C and 1.7 V 11.1 mV, where the CTIA's own settling after its output stage's release has not ended (2.3 mV before). With these the repaired wake no longer leans on the start-up's charge, and at ss_cold with 100 nF its end of hold reads +18.05 and +18.09 nA at SETTLE 12 (E = 0 and +0.5 V), the faradaic drain while CE is open and the control loop's settling after it. The sequencer's floor is therefore 13 cycles, the first valid bit comes 140 µs after release, and the worst case of the wake row reads +16.3 nA (`signoff sim signoff/sadie.toml wake wake_displaced wake_hot -j 6`, extracted core). This row reads −14.2 and −12.5 nA at ss and tt, and the `wake_range` figures −20.8 nA (ss_cold, 100 nF, E = 0, −500 nA, SETTLE 13; −23.1 nA at SETTLE 12) against −24.9 nA and +7.8 nA (ff_hot, 1 µF, E = +0.5 V, −500 nA) against +22.7 nA (copies of the wake deck with the current set, extracted core). The supply and temperature ends of the wake at 100 nF and E = 0 are in `wake_range` in the pending list.
+
+Attempts on the way to 5, not kept (extracted core, the wake deck at SETTLE 12, E = 0 unless stated):
+- The CTIA change alone, with the old diode: the wake row met (−15.8 nA at worst, ff_hot with 100 nF), but ss_cold with 100 nF and −500 nA read −29.8 nA, and this row −22.6 and −21.7 nA, worse than before, since folding sources in saturation pass the bias's return to WE more strongly.
+- The CTIA change with the latched comparator of attempt 3 (4.25/5 µm): this row read −14.1 and −12.9 nA, and ff_hot with 1 µF, E = +0.5 V and −500 nA +5.7 nA, but ss_cold with 100 nF and −500 nA −30.5 nA: in this drawing the bias was still 34 mV low 3 µs after release and WE 1.1 mV off at 6 µs.
+- The PMOS cascode bias's leg at two ib units (with its shift device and replica four times the W/L) and the control amplifier's ready capacitor at 21 µm instead of 24 µm: CE driven 0.2 to 0.5 µs sooner at ss_cold, ss_cold with 100 nF +16.6 to +17.6 nA at SETTLE 12 (the figure moved with the placement of the new devices) and −21.3 nA at −500 nA, but the control loop's worst margin over the supply and temperature ends fell from 48.6° to 46.8°, and a 20 µm capacitor took ff_hot with 100 nF, E = +0.5 V and −500 nA to −23.3 nA, a 19.5 µm one to −25.0 nA, since CE was driven before WE had settled.
+- Eight small diode stacks instead of four, with the 21 µm capacitor: ss_cold with 100 nF and E = +0.5 V read +20.5 nA.
+- Nine output units a side in the control amplifier: ss_cold with 100 nF ±500 nA +15.7 and −16.0 nA, but the control loop's margin at ff, 0 °C and 1.9 V fell to 44.2° against 45°.
 
 **Earlier attempts that were not kept.** Each figure is the end-of-hold recharge with the extracted core, in a 200 µs copy of the wake deck, ss_cold, tt and ff_hot at 100 nF, E = 0 and +500 nA unless stated.
 - The LVT hold switch alone: 67, 29 and 65 nA, and −2 nA for the ringing 10 nF case. It is kept as part of the fix.
