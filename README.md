@@ -25,37 +25,37 @@ The ones density is D = (1 + I/600 nA)/2, where I is the anodic current flowing 
 
 ## Results
 
-The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit 194f675 (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
+The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The bias, control amplifier, comparator and level shifters are schematics with junction areas and estimated wire loads, which is why `signoff` marks those rows "met on the schematic". The benches that break the CTIA loop or hold one of the core's blocks alone (`ctia_loop`, `ctia_loop_open`, `control_loop`, `ctia_headroom`, `ctia_offset`, `trim_reach`, `ref_compliance`) simulate the blocks' schematics, because the drawn core has no place to break its loop. Every figure below is from the last `.ci/run` on a clean clone at commit c8de4a4 (`signoff run` on `signoff/sadie.toml` and `signoff/sadie_core.toml`), which writes the full table to `build/signoff/sadie/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Bench | Core |
 |---|---|---|---|---|---|
-| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.055 mV | ff_hot | `potential` | extracted |
-| Ones-density error, 200 cycles, −250, 0, +250 nA, converting from a settled hold, without a wake | ≤ 1.5 % | 0.17 % | ff_hot, +250 nA | `density` | extracted |
-| Input offset current, 100 cycles | ≤ 2 nA | 0.11 nA | ff_hot | `offset` | extracted |
-| Wake-up to the first valid bit, 10 nF, 100 nF and 1 µF, E = 0 and +0.5 V, +500 nA, SETTLE 12 | ≤ 200 µs | 130 µs in all 18 cases, released with the double layer at the set potential; the end of hold carries +15.6 nA of recharge at worst (ss_cold, 100 nF, E = +0.5 V) against 18 nA. CE carries half the cell's current 5.2 to 10.3 µs after release, and E holds −17 to +8 µV off in hold. From the part's own hold point, SETTLE 15 gives a valid first bit from 10 nF to 1 µF at ±500 nA at every corner, at 160 µs (`make wake-settle`) | every corner | `wake` | extracted |
+| Cell-potential error, untrimmed, ±500 nA | ≤ 2 mV | 0.052 mV | ff_hot | `potential` | extracted |
+| Ones-density error, 200 cycles, −250, 0, +250 nA, converting from a settled hold, without a wake | ≤ 1.5 % | 0.17 % | tt, +250 nA | `density` | extracted |
+| Input offset current, 100 cycles | ≤ 2 nA | 0.28 nA | ff_hot | `offset` | extracted |
+| Wake-up to the first valid bit, 10 nF, 100 nF and 1 µF, E = 0 and +0.5 V, +500 nA, SETTLE 13 (the sequencer's floor) | ≤ 200 µs | 140 µs in all 18 cases, released with the double layer at the set potential; the end of hold carries +16.3 nA of recharge at worst (ss_cold, 100 nF, E = +0.5 V) against 18 nA. CE carries half the cell's current 5.0 to 8.2 µs after release, and E holds −9.3 to +5.2 µV off in hold. From the part's own hold point the floor gives a valid first bit with 10 nF and 1 µF at ±500 nA at every corner, and 100 nF needs SETTLE 15 (160 µs), and 17 (180 µs) with slow transistors at 1.9 V and 70 °C (`make wake-settle`) | every corner | `wake` | extracted |
 | Power-down current of VDDA | ≤ 50 nA | 22.8 nA | ff_hot | `sleep` | extracted |
-| Active supply current | ≤ 30 µA | 22.6 µA | tt, −500 nA | `supply` | extracted |
-| Control-loop phase margin | ≥ 45° | 52.0° | ff_hot, 10 nF | `control_loop` | schematic |
+| Active supply current | ≤ 30 µA | 24.1 µA | tt, −500 nA | `supply` | extracted |
+| Control-loop phase margin | ≥ 45° | 50.0° | ff_hot, 10 nF | `control_loop` | schematic |
 | CTIA loop phase margin, cell on WE | ≥ 45° | 49.8° | ss_cold, 10 nF | `ctia_loop` | schematic |
-| CTIA loop phase margin, WE open, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 50.2° | ff, 1.7 V, 70 °C | `ctia_loop_open` | schematic |
-| CTIA loop margin, 1 µF kinetic cell, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 66.1° | tt, 1.7 V, 0 °C | `ctia_loop` | schematic |
-| Control-loop margin, 10 nF diffusion cell, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 48.3° | ff, 1.9 V, 0 °C | `control_loop` | schematic |
+| CTIA loop phase margin, WE open, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 53.2° | ff, 1.7 V, 0 °C | `ctia_loop_open` | schematic |
+| CTIA loop margin, 1 µF kinetic cell, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 67.8° | tt, 1.7 V, 0 °C | `ctia_loop` | schematic |
+| Control-loop margin, 10 nF diffusion cell, at 1.7 and 1.9 V and 0 and 70 °C of each corner (own row) | ≥ 45° | 48.6° | ff, 1.9 V, 0 °C | `control_loop` | schematic |
 | Bias start-up | ≤ 100 µs | 0.48 µs | ss_cold | `bias_start` | |
-| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 1.17 % (169 of 200; 168 at tt and ss_cold) | ff_hot | `system` | extracted |
+| Whole macro, one conversion at 1 µF, +400 nA, SETTLE = 118 | ≤ 1.5 % | 0.67 % (168 of 200 at every corner) | tt | `system` | extracted |
 | Two conversions with a sleep between them, the second | ≤ 1.5 % | 0.46 % | tt | `sequence` | extracted |
 | Two conversions with a sleep between them, the first (own row) | ≤ 1.5 % | 0.50 % | tt | `sequence_first` | extracted |
-| Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.075 V | ff_hot, −500 nA, E = +0.5 V | `potential` | extracted |
+| Integrator swing at ±500 nA (own row) | ≤ 0.3 V | 0.074 V | ff_hot, −500 nA, E = 0 | `potential` | extracted |
 | Source current at E = +0.5 V against E = 0 (own row) | ≤ 0.1 % | 0.067 % | ss_cold | `ref_compliance` | schematic |
-| CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 775 mV (ss_cold), 105 dB (ff_hot) | | `ctia_headroom` | schematic |
-| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 130 µs at every corner with 10 nF and 1 µF | every corner | `wake_displaced` | extracted |
-| Wake-up from the part's own hold at 1.9 V and 70 °C, 100 nF, E = 0, −500 nA, hold falling 19 cycles after release (own row) | recharge within ±18 nA | −20.3 nA at ss, missed and listed; −16.9 nA at tt | ss and tt at 1.9 V, 70 °C | `wake_hot` | extracted |
-| Ones density of 200 cycles counted from sleep with SETTLE = 12, E = 0, 0 nA, 150 nF (own row) | ≤ 1.5 % | 0.50 % (101 of 200) | ss_cold | `density_wake` | extracted |
+| CTIA input-pair headroom, DC gain (own rows) | ≥ 100 mV, ≥ 80 dB | 698 mV (ss_cold), 118.7 dB (ff_hot) | | `ctia_headroom` | schematic |
+| Wake-up with the floating cell 0.6 V off its set point (own row) | ≤ 200 µs | 140 µs at every corner with 10 nF and 1 µF | every corner | `wake_displaced` | extracted |
+| Wake-up from the part's own hold at 1.9 V and 70 °C, 100 nF, E = 0, −500 nA, hold falling 19 cycles after release (own row) | recharge within ±18 nA | −14.2 nA at ss, −12.5 nA at tt | ss and tt at 1.9 V, 70 °C | `wake_hot` | extracted |
+| Ones density of 200 cycles counted from sleep with SETTLE = 13, E = 0, 0 nA, 150 nF (own row) | ≤ 1.5 % | 0.00 % (100 of 200) | ss_cold | `density_wake` | extracted |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | `seq_reset` | |
-| Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.16 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
-| Offset current of the core alone (core configuration) | ≤ 2 nA | 0.11 nA | ff_hot | `offset` | extracted |
+| Sequencer route violations, worst slack | 0, ≥ 0 ns | 0, 0.14 ns (hold, fast) | stock flow, sky130hd | `seq_flow` | |
+| Offset current of the core alone (core configuration) | ≤ 2 nA | 0.28 nA | ff_hot | `offset` | extracted |
 | Real-number model against the transistors, ones density of 200 cycles | ≤ 1 % | 0 % at every corner (167 of 167 at tt, +400 nA; 58 of 58 at ss_cold, −250 nA; 142 of 142 at ff_hot, +250 nA) | every corner | `model` | extracted |
-| Fitted reference at the committed code against 600 nA (own row) | within ±2.9 % | 0.245 % | ss_cold | `model_dr` | extracted |
-| Dynamic range over a 4096-cycle count (stretch) | ≥ 70 dB | 73.7 dB, model with noise from the `.noise` estimate | ss_cold | `model_dr` | extracted |
+| Fitted reference at the committed code against 600 nA (own row) | within ±2.9 % | 0.237 % | ss_cold | `model_dr` | extracted |
+| Dynamic range over a 4096-cycle count (stretch) | ≥ 70 dB | 73.5 dB, model with noise from the `.noise` estimate | tt | `model_dr` | extracted |
 | Sequencer self-checking testbench around the model | 0 failures | 0 | Icarus | `seq_bench` | |
 
 The model rows judge the real-number model (`model/sadie_model.sv`) with parameters that `model/fit.py` fits at each corner from the reference pair's and the core's own runs on the extracted core. The noise of `dynamic_range` is a `.noise` estimate of the front end in hold (`benches/noise.spice`, schematic), since ngspice has no periodic noise analysis. The planted faults are caught: `reference_mirror` by `offset_current` and, in the model, by `reference_drift` (fitted sink 300.7 nA, −24.9 %, by hand at tt with the earlier CTIA), `ctia_compensation` (the `foldr` capacitor's sides halved) by `ctia_loop_open`, `sequencer` by `sequencer_bench` (22 failures) and `core_layout` by LVS. Rows that are not met are listed in `signoff/pending` with their reasons.
@@ -68,17 +68,17 @@ Each row runs at tt on fixed-seed mismatch samples, from the same `.ci/run`. The
 
 | Row | Limit | Figure | Samples | Bench | Core |
 |---|---|---|---|---|---|
-| E offset of the whole front end in hold, untrimmed (own row) | ≤ 2 mV at 3σ | 3.24 mV, unmet | 30 | `hold_offset` | extracted |
-| CTIA offset (own row) | ≤ 0.38 mV σ | 0.339 mV | 30 | `ctia_offset` | schematic |
+| E offset of the whole front end in hold, untrimmed (own row) | ≤ 2 mV at 3σ | 2.98 mV, unmet (listed) | 30 | `hold_offset` | extracted |
+| CTIA offset (own row) | ≤ 0.38 mV σ | 0.328 mV | 30 | `ctia_offset` | schematic |
 | Control-amplifier offset (stretch) | ≤ 1.5 mV σ | 1.26 mV | 30 | `ca_offset` | |
-| Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | −2.03 nA, unmet (listed) | 10 | `offset_short` | extracted |
+| Reference offset current, (source − sink)/2 (own row) | ≤ 2 nA at 3σ | 1.09 nA | 10 | `offset_short` | extracted |
 | Trim residual of every sample at its own code (own row) | ≤ 0.3 % | 0.238 % | 30 | `trim_reach` | schematic |
 
-Over the samples of the clean-clone run at 5c23436, an earlier drawing of the core with other draws, the untrimmed potential offset had a sigma of 1.00 mV (mean 0.14 mV), with the CTIA's own offset at 0.39 mV and the control amplifier's at 0.97 mV in that bench, and the offset current a sigma of 0.28 nA (mean −0.12 nA, 10 samples of the 16-cycle `offset_short` run), all with the core extracted. The reference pair swaps its source and sink units once per use, which takes the offset current from 17 nA (σ) to about 0.4 nA. The CTIA's pair and folding sources are sized for its share of the potential budget, so E of a real part is now set mostly by the control amplifier (1.25 mV σ). A control amplifier sized for 0.43 mV (σ) met the potential row at 1.44 mV (3σ) but made E ring after the wake, so it is not in this release (design notes).
+Over the same samples the untrimmed potential offset has a sigma of 0.96 mV (mean 0.10 mV), with the CTIA's own offset in that bench at 0.32 mV and the control amplifier's at 0.96 mV, and the offset current a sigma of 0.28 nA (mean 0.23 nA, 10 samples of the 16-cycle `offset_short` run), all with the core extracted. The reference pair has not changed since the drawing of e05b9c9, whose draws gave −2.03 nA at 3σ (σ 0.63 nA); each redrawing of the core reorders the extracted netlist and with it every device's mismatch draw, and over 30 samples of this drawing the figure is 1.67 nA (`signoff sim signoff/sadie.toml offset_short --corner tt --samples 30`).
 
 ## Layout
 
-`make layout` draws the core with gdstk from the block netlists into `build/layout/sadie_core.gds`. It is clean in Magic's and KLayout's DRC and matches in LVS, and `signoff` reports its area as 185,890 µm² (520.0 × 357.5 µm). The Cint array sits on the left with its WE edge towards the transistor rows; the input pair, hold switch and steering switches are in the rows nearest that edge, and each mirror array is in common centroid with dummies and a guard ring. The plot is made by `make layout-plot`.
+`make layout` draws the core with gdstk from the block netlists into `build/layout/sadie_core.gds`. It is clean in Magic's and KLayout's DRC and matches in LVS, and `signoff` reports its area as 180,320 µm² (520.0 × 346.8 µm). The Cint array sits on the left with its WE edge towards the transistor rows; the input pair, hold switch and steering switches are in the rows nearest that edge, and each mirror array is in common centroid with dummies and a guard ring. The plot is made by `make layout-plot`.
 
 ![sadie_core layout](doc/layout.png)
 
@@ -93,7 +93,7 @@ Over the samples of the clean-clone run at 5c23436, an earlier drawing of the co
 | Range crossings, ten corners, cascoded-Miller CTIA, with the loop rows' own supply and temperature sweeps at each | 135 of 140 judged cases met. Every loop row holds at every crossing and sweep point (worst `ctia_loop_open` 53.4°, `ctia_loop` 53.9°, `control_loop` 51.6°) except one: at ss with low resistors, 70 °C and 1.7 V the NMOS cascode above the CTIA's right load runs out of headroom, WE sits 1.1 to 1.3 mV from VWES, and the three loop benches write no margin there (listed as `crossings_ctia_headroom`). The CTIA loop with a cell at tt and 70 °C needs ngspice's transient operating point in two of its six cases, because the swap toggle's master node floats. The table is in `doc/crossings.md` | `CROSSING_JOBS=6 make crossings`, 31 minutes on 6 cores, commit 60975ea, schematic loops and the extracted core where a bench holds it |
 | Largest coupling of a switched net onto each bias, fold and output-gate node of the core | 20.5 fF (`pdb` onto `ib_ctia`) at worst; 15 of the 23 nodes have more than 2 fF from some switched net, among them the fold nodes (13.3 and 9.8 fF from the reference pair's steering gates), the load mirror's gate (18.6 fF from `pd`) and the reference pair's PMOS bias (14.8 fF from the toggle). The drawing has no shields yet | `make couplings` (`python3 -m sadie.couplings` on the netlist of `signoff extract`), commit 24a913c, extracted core |
 
-The records above were made before the wake changes of commit ec90d38 (LVT hold switch, the control amplifier's follower wake, the four-unit fold bias diode) and of commits c2913a0 to 99991e8 (the control amplifier's ready that waits for the CTIA, the fold bias start-up, the control amplifier's 2 µm cascodes, the core's redrawing), and were not rerun with them.
+The records above were made before the wake changes of commit ec90d38 (LVT hold switch, the control amplifier's follower wake, the four-unit fold bias diode) and of commits c2913a0 to 99991e8 (the control amplifier's ready that waits for the CTIA, the fold bias start-up, the control amplifier's 2 µm cascodes, the core's redrawing), and were not rerun with them, nor with the CTIA's output stage and cascode bias, the doubled fold bias diode and the SETTLE floor of 13 (commit c8de4a4).
 
 ## Tools
 
@@ -155,22 +155,22 @@ make check
 
 ## CI time
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 194f675) took 3,190 s of wall time on 8 cores with nothing else running, with 323.4 minutes summed over the runs of `signoff/sadie.toml` and 3.2 over those of `signoff/sadie_core.toml`, for 7,815 simulated clock cycles; it ended with SIGNOFF OPEN for `sadie` (32 of 35 rows met, the three misses listed, 4 of 4 faults caught) and SIGNOFF PASS for `sadie_core`. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`, and `density` (762 s) runs over 10 minutes. The table below is from that run, as `.ci/run` prints it, with benches grouped.
+The last `.ci/run` on a clean clone with an empty HOME (commit c8de4a4) took 2,650 s of wall time on 8 cores with nothing else running, with 259.0 minutes summed over the runs of `signoff/sadie.toml` and 3.0 over those of `signoff/sadie_core.toml`, for 7,885 simulated clock cycles; it ended with SIGNOFF OPEN for `sadie` (34 of 35 rows met, the one miss listed, 4 of 4 faults caught) and SIGNOFF PASS for `sadie_core`. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`; no run is over 10 minutes (`density` 545 s at most). The table below is from that run, as `.ci/run` prints it, with benches grouped.
 
 The earlier `.ci/run` on a clean clone with an empty HOME (commit c722941, the same decks and figures as 24a913c) took 41 minutes of wall time on 8 cores with nothing else running, with 233.3 minutes summed over the runs of `signoff/sadie.toml` and 2.5 over those of `signoff/sadie_core.toml`, for 6,859 simulated clock cycles. The budget of 200 summed run-minutes is missed and listed as `ci_run_time`; no run is over 10 minutes (`density` 568 s at most). The figure follows the machine's load as much as the decks: the run at 24a913c, with the same decks, took 305.9 minutes and had three runs over 10 minutes (`density` 829 s, `sequence` 695 s, `model` 608 s), and the clean-clone run at a14bfca, where every transient deck ran KLU, took 172.9 minutes. KLU was taken out again because it moved `density` counts by up to two (design notes). Any XSPICE device makes ngspice lower trtol for the whole circuit from 7 to 1, which an `option trtol` cannot undo, so `system` and `sequence_first` `set xtrtol=20` (`sequence` keeps 7, at which its count stays). The samples of `reference_offset_current` come from a 16-cycle run of the core alone (`offset_short`), `hold_offset` steps at 1 µs, `potential` at a 250 ns cap, and the trim sweeps skip the direct Newton attempt that fails on every operating point. The loop decks alter the mode and the injections in place, so a case takes one reset a swept value and two operating points, the one of each AC analysis, read from the first one's own plot.
 
 | Bench | Runs | Cycles | Summed run time | Longest run |
 |---|---|---|---|---|
-| `density` | 9 | 1,957 | 94.7 min | 762 s |
-| `potential` | 18 | 855 | 51.8 min | 205 s |
-| `model` (fit and 200 cycles of the front end) | 3 | | 26.0 min | 539 s |
-| `system` | 3 | 996 | 22.1 min | 468 s |
-| `sequence_first`, `sequence` | 2 | 448 | 15.7 min | 596 s |
-| `wake`, `wake_displaced`, `wake_hot` | 26 | 1,402 | 58.5 min | 199 s |
-| `density_wake` | 1 | 214 | 7.8 min | 467 s |
-| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 17.9 min | 29 s |
-| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 7.1 min | 235 s |
-| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 9.4 min | 14 s |
-| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 9.0 min | 114 s |
-| Sequencer flow, reset test and self-checking testbench | 3 | | 3.6 min | 215 s |
-| Core configuration (`offset` on the extracted core) | 1 | 126 | 3.2 min | 195 s |
+| `density` | 9 | 1,957 | 68.5 min | 545 s |
+| `potential` | 18 | 855 | 32.9 min | 119 s |
+| `model` (fit and 200 cycles of the front end) | 3 | | 22.7 min | 490 s |
+| `system` | 3 | 996 | 19.0 min | 391 s |
+| `sequence_first`, `sequence` | 2 | 449 | 14.4 min | 528 s |
+| `wake`, `wake_displaced`, `wake_hot` | 26 | 1,470 | 49.4 min | 130 s |
+| `density_wake` | 1 | 215 | 7.5 min | 451 s |
+| `control_loop`, `ctia_loop`, `ctia_loop_open` | 60 | | 17.2 min | 23 s |
+| `offset` (ff_hot) and `offset_short` (10 samples) | 11 | 426 | 6.6 min | 191 s |
+| `trim_reach`, `hold_offset`, `ca_offset`, `ctia_offset` | 120 | 840 | 9.5 min | 15 s |
+| `model_dr`, `supply`, `sleep`, `bias_start`, headroom, compliance | 13 | 550 | 8.6 min | 110 s |
+| Sequencer flow, reset test and self-checking testbench | 3 | | 2.9 min | 172 s |
+| Core configuration (`offset` on the extracted core) | 1 | 126 | 3.0 min | 178 s |

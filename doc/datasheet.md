@@ -22,7 +22,7 @@ The core (CTIA, Cint, hold switch, reference pair and trim mirror) is drawn, and
 | TRIM[4:0] | input | VDD | gain trim code, 16 at mid scale, driving NMOS switches only |
 | CLK | input | VDD | 100 kHz |
 | RST_N, START | input | VDD | reset, conversion request |
-| SETTLE[15:0] | input | VDD | settling cycles before counting, at least 12 |
+| SETTLE[15:0] | input | VDD | settling cycles before counting, at least 13 |
 | WINDOW[12:0] | input | VDD | counted decisions, 1 to 4096 |
 | COUNT[12:0], READY | output | VDD | ones count, held until the next START |
 
@@ -33,54 +33,54 @@ The macro sleeps with the bias, both amplifiers, the reference pair and the comp
 | Step | CLK edges | What happens |
 |---|---|---|
 | Request | 2 to 3 | START is synchronised and its rising edge taken |
-| Wake | 1 | `pd` falls; the bias, the amplifiers and the reference start, and CE stays open until the control amplifier, which wakes as a follower on its own output, takes it over once the CTIA's fold bias has started, about 4.6 to 6.9 µs later |
-| Settle | SETTLE (at least 12) | `hold` is high, the hold switch shorts Cint and the CTIA buffers VWES onto WE |
+| Wake | 1 | `pd` falls; the bias, the amplifiers and the reference start, and CE stays open until the control amplifier, which wakes as a follower on its own output, takes it over once the CTIA's fold bias has started, about 4.3 to 6.7 µs later |
+| Settle | SETTLE (at least 13) | `hold` is high, the hold switch shorts Cint and the CTIA buffers VWES onto WE |
 | Count | WINDOW | `hold` falls, the comparator is clocked on every CLK edge and each decision is counted one edge later |
 | Finish | 1 | READY rises, `pd` and `hold` rise, COUNT holds its value |
 
-SETTLE values below 12 are raised to 12. After a short sleep the double layer sits where the front end's own hold left it, and from there a SETTLE of 12 lets a double layer of 10 nF settle at every corner. From that point, SETTLE 15 gives a valid first bit from 100 nF to 1 µF at ±500 nA and E from −0.5 to +0.5 V at every corner, 160 µs after release, with at most 17.4 nA of recharge at the end of hold against 18 nA (15.7 nA with SETTLE 16, at 170 µs). At 1.9 V and 70 °C typical transistors need SETTLE 19 (200 µs), and with slow transistors no SETTLE up to 19 does with 100 nF at −500 nA (−21.1 nA at SETTLE 19, listed; `make wake-settle`, extracted core). Released with the double layer exactly at the set potential, as in the wake-up row below, SETTLE 12 leaves −24.9 nA of recharge at −500 nA with 100 nF at ss_cold, and with 1 µF at ff_hot and E = +0.5 V +22.7 nA, still +21.2 nA at SETTLE 19, since E holds +31.7 µV off in hold there (listed). After a long sleep the double layer has lost charge to the faradaic current, and that charge flows back through RΩ·Cdl into the count unless the settling wait covers it. The table gives the SETTLE that keeps this error within 0.2% of full scale for a 200-cycle count at 500 nA. It is computed from the cell model by `python3 -m sadie.settle_wait`. Its figures cover only the charge that the cell loses while asleep, not the charge that the wake itself moves.
+SETTLE values below 13 are raised to 13. After a short sleep the double layer sits where the front end's own hold left it, and from there the floor of 13 lets double layers of 10 nF and 1 µF settle at every corner and also at 1.9 V and 70 °C, with at most 7.3 nA of recharge at the end of hold (1 µF). 100 nF, whose recharge time constant RΩ·Cdl = 100 µs is as long as the hold, takes longest: SETTLE 15 (160 µs) at ss_cold, tt and ff_hot, with at most 17.9 nA of recharge against 18 nA, and at 1.9 V and 70 °C SETTLE 16 (170 µs) with typical and SETTLE 17 (180 µs) with slow transistors, each at ±500 nA and E from −0.5 to +0.5 V (`make wake-settle`, extracted core). Released with the double layer exactly at the set potential, as in the wake-up row below, the floor leaves −20.8 nA of recharge at −500 nA with 100 nF at ss_cold and up to −28.6 nA at ss, 70 °C and 1.9 V (listed), and +7.8 nA with 1 µF at ff_hot, E = +0.5 V and −500 nA (copies of the wake deck, extracted core). After a long sleep the double layer has lost charge to the faradaic current, and that charge flows back through RΩ·Cdl into the count unless the settling wait covers it. The table gives the SETTLE that keeps this error within 0.2% of full scale for a 200-cycle count at 500 nA. It is computed from the cell model by `python3 -m sadie.settle_wait`. Its figures cover only the charge that the cell loses while asleep, not the charge that the wake itself moves.
 
 | Cdl | 1 ms sleep | 10 ms sleep | 100 ms sleep | 1 s sleep |
 |---|---|---|---|---|
-| 10 nF | 12 | 12 | 12 | 12 |
+| 10 nF | 13 | 13 | 13 | 13 |
 | 100 nF | 47 | 70 | 93 | 116 |
 | 1 µF | 451 | 681 | 911 | 1141 |
 
-While `hold` is high the cycle means of E stay within about 0.03 mV of the set potential at tt, and they end the hold 3 to 6 µV below it (`hold_e_offset_uv` of `wake` at tt). Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve), and with 10 nF E ramps back by about 0.5 mV between packets.
+While `hold` is high the cycle means of E stay within about 0.03 mV of the set potential at tt, and they end the hold 7 to 9 µV below it (`hold_e_offset_uv` of `wake` at tt). Once the comparator runs, each sink packet shows as a dip of about 1 mV in one cycle's mean, the idle pattern of +500 nA (about one zero in twelve), and with 10 nF E ramps back by about 0.5 mV between packets.
 
 ![Cycle means of E after power-down release at tt](wake_tt.png)
 
-The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the clean-clone `.ci/run` at commit 99991e8 with the core extracted.
+The plot is made by `python3 doc/plots.py OUT` from the run folders of `signoff sim signoff/sadie.toml wake --corner tt --out OUT`, here of the clean-clone `.ci/run` at commit c8de4a4 with the core extracted.
 
 ## Electrical characteristics
 
-Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the committed trim code 15. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the sign-off run of `signoff/sadie.toml` in the clean-clone `.ci/run` at commit 194f675. The benches marked (x) hold the extracted core, the others the schematic.
+Conditions: VDDA = VDD from 1.7 to 1.9 V, 0 to 70 °C, IREF = 1.0 µA, the committed trim code 15. Each figure is the worst over the corners that its bench runs (tt at 1.8 V and 27 °C, ss at 1.7 V and 0 °C, ff at 1.9 V and 70 °C), from the sign-off run of `signoff/sadie.toml` in the clean-clone `.ci/run` at commit c8de4a4. The benches marked (x) hold the extracted core, the others the schematic.
 
 | Parameter | Condition | Value | Limit | Bench, corner |
 |---|---|---|---|---|
-| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.055 mV | ≤ 2 mV | `potential` (x), ff_hot |
-| Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF, converting from a settled hold, without a wake | 0.17 % of full scale | ≤ 1.5 % | `density` (x), ff_hot |
-| Input offset current | 100 cycles at zero input, Cint measured in the run | 0.11 nA | ≤ 2 nA | `offset` (x), ff_hot |
-| Wake-up to the first valid bit | E = 0 and +0.5 V, +500 nA, Cdl = 10 nF, 100 nF and 1 µF, released with the double layer at the set potential, SETTLE 12 | 130 µs in all 18 cases, with +15.6 nA of recharge at the end of hold at worst (ss_cold, 100 nF) against 18 nA. In copies of the deck at −500 nA, 100 nF at ss_cold and E = 0 reads −24.9 nA, and 1 µF at ff_hot and E = +0.5 V +22.7 nA, beyond 18 nA. From the part's own hold point, SETTLE 15 gives a valid first bit from 10 nF to 1 µF at ±500 nA at every corner, 160 µs after release (`make wake-settle`) | ≤ 200 µs | `wake` (x), every corner |
+| Cell-potential error | E = −0.5, 0, +0.5 V, ±500 nA, Cdl = 10 nF, mean of 30 converting cycles | 0.052 mV | ≤ 2 mV | `potential` (x), ff_hot |
+| Ones-density error before and after trim | −250 nA at E = −0.5 V, 0 nA at E = 0, +250 nA at E = +0.5 V, 200 cycles, Cdl = 100 nF, converting from a settled hold, without a wake | 0.17 % of full scale | ≤ 1.5 % | `density` (x), tt |
+| Input offset current | 100 cycles at zero input, Cint measured in the run | 0.28 nA | ≤ 2 nA | `offset` (x), ff_hot |
+| Wake-up to the first valid bit | E = 0 and +0.5 V, +500 nA, Cdl = 10 nF, 100 nF and 1 µF, released with the double layer at the set potential, SETTLE 13 | 140 µs in all 18 cases, with +16.3 nA of recharge at the end of hold at worst (ss_cold, 100 nF) against 18 nA. In copies of the deck at −500 nA, 100 nF at ss_cold and E = 0 reads −20.8 nA, beyond 18 nA, and 1 µF at ff_hot and E = +0.5 V +7.8 nA. From the part's own hold point the floor gives a valid first bit with 10 nF and 1 µF, and 100 nF needs SETTLE 15 (160 µs) at every corner (`make wake-settle`) | ≤ 200 µs | `wake` (x), every corner |
 | Power-down current of VDDA | CLK running, IREF source counted | 22.8 nA | ≤ 50 nA | `sleep` (x), ff_hot |
-| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 22.6 µA | ≤ 30 µA | `supply` (x), tt |
-| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 52.0° | ≥ 45° | `control_loop`, ff_hot |
+| Active supply current of VDDA | converting at ±500 nA, IREF source counted | 24.1 µA | ≤ 30 µA | `supply` (x), tt |
+| Control-loop phase margin | Cdl 10 nF and 1 µF, kinetic and diffusion cells, −500, 0, +500 nA, hold and integrate | 50.0° | ≥ 45° | `control_loop`, ff_hot |
 | CTIA loop phase margin | same cases | 49.8° | ≥ 45° | `ctia_loop`, ss_cold |
-| CTIA loop phase margin with WE open | hold and integrate, VWES 0.75 to 1.25 V, also at 1.7 and 1.9 V and 0 and 70 °C of each corner | 50.2° | ≥ 45° (own row) | `ctia_loop_open`, ff, 1.7 V, 70 °C |
+| CTIA loop phase margin with WE open | hold and integrate, VWES 0.75 to 1.25 V, also at 1.7 and 1.9 V and 0 and 70 °C of each corner | 53.2° | ≥ 45° (own row) | `ctia_loop_open`, ff, 1.7 V, 0 °C |
 | Bias start-up | after `pd` release and after a 1 ms supply ramp | 0.48 µs | ≤ 100 µs | `bias_start`, ss_cold |
-| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 1.17 % of full scale (169 of 200) | ≤ 1.5 % | `system` (x), ff_hot |
-| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 130 µs at every corner | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
-| Wake-up at 1.9 V and 70 °C from the part's own hold | 100 nF, E = 0, −500 nA, hold falling 19 cycles after release | −20.3 nA of recharge at the end of hold at ss, missed and listed; −16.9 nA at tt | within ±18 nA (own row) | `wake_hot` (x), ss and tt at 1.9 V, 70 °C |
-| Conversion from sleep | E = 0, 0 nA, Cdl = 150 nF, SETTLE = 12, 200 cycles counted from `pd` release | 0.50 % of full scale (101 of 200) | ≤ 1.5 % (own row) | `density_wake` (x), ss_cold |
+| Whole-macro conversion | 1 µF, +400 nA at E = +0.5 V, from sleep, SETTLE = 118 | 0.67 % of full scale (168 of 200) | ≤ 1.5 % | `system` (x), tt |
+| Wake-up with the floating cell off its set point | whole cell 0.6 V high at release, 10 nF and 1 µF | 140 µs at every corner | ≤ 200 µs (own row) | `wake_displaced` (x), every corner |
+| Wake-up at 1.9 V and 70 °C from the part's own hold | 100 nF, E = 0, −500 nA, hold falling 19 cycles after release | −14.2 nA of recharge at the end of hold at ss, −12.5 nA at tt | within ±18 nA (own row) | `wake_hot` (x), ss and tt at 1.9 V, 70 °C |
+| Conversion from sleep | E = 0, 0 nA, Cdl = 150 nF, SETTLE = 13, 200 cycles counted from `pd` release | 0.00 % of full scale (100 of 200) | ≤ 1.5 % (own row) | `density_wake` (x), ss_cold |
 | Two conversions with a sleep | +300 nA then −200 nA, 10 nF | 0.50 % of full scale (first), 0.46 % (second) | ≤ 1.5 % | `sequence_first` and `sequence` (x), tt |
 | Control-amplifier offset sigma, untrimmed | 30 fixed-seed mismatch samples | 1.26 mV | ≤ 1.5 mV (stretch) | `ca_offset`, tt |
-| CTIA input-pair headroom | VWES 0.75 to 1.25 V | 775 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
-| Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.075 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |
+| CTIA input-pair headroom | VWES 0.75 to 1.25 V | 698 mV | ≥ 100 mV (own row) | `ctia_headroom`, ss_cold |
+| Integrator swing from the comparator threshold | ±500 nA, E = −0.5, 0, +0.5 V, 10 nF | 0.074 V | ≤ 0.3 V (own row) | `potential` (x), ff_hot |
 | Source current at E = +0.5 V against E = 0 | | 0.067 % | ≤ 0.1 % (own row) | `ref_compliance`, ss_cold |
-| CTIA open-loop DC gain | VWES 0.75 to 1.25 V, output 0.45 and 1.55 V | 105 dB | ≥ 80 dB (own row) | `ctia_headroom`, ff_hot |
+| CTIA open-loop DC gain | VWES 0.75 to 1.25 V, output 0.45 and 1.55 V | 118.7 dB | ≥ 80 dB (own row) | `ctia_headroom`, ff_hot |
 | Model against the transistors | ones density of 200 cycles, one current a corner | 0 % of full scale (model) | ≤ 1 % | `model` (x), every corner |
-| Fitted reference at the committed code | mean of source and sink against 600 nA | 0.25 % (model fit) | within ±2.9 % (own row) | `model_dr` (x), ss_cold |
-| Dynamic range | 4096-cycle count, noise from the `.noise` estimate | 73.7 dB (model) | ≥ 70 dB (stretch) | `model_dr` (x), ss_cold |
+| Fitted reference at the committed code | mean of source and sink against 600 nA | 0.24 % (model fit) | within ±2.9 % (own row) | `model_dr` (x), ss_cold |
+| Dynamic range | 4096-cycle count, noise from the `.noise` estimate | 73.5 dB (model) | ≥ 70 dB (stretch) | `model_dr` (x), tt |
 
 ## Matching and area
 
@@ -88,17 +88,17 @@ Each figure comes from fixed-seed mismatch samples at tt in the same run.
 
 | Parameter | Value | Limit | Bench |
 |---|---|---|---|
-| Untrimmed potential offset of the whole front end in hold, 3σ of 30 samples | 3.24 mV, unmet | ≤ 2 mV (own row) | `hold_offset` (x) |
-| CTIA offset, σ of 30 samples | 0.339 mV | ≤ 0.38 mV (own row) | `ctia_offset` |
+| Untrimmed potential offset of the whole front end in hold, 3σ of 30 samples | 2.98 mV, unmet (listed) | ≤ 2 mV (own row) | `hold_offset` (x) |
+| CTIA offset, σ of 30 samples | 0.328 mV | ≤ 0.38 mV (own row) | `ctia_offset` |
 | Control-amplifier offset, σ of 30 samples | 1.26 mV | ≤ 1.5 mV (stretch) | `ca_offset` |
-| Offset current, (source − sink)/2, 3σ of 10 samples | −2.03 nA, unmet (listed) | ≤ 2 nA (own row) | `offset_short` (x) |
-| Untrimmed potential offset of the whole front end, σ of 30 samples | 1.00 mV (mean 0.14 mV), at 5c23436 with other draws | | `hold_offset` (x) |
-| Offset current, σ of 10 samples | 0.63 nA (mean −0.15 nA) | | `offset_short` (x) |
+| Offset current, (source − sink)/2, 3σ of 10 samples | 1.09 nA | ≤ 2 nA (own row) | `offset_short` (x) |
+| Untrimmed potential offset of the whole front end, σ of 30 samples | 0.96 mV (mean 0.10 mV) | | `hold_offset` (x) |
+| Offset current, σ of 10 samples | 0.28 nA (mean 0.23 nA) | | `offset_short` (x) |
 | Trim residual at each sample's own code, worst of 30 | 0.24 % | ≤ 0.3 % (own row) | `trim_reach` |
 
-The core's area is 185,890 µm² (520.0 × 357.5 µm), as `signoff` reports it for the drawn layout.
+The core's area is 180,320 µm² (520.0 × 346.8 µm), as `signoff` reports it for the drawn layout.
 
-With a 1 µF cell that starts 0.6 V off its set point the front end gives a valid first bit at 130 µs at every corner, with at most 8.1 nA of recharge at the end of hold (ss_cold). That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF a longer SETTLE than the table gives keeps it out of the count.
+With a 1 µF cell that starts 0.6 V off its set point the front end gives a valid first bit at 140 µs at every corner, with at most 6.1 nA of recharge at the end of hold (ss_cold). That charge flows back into the count through RΩ·Cdl = 1 ms, so with cells near 1 µF a longer SETTLE than the table gives keeps it out of the count.
 
 ## Noise and dynamic range
 
@@ -161,7 +161,7 @@ The fit resolves the leakage only to about 1 pS. The figures are from the `model
 The gain trim moves both reference currents together in steps of about 0.5 % over −8 % to +7.5 % of nominal, and a higher code gives more current. The trim sets the full scale, so it needs a known current at WE, and it leaves the offset current alone. Trim each part once, at 27 °C and the supply it will run from:
 
 1. Disconnect the cell and connect a calibration current I_cal of about 250 nA, known to 0.1 %, to WE, for example through a precision resistor from a known voltage to WE, which sits at VWES.
-2. Set TRIM = 16, WINDOW = 4096 and SETTLE = 12.
+2. Set TRIM = 16, WINDOW = 4096 and SETTLE = 13.
 3. Run four conversions with I_cal flowing out of WE and four with it flowing in, and average the ones densities to D₊ and D₋.
 4. Compute the mean reference current, I_ref = I_cal / (D₊ − D₋). With I_cal = 250 nA one count moves I_ref by about 0.06 %, a tenth of a trim step.
 5. Compute the code, TRIM = 16 − round((I_ref / 600 nA − 1) / 0.005), limited to 0 to 31.

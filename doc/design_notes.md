@@ -334,7 +334,7 @@ The sequencer's comparator clock comes from the bridge with 1 ns edges against t
 
 **The mean WE-pin current followed the time step.** The count benches took the mean pin current from 4,001 samples of the trace, which catch the charge spikes at each clock edge by chance. At tt and +250 nA the same `density` run read 250.12 nA on the samples and 251.38 nA through every time point, and with `chgtol=1e-12` the sampled mean fell to 230.92 nA while the true one moved by 2 nA. The count benches now integrate the pin and faradaic currents through every time point (`trace_mean`). The other benches still use the sampled mean.
 
-**The two conversions of `sequence` were one 448-cycle run.** The window cannot be shortened, because one count is 0.5 % of full scale against the row's 1.5 %, and SETTLE already sits at its floor of 12. The record is now two benches at tt. `sequence_first` holds the first conversion at +300 nA and the first 85 µs of the sleep after it, with the faradaic current switched to −200 nA at 2,230 µs, and its post script prints the cell's node voltages at its end. `sequence` starts the cell from those voltages with `.ic`, the front end from its power-down operating point and the sequencer from reset, and wakes after 55 µs more of sleep for the second conversion at −200 nA. Note that the floating cell has then drifted 0.38 V above its set point (common mode, E = −1.0 mV). If a change of the front end moves that state, the `.ic` line must be taken again from `sequence_first`'s post log. The second conversion counted 67 of 200 at −203.5 nA (0.46 %) in 542 s, and the first 151 of 200 at +300 nA (0.50 %) in 632 s (`signoff sim signoff/sadie.toml sequence --corner tt -j 2` and the same for `sequence_first`, load average 3 and 6 from other jobs). Each half is thus still over the 10-minute bound with all cores busy, and both keep `minutes = 60`.
+**The two conversions of `sequence` were one 448-cycle run.** The window cannot be shortened, because one count is 0.5 % of full scale against the row's 1.5 %, and SETTLE already sits at its floor (12 then, 13 now). The record is now two benches at tt. `sequence_first` holds the first conversion at +300 nA and the first 85 µs of the sleep after it, with the faradaic current switched to −200 nA at 2,240 µs (2,230 µs with the floor of 12), and its post script prints the cell's node voltages at its end. `sequence` starts the cell from those voltages with `.ic`, the front end from its power-down operating point and the sequencer from reset, and wakes after 55 µs more of sleep for the second conversion at −200 nA. Note that the floating cell has then drifted 0.38 V above its set point (common mode, E = −1.0 mV). If a change of the front end moves that state, the `.ic` line must be taken again from `sequence_first`'s post log. The second conversion counted 67 of 200 at −203.5 nA (0.46 %) in 542 s, and the first 151 of 200 at +300 nA (0.50 %) in 632 s (`signoff sim signoff/sadie.toml sequence --corner tt -j 2` and the same for `sequence_first`, load average 3 and 6 from other jobs). Each half is thus still over the 10-minute bound with all cores busy, and both keep `minutes = 60`.
 
 **The count benches still run over the 10-minute bound on this machine.** A `sequence` run at tt took 793 s and a `system` run at tt 687 s with a load average of about 2 (`signoff sim signoff/sadie.toml sequence --corner tt -j 1`, extracted core), more than the last clean-clone CI gave with every core busy, so this machine is slower than the one that ran that CI. Both runs take about 470 to 520 time points a converting cycle, about 450 of them within 30 ns of a clock edge at steps of 10 to 40 ps, where the clock buffer, the level shifter and the StrongARM switch and regenerate, and about 40 a cycle in hold. A 300 µs cut of `sequence` (13 converting cycles, `rusage all`) was run with each option in its deck. `trtol=20` and `itl4=50`, in the control section or as `.option`, left the run exactly as it was (7,963 accepted and 2,656 rejected points, 35,213 iterations), so the step there is not limited by the options that `density` relies on and `trtol=20` was not added to `system` or `sequence`. `method=trap` took 24 % fewer points, but trapezoidal integration is what gave wrong mirror currents after a `pd` edge, so it is not used. `reltol=1e-3` halved the points (4,096), and it moved the `density` count by six before. No option was kept, and `sequence`, `sequence_first` and `system` keep `minutes = 60`. A cut in the time points needs fewer switching stages on the clock path, which changes the circuit and its figures, and it was not attempted.
 
