@@ -19,8 +19,7 @@ xmclassgen classp ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=4.00 ad=0.1711 a
 * Without the cascode the diode ran about 8% above the folding sources' current density. One unit alone
 * left the 26 pF bias node settling with a 20 us time constant after the start-up, and the CTIA's offset
 * followed it for 60 us while the cell was held. Each stack repeats the unit, so that the four share its
-* width bin. Four stacks of quarter-area units at the unit's W/L, at the end of the subcircuit, double the
-* diode's current and gm.
+* width bin. Four small stacks at the end of the subcircuit double the diode's current and gm.
 xmpdiode1 pdtop vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdiode2 pdmid vbp pdtop vdda sky130_fd_pr__pfet_01v8 w=8.00 l=20.00 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdcas1 vbp vcp pdmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
@@ -38,9 +37,9 @@ xmclasssrc classn vbpf vdda vdda sky130_fd_pr__pfet_01v8 w=1.00 l=6.50 ad=0.29 a
 * PMOS cascode bias: the long device (16 um here and 8 um appended at the end, since the kit's models end
 * at 20 um) runs in triode and holds the fold nodes 0.27 to 0.32 V below VDDA at the three corners, where
 * each folding stack saturates: its lower device has 31 to 78 mV beyond its saturation voltage at six
-* operating points of ss, tt and ff within 1.7 to 1.9 V and 0 to 70 C (CTIA alone). At 16 um the fold nodes sat 0.24 V below VDDA at ff_hot, the lower
-* device was 61 mV inside triode, and with the output branch's resistance that low E moved by -16 uV per
-* uA of cell current there (the CTIA alone, in hold).
+* operating points of ss, tt and ff within 1.7 to 1.9 V and 0 to 70 C (CTIA alone). At 16 um the fold
+* nodes sat 0.24 V below VDDA at ff_hot, the lower device was 61 mV inside triode, and with the output
+* branch's resistance that low E moved by -16 uV per uA of cell current there (the CTIA alone, in hold).
 xmcpshift cpmid vcp cptop vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * replica of a cascode
 xmcpdiode vcp vcp cpmid vdda sky130_fd_pr__pfet_01v8 w=1.84 l=2.00 ad=0.5336 as=0.5336 pd=4.26 ps=4.26

@@ -74,8 +74,8 @@ NMOS_CASCODE = ("nfet_01v8", 2.0, 18)
 FOLD_CASCODE_P = ("pfet_01v8", 2.0, 16)
 FOLD_CASCODE_N = ("nfet_01v8", 2.0, 20)
 # The PMOS shift device is 24 um long, in two parts (the kit's models end at 20 um), so that the fold
-# nodes sit low enough for both folding devices of each stack to saturate at ff_hot, where at 16 um they
-# ran in triode.
+# nodes sit low enough for each folding stack to saturate at ff_hot, where at 16 um its lower device ran
+# 61 mV inside triode.
 PMOS_SHIFT = (0.42, 16.0)
 PMOS_SHIFT_2 = (0.42, 8.0)
 NMOS_SHIFT = (0.42, 16.0)

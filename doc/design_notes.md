@@ -287,6 +287,8 @@ A clocked keeper on each half was simulated. Each keeper is four 0.42/1 µm devi
 
 ## Benches
 
+**The wake plot drew hold's fall at a fixed 120 µs.** `doc/plots.py` drew the line at the floor of 12 cycles, so with the floor at 13 it sat a cycle early. It now takes the fall of `hold_drv` from the run it plots.
+
 **The conversion benches started the cell at rest.** With the front end asleep at the operating point no current can flow, so the double layer settled to the cell's open-circuit potential, 0.4 V from the set potential at +400 nA. The first `system` run counted 200 ones of 200. The conversion benches now start the double layer and the Warburg ladder at their steady state for the stated current, with `.ic`.
 
 **The whole macro started awake with its integrator railed.** The sequencer's outputs through `d_cosim` are low at the operating point, before its reset acts, so the front end solved awake with the hold switch open and the integrator at the rail. At t = 0+ the reset raised `pd` and `hold` together, and the hold switch shared the 0.52 V on Cint into the floating cell, which lifted the whole cell by 0.62 V. The bench now forces `pd` and `hold` high while its reset is asserted, as the macro is after reset, and the wake-up takes 6 pC from a 1 µF double layer instead of 51 pC.
